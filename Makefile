@@ -1,0 +1,59 @@
+PYTHON ?= python3
+YOSYS ?= yosys
+BUILD_RTL := build/rtl
+
+.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit
+
+# SET-UP
+setup: tools
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+tools:
+	@for tool in ngspice yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+
+# BUILD
+build: logic ladder
+
+# LOGIC
+# abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
+logic: $(BUILD_RTL)/vga_ctrl.spice
+
+$(BUILD_RTL)/vga_ctrl.json: rtl/vga_ctrl.sv rtl/synth.tcl
+	mkdir -p $(BUILD_RTL)
+	TMPDIR=/tmp BUILD_RTL=$(BUILD_RTL) $(YOSYS) -q -l $(BUILD_RTL)/synth.log -c rtl/synth.tcl
+
+$(BUILD_RTL)/vga_ctrl.spice: $(BUILD_RTL)/vga_ctrl.json rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< $@
+
+logic-commit: logic
+	cp $(BUILD_RTL)/vga_ctrl.spice cells/vga_ctrl.spice
+
+# LADDER
+ladder: build/cells/ladder.spice
+
+build/cells/ladder.spice: cells/ladder.py
+	mkdir -p build/cells
+	$(PYTHON) cells/ladder.py > $@
+
+ladder-commit: ladder
+	cp build/cells/ladder.spice cells/ladder.spice
+
+# PRESET STORAGE VOLTAGES
+preset: setup
+	$(PYTHON) benches/preset.py
+
+# MAIN JOB
+# The whole amplifier at typical: gain at each code, then THD at 18 dB.
+main: setup build
+	signoff sim signoff/vga.toml gain --corner tt
+	signoff sim signoff/vga.toml thd --corner tt
+
+# TESTS
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/vga.toml

@@ -1,0 +1,17 @@
+* REFRESH CLOCK
+* 8 us period, phi1 high 4.5 us, phi2 high 2.5 us, 0.5 us gaps, 20 ns edges, 1 kOhm source.
+vphi1 phi1_drive 0 pulse(0 {vaux} {clock_start+0.5u} 20n 20n 4.48u 8u)
+vphi2 phi2_drive 0 pulse(0 {vaux} {clock_start+5.5u} 20n 20n 2.48u 8u)
+rphi1 phi1_drive phi1 1k
+rphi2 phi2_drive phi2 1k
+
+* SIGNAL, GAIN BITS, HOLD, RESET
+rsource source in 1k
+rg1 g1_drive g1 1k
+rg0 g0_drive g0 1k
+rhold hold_drive hold 1k
+rreset reset_drive rst_n 1k
+
+* DEVICE UNDER TEST
+xvga in out vcm vdd vddo vaux 0 phi1 phi2 g1 g0 hold rst_n vga
+cload out 0 10p

@@ -1,0 +1,38 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure import spectrum, wavefile  # noqa: E402
+
+# WINDOWS
+# Two tone periods per code, in code order 0, 6, 12 and 18 dB.
+WINDOWS = [(160e-6, 288e-6), (336e-6, 464e-6), (512e-6, 640e-6), (688e-6, 816e-6)]
+RATIOS = [1, 2, 4, 8]
+POINTS = 4000
+
+
+def main():
+    waves = wavefile.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "gain.txt"))
+    time = waves["time"]
+    for code, ((start, stop), ratio) in enumerate(zip(WINDOWS, RATIOS)):
+        out = spectrum.resample(time, waves["v(out)"], start, stop, POINTS)
+        source = spectrum.resample(time, waves["v(source)"], start, stop, POINTS)
+        out_bin = np.fft.rfft(out)[2]
+        source_bin = np.fft.rfft(source)[2]
+        phase = np.degrees(np.angle(out_bin / source_bin))
+        if abs(abs(phase) - 180) > 30:
+            raise spectrum.MeasureError(f"code {code}: output is not inverted (phase {phase:.1f} deg)")
+        gain = abs(out_bin) / abs(source_bin)
+        error = 20 * np.log10(gain / ratio)
+        print(f"gain_db_code{code} = {20 * np.log10(gain):.4f}")
+        print(f"gain_error_db = {abs(error):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spectrum.MeasureError, KeyError) as error:
+        print(f"gain: {error}", file=sys.stderr)
+        sys.exit(1)

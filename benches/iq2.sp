@@ -1,0 +1,30 @@
+cattail-vga second-stage quiescent current
+.include cells/vga.spice
+.include benches/rails.spice
+.include benches/fixture.spice
+.include benches/preset.spice
+.param clock_start=0
+.option num_threads=1
+
+* STIMULUS
+* No tone, 0 dB code from reset, averaged over the 10 refresh periods after 20 of settling.
+vsource source 0 dc {vdd/2}
+vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})
+vhold hold_drive 0 dc 0
+vg1 g1_drive 0 dc 0
+vg0 g0_drive 0 dc 0
+
+.control
+save i(vvddo)
+tran 20n 240u 0 100n
+* An aborted transient leaves a short time vector, and then no figure is printed.
+let last = time[length(time) - 1]
+if last > 239.9u
+  meas tran iq2 avg i(vvddo) from=160u to=240u
+  let iq2_ua = -iq2 * 1e6
+  echo "iq2_ua = $&iq2_ua"
+else
+  echo "iq2: transient stopped at $&last s"
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import deck, held, netlist, noise, wavefile  # noqa: E402
+from measure.spectrum import MeasureError  # noqa: E402
+
+CODE = 3
+INPUT_GAIN = 8 / 9
+BAND = (20.0, 20e3)
+INPUT_SHIFTS = ["xls_inp", "xls_inn"]
+
+
+def storage_capacitors(cells_text):
+    """ngspice names of the MIM capacitors inside each input-pair level shift."""
+    flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
+                      open(deck.project("benches/fixture.spice")).read()])
+    found = {name: [] for name in INPUT_SHIFTS}
+    for device in netlist.flatten(flat):
+        parts = device.name.split(".")
+        if "cap_mim" in device.model and len(parts) > 3 and parts[2] in found:
+            found[parts[2]].append(f"@c.{device.name}.c1[capacitance]")
+    for name, caps in found.items():
+        if not caps:
+            raise MeasureError(f"{name} holds no MIM capacitor")
+    return found
+
+
+def main():
+    header, cells, folder = deck.environment()
+    cells_text = open(cells).read()
+    waves = held.settle(header, cells, folder, [CODE])
+    shifts = held.shifts_of(cells_text)
+    vaux = float(os.environ["SIGNOFF_VAUX"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    capacitors = storage_capacitors(cells_text)
+
+    instant, stored, gates = held.read_state(waves, shifts, 0)
+    held_cells = os.path.join(folder, "held_noise.spice")
+    with open(held_cells, "w") as handle:
+        handle.write(held.replace_core(cells_text, held.held_core(cells_text, stored, probe=False)))
+    capacitance_lines = []
+    for name, caps in capacitors.items():
+        for index, cap in enumerate(caps):
+            capacitance_lines += [f"let cap_{name}_{index} = {cap}", f'echo "cap_{name}_{index} = $&cap_{name}_{index}"']
+    control = "\n".join([
+        held.held_stimulus(CODE),
+        ".param source_ac=0",
+        ".option sparse",
+        held.nodesets(waves, instant),
+        ".control",
+        "op",
+        held.checks(gates),
+        "\n".join(capacitance_lines),
+        "noise v(out) vsource dec 40 10 100k",
+        "setplot noise1",
+        "wrdata noise.txt inoise_spectrum",
+        ".endc",
+    ])
+    parts = [("include", header), ("include", held_cells), ("include", deck.project("cells/vga.spice")),
+             ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
+             ("text", control)]
+    transcript = deck.run(folder, "noise", deck.compose("cattail-vga held noise at 18 dB", parts), outputs=["noise.txt"])
+    cap_names = [f"cap_{n}_{k}" for n, caps in capacitors.items() for k in range(len(caps))]
+    read = deck.values(transcript, held.check_names(gates) + cap_names)
+    held.judge(read, gates, vaux, CODE)
+
+    spectrum = wavefile.read_wrdata(os.path.join(folder, "noise.txt"))
+    amplifier = noise.integrate(spectrum["frequency"], spectrum["inoise_spectrum"], *BAND)
+    storage = [max(read[f"cap_{n}_{k}"] for k in range(len(capacitors[n]))) for n in INPUT_SHIFTS]
+    sampled = noise.sampled(storage, temperature, INPUT_GAIN)
+    for name, value in zip(INPUT_SHIFTS, storage):
+        print(f"storage_pf_{name} = {value * 1e12:.3f}")
+    print(f"noise_amplifier_uvrms = {amplifier * 1e6:.2f}")
+    print(f"noise_sampled_uvrms = {sampled * 1e6:.2f}")
+    print(f"noise_uvrms = {noise.total(amplifier, sampled) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

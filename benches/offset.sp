@@ -1,0 +1,33 @@
+cattail-vga input offset with refresh running
+.include cells/vga.spice
+.include benches/rails.spice
+.include benches/fixture.spice
+.include benches/preset.spice
+.param clock_start=0
+.option num_threads=1
+
+* STIMULUS
+* 18 dB code from reset, no tone, averaged over the 10 refresh periods after 20 from the preset storage voltages.
+* The op-amp's offset is read against vcm, so vcm_ref's own error is not counted:
+* out - vcm = 9 x offset - 8 x (in - vcm).
+vsource source 0 dc {vdd/2}
+vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})
+vhold hold_drive 0 dc 0
+vg1 g1_drive 0 dc {vaux}
+vg0 g0_drive 0 dc {vaux}
+
+.control
+save v(out) v(in) v(vcm)
+tran 20n 240u 0 100n
+* An aborted transient leaves a short time vector, and then no figure is printed.
+let last = time[length(time) - 1]
+if last > 239.9u
+  let input_offset = (v(out) - v(vcm) + 8 * (v(in) - v(vcm))) / 9
+  meas tran offset avg input_offset from=160u to=240u
+  let offset_mv = offset * 1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset: transient stopped at $&last s"
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+.subckt level_shift d g hi lo phi1 phi2 ref vaux vss well cs=4.5e-12 cf=0.56e-12
+.param side_s={sqrt(cs/2e-15)} side_f={sqrt(cf/2e-15)}
+
+* STORAGE AND FLYING CAPACITORS
+* Both top plates face g, so the bottom-plate parasitic lands on the driven nodes.
+xcs g d sky130_fd_pr__cap_mim_m3_1 w={side_s} l={side_s}
+cp_s d vss {12.6e-18*side_s*side_s+41e-18*4*side_s}
+xcf top bottom sky130_fd_pr__cap_mim_m3_1 w={side_f} l={side_f}
+cp_f bottom vss {12.6e-18*side_f*side_f+41e-18*4*side_f}
+
+* REFRESH SWITCHES
+xs1 bottom gate_s1 hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 bottom gate_s3 d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 top gate_s2 lo well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 top gate_s4 g well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PHASE GATING
+xna1p en1_b phi1 vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna1q en1_b ref vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna1n en1_b phi1 na1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna1m na1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1p en1 en1_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1n en1 en1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna2p en2_b phi2 vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna2q en2_b ref vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna2n en2_b phi2 na2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna2m na2 ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin2p en2 en2_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin2n en2 en2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POSITIVE SWITCH DRIVERS
+xd1p gate_s1 en1_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n gate_s1 en1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The drive-side switch closes well after the gate-side one, so the top plate
+* never swings below the well while the storage capacitor is still empty.
+xd3p gate_s3 en2_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n gate_s3 en2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd3 gate_s3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bottom plate on vss
+
+* CLAMPED DRIVERS
+* Each gate below ground is driven through a coupling capacitor and clamped to
+* the well by a cross-coupled pair, so an off switch stays at Vgs near zero
+* however far the gate node moves.
+xca2 gate_s2 en1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_ca2 en1 vss {12.6e-18*36+41e-18*24}
+xcb2 clamp_s2 en1_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_cb2 en1_b vss {12.6e-18*36+41e-18*24}
+xk2a gate_s2 clamp_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2b clamp_s2 gate_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xca4 gate_s4 en2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_ca4 en2 vss {12.6e-18*36+41e-18*24}
+xcb4 clamp_s4 en2_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_cb4 en2_b vss {12.6e-18*36+41e-18*24}
+xk4a gate_s4 clamp_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk4b clamp_s4 gate_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ISOLATED WELL
+* ngspice 45 loses the anode current of these level-3 kit diodes when their area is in um2,
+* so they take m2 and m, which keeps their DC right but drops their charge. cp_well carries
+* the p-well to deep n-well capacitance instead (39 fF for 120 um2 at 2.1 V reverse).
+xpw well vaux sky130_fd_pr__model__parasitic__diode_pw2dn area=120e-12 perim=44e-6
+cp_well well vaux 39f
+xdn vss vaux sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
+
+.ends level_shift

@@ -1,0 +1,30 @@
+.subckt opamp g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss
+
+* BIAS
+* The tail is mirrored from a resistor-loaded diode, so the shift residue sets
+* the first-stage current linearly rather than exponentially.
+xm8 d_tail g_tail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ one tail finger, 0.7 uA
+xrb1 d_tail rb1 vss sky130_fd_pr__res_high_po w=0.35 l=70 $ six units, about 420 kOhm
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrb6 rb5 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+
+* INPUT STAGE
+xm5 tail g_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=7 as=7 pd=3.48 ps=13.48 $ five fingers, 3 uA
+xm1 d_load g_inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.32 $ 40 um2 for offset
+xm2 d_out g_inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.32 $ 40 um2 for offset
+xm3 d_load g_load vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=1.16 ps=26.16 $ 25 um2 for flicker
+xm4 d_out g_load vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=1.16 ps=26.16 $ 25 um2 for flicker
+
+* OUTPUT STAGE
+xm6 out g_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 10 uA near IC of 2
+xm7 out g_op vddo vddo sky130_fd_pr__pfet_01v8 w=42 l=1 nf=8 ad=12.18 as=12.18 pd=4.64 ps=15.14 $ 10 uA near IC of 2
+
+* COMPENSATION
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF for 2.7 MHz
+cp_cc out vss 13.6f
+xrz zero d_out vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kOhm, zero in the left half-plane
+
+.ends opamp

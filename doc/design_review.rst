@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by reading
+and arithmetic with the kit's numbers, and ran no simulation. A second review
+of the plan and the specification followed, also by reading alone. Every fix
+below is in the design, and no limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - At the 0 dB code the tap sees 225 kOhm and the virtual ground carries
+       0.12 pF (up to 0.3 pF extracted), a pole that costs 13 to 30 degrees of
+       phase margin on top of the output pole.
+     - serious
+     - A phase-lead MIM capacitor of about Cvg x Rin/Rf across each code's
+       feedback segment, switched with its tap.
+     - ``ac`` prints ``pm_deg`` and the virtual-ground capacitance at all four
+       codes at every corner. The extracted run comes with the drawn core.
+   * - R2
+     - With the kit's thresholds (pfet_01v8 near -1.0 V) a shift of 0.6 VT puts
+       the input pair's tail above vdd, and ls_tail sits below ground without
+       an isolated switch.
+     - serious
+     - Shift table rebuilt from the kit's VT. Every PMOS gate sits below
+       ground, and every switch that touches one is an nfet_g5v0d10v5 in its
+       own isolated p-well.
+     - ``ac`` prints every gate voltage and each op-amp device's Vds - Vdsat
+       at every corner, tt and ss_cold among them. ``power_up`` holds the
+       rating and junction rows.
+   * - R3
+     - A held gate biased through 1 TOhm settles halfway to the substrate
+       because ngspice puts gmin across every junction, and the logic starts
+       from a DC point with no clock history.
+     - serious
+     - Each storage capacitor is held by a source at its read voltage behind
+       a noiseless 10 MOhm resistor, and every node starts from a ``.nodeset``
+       read at the end of the settling transient.
+     - ``ac`` and ``noise`` fail when a held gate is more than 1 mV from its
+       read value or a logic output is not within 10% of a rail.
+   * - R4
+     - A clipping output pulls a PMOS gate further below ground, so an off
+       switch with its gate at vss conducts, and a shared p-well
+       forward-biases when the output clips the other way.
+     - serious
+     - nfet_g5v0d10v5 switches alone on below-ground nodes, each level shift
+       in its own p-well tied to its own gate node.
+     - ``power_up`` clips the output in both directions at every corner. It
+       holds the junction row and the project's row ``overload_shift`` (2 mV).
+   * - R5
+     - At ss_cold the class-AB residue falls by 69 to 87 mV, so the output
+       current falls to 0.25 to 0.46 of typical and the output pole drops
+       toward the crossover.
+     - serious
+     - The output pole is designed from the ss_cold current.
+     - ``ac`` prints Iq2 and the frequency where the loop's phase reaches
+       -135 degrees at every corner and code.
+   * - R6
+     - With the old table the mirror drain sat near ground, so A0 was about
+       50 dB and the 18 dB gain error exceeded the 0.2 dB of ``gain_tt``.
+     - serious
+     - NMOS drive nodes at 0.12 V or more at ss_cold, A0 budgeted at 57 dB or
+       more at tt.
+     - The ``gain`` rows, and the Vds - Vdsat print of M3 and M4 in ``ac``.
+   * - R7
+     - The replicas cannot reach a gate below ground, so each flying
+       capacitor's plate jumps about 0.5 V every phi2, which shifts the stored
+       voltage and puts a refresh spur on the virtual ground.
+     - minor
+     - The flying capacitor's low-parasitic plate faces the gate.
+     - ``thd`` prints ``spur_dbc``. ``power_up`` prints each stored voltage at
+       every corner.
+   * - R8
+     - At ss_cold the loop gain at 10 kHz is 26.5 dB and a 0.6 x supply swing
+       leaves 3.8 kT/q of drain headroom, so the output devices enter triode
+       at the peaks.
+     - minor
+     - Output devices near an inversion coefficient of 1.
+     - ``thd`` at every corner. The crossing run at 0.45 V and 70 C is
+       still to be made and stands in the pending list.
+   * - R9
+     - Separate synchronisers on the gain bits can show a third code for one
+       period when both bits change.
+     - minor
+     - A new code is taken only when two successive synchronised samples
+       agree.
+     - ``power_up`` skews the bits across a phi1 edge on transistors and holds
+       the project's row ``code_skew``. The logic bench comes later and stands
+       in the pending list.
+   * - R10
+     - The NMOS load's flicker noise at the area set by offset takes more than
+       the op-amp's share of the noise budget.
+     - minor
+     - NMOS load at 25 um2 or more.
+     - ``noise`` at tt.
+   * - R11
+     - At the low MIM corner a 4 pF storage capacitor measures 3.5 pF.
+     - minor
+     - Every storage capacitor drawn at 4.5 pF or more.
+     - ``ac`` prints each storage capacitance at every corner, ff_hot (cap
+       low) among them.
+   * - R12
+     - At a shift of 0.6 VT in weak inversion the Iq2 ratio reaches 2.3 and
+       0.5 at the corners.
+     - minor
+     - A shift of 0.75 VT or more on ls_on and ls_op, output devices near an
+       inversion coefficient of 1.
+     - The ``iq2`` rows and the two ratio goals.

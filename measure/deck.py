@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+
+from .spectrum import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FATAL = re.compile(r"^(error|.*\berror\b:|.*timestep too small|.*singular matrix|.*no convergence|.*could not find)", re.I | re.M)
+
+
+def project(path):
+    return os.path.join(ROOT, path)
+
+
+def environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set: run this bench through signoff") from error
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def compose(title, parts):
+    """A deck from a title and a list of (kind, text) parts: 'include' names a file, 'text' is literal."""
+    lines = [title]
+    for kind, text in parts:
+        if kind == "include":
+            if not os.path.isfile(text):
+                raise MeasureError(f"{text} is missing")
+            lines.append(f".include {text}")
+        elif kind == "text":
+            lines.append(text)
+        else:
+            raise MeasureError(f"unknown deck part {kind}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, outputs=(), cwd=None):
+    """Write and run one deck with ngspice; fail on a bad exit, an error line or a missing output.
+
+    ngspice starts in `cwd` (the run folder by default), which relative includes count from."""
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    for output in outputs:
+        target = os.path.join(folder, output)
+        if os.path.exists(target):
+            os.remove(target)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=cwd or folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        transcript = handle.read()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited {result.returncode} on {name}; see {log}")
+    found = FATAL.search(transcript)
+    if found:
+        raise MeasureError(f"ngspice reported '{found.group(0).strip()}' on {name}; see {log}")
+    for output in outputs:
+        if not os.path.isfile(os.path.join(folder, output)):
+            raise MeasureError(f"{name} wrote no {output}; see {log}")
+    return transcript
+
+
+def values(transcript, names):
+    """Numbers that a deck printed as 'name = value'."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", transcript, re.M)
+        if not match:
+            raise MeasureError(f"deck printed no {name}")
+        try:
+            found[name] = float(match[-1])
+        except ValueError as error:
+            raise MeasureError(f"{name} is not a number: {match[-1]}") from error
+    return found

@@ -1,0 +1,207 @@
+import os
+import re
+
+import numpy as np
+
+from . import deck, netlist, wavefile
+from .spectrum import MeasureError
+
+HOLD_RESISTANCE = "10meg"
+OPAMP_OUT = 9
+
+
+def subckt_block(text, name):
+    """Text of one .subckt ... .ends block."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*$", text, re.I | re.M | re.S)
+    if not match:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def held_core(text, stored, probe=True):
+    """vga_core with every storage capacitor held and, optionally, the small-signal probes.
+
+    `stored` maps each level-shift instance name to its read voltage V(d) - V(g). Each is held
+    by a source in series with a noiseless 10 MOhm resistor from d to g. The Tian probe's voltage
+    source has its plus node on the load (out) and its current source pushes into out. For the
+    virtual-ground capacitance, {couple} farads join inn to a drive source and out to ground; at
+    1e-18 they are out of the way."""
+    block = subckt_block(text, "vga_core")
+    lines = netlist.logical_lines(block)
+    body = []
+    found = set()
+    opamps = 0
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        model = [t for t in tokens if "=" not in t][-1].lower() if head.startswith("x") else ""
+        if model == "level_shift":
+            name = tokens[0].lower()
+            if name not in stored:
+                raise MeasureError(f"no read voltage for {name}")
+            d, g = tokens[1], tokens[2]
+            body.append(line)
+            body.append(f"vhold_{name} {d} hold_{name} dc {stored[name]:.6f}")
+            body.append(f"rhold_{name} hold_{name} {g} {HOLD_RESISTANCE} noisy=0")
+            found.add(name)
+            continue
+        if model == "opamp" and probe:
+            opamps += 1
+            out = tokens[1 + OPAMP_OUT]
+            tokens[1 + OPAMP_OUT] = "out_amp"
+            body.append(" ".join(tokens))
+            body.append(f"vprobe {out} out_amp dc 0 ac {{probe_v}}")
+            body.append(f"iprobe 0 {out} dc 0 ac {{probe_i}}")
+            continue
+        body.append(line)
+    if probe:
+        ports = lines[0].split()
+        inn, out = ports[3], ports[4]
+        body.insert(-1, f"cvg_drive {inn} vg_drive {{couple}}")
+        body.insert(-1, "vvg_drive vg_drive 0 dc 0 ac {vg_ac}")
+        body.insert(-1, f"cout_ground {out} 0 {{couple}}")
+    missing = set(stored) - found
+    if missing:
+        raise MeasureError(f"vga_core has no level shift {', '.join(sorted(missing))}")
+    if probe and opamps != 1:
+        raise MeasureError(f"vga_core holds {opamps} op-amps, not one")
+    return "\n".join(body) + "\n"
+
+
+def replace_core(text, core):
+    """The netlist with vga_core's block replaced."""
+    block = subckt_block(text, "vga_core")
+    return text.replace(block, core.rstrip("\n"))
+
+
+def nodesets(waves, time, skip=()):
+    """.nodeset lines for every node of a transient at one instant."""
+    t = waves["time"]
+    if time < t[0] or time > t[-1]:
+        raise MeasureError(f"snapshot at {time:g} s is outside the run")
+    lines = []
+    for key, wave in waves.items():
+        if not key.startswith("v(") or key in skip:
+            continue
+        lines.append(f".nodeset {key}={np.interp(time, t, wave):.6f}")
+    if not lines:
+        raise MeasureError("transient saved no node voltages")
+    return "\n".join(lines)
+
+
+# SETTLED STATE
+
+PERIOD = 8e-6
+SETTLE_PERIODS = 20
+HOLD_AT = SETTLE_PERIODS * PERIOD
+CODE_SPACING = 6 * PERIOD
+LOGIC_OUTPUTS = ["tap3", "tap2", "tap1", "tap0", "ref"]
+
+
+def snapshot_time(index):
+    """A phi1-phi2 gap, well after hold and the index-th code step, where both phases are low."""
+    return HOLD_AT + (index + 1) * CODE_SPACING + 0.25e-6
+
+
+def stimulus(codes):
+    """Transient stimulus: settle at the first code, assert hold, then step through the codes."""
+    def bit(k):
+        level = ["0"]
+        points = ["0"]
+        for index, code in enumerate(codes):
+            start = HOLD_AT + index * CODE_SPACING + PERIOD / 2
+            value = "{vaux}" if (code >> k) & 1 else "0"
+            points += [f"{start:.9g}", f"{start + 20e-9:.9g}"]
+            level += [level[-1], value]
+        pairs = " ".join(f"{p} {v}" for p, v in zip(points, level))
+        return f"pwl({pairs})"
+    stop = snapshot_time(len(codes) - 1) + PERIOD
+    return "\n".join([
+        ".param clock_start=0",
+        "vsource source 0 dc {vdd/2}",
+        "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
+        f"vhold hold_drive 0 pwl(0 0 {HOLD_AT - PERIOD:.9g} 0 {HOLD_AT - PERIOD + 20e-9:.9g} {{vaux}})",
+        f"vg1 g1_drive 0 {bit(1)}",
+        f"vg0 g0_drive 0 {bit(0)}",
+        ".option num_threads=1",
+        ".control",
+        "set filetype=binary",
+        "save all",
+        f"tran 20n {stop:.9g} 0 100n",
+        "write settle.raw",
+        ".endc",
+    ])
+
+
+def held_stimulus(code):
+    """DC levels of the held state at one code: reset released, hold asserted, clocks low."""
+    g1 = "{vaux}" if code & 2 else "0"
+    g0 = "{vaux}" if code & 1 else "0"
+    return "\n".join([
+        ".param clock_start=0",
+        "vsource source 0 dc {vdd/2} ac {source_ac}",
+        "vreset reset_drive 0 dc {vaux}",
+        "vhold hold_drive 0 dc {vaux}",
+        f"vg1 g1_drive 0 dc {g1}",
+        f"vg0 g0_drive 0 dc {g0}",
+        ".option num_threads=1",
+    ])
+
+
+def settle(header, cells, folder, codes):
+    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice")),
+             ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
+             ("include", deck.project("benches/preset.spice")), ("text", stimulus(codes))]
+    deck.run(folder, "settle", deck.compose("cattail-vga settle and hold", parts), outputs=["settle.raw"])
+    return wavefile.read_raw(os.path.join(folder, "settle.raw"))
+
+
+def shifts_of(cells_text):
+    """Each level shift of the bench's circuit, keyed by its name inside vga_core."""
+    flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
+                      open(deck.project("benches/fixture.spice")).read()])
+    found = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}
+    if not found:
+        raise MeasureError("vga_core holds no level shift")
+    return found
+
+
+def read_state(waves, shifts, index):
+    """Stored voltages and gate voltages of every level shift at the index-th code's snapshot."""
+    instant = snapshot_time(index)
+    time = waves["time"]
+
+    def at(net):
+        return 0.0 if net == "0" else float(np.interp(instant, time, waves[f"v({net})"]))
+
+    stored, gates = {}, {}
+    for name, device in shifts.items():
+        d, g = device.nets[:2]
+        stored[name] = at(d) - at(g)
+        gates[name] = (g, at(g))
+    return instant, stored, gates
+
+
+def checks(gates):
+    """Control lines that print each held gate less its read value and each logic output."""
+    lines = []
+    for name, (net, value) in gates.items():
+        lines += [f"let gate_{name} = v({net}) - {value:.6f}", f'echo "gate_{name} = $&gate_{name}"']
+    for output in LOGIC_OUTPUTS:
+        lines += [f"let logic_{output} = v(xvga.{output})", f'echo "logic_{output} = $&logic_{output}"']
+    return "\n".join(lines)
+
+
+def judge(read, gates, vaux, code, tolerance=1e-3, share=0.1):
+    """Fail where a held gate left its read value or a logic output sits between the rails."""
+    for name in gates:
+        if abs(read[f"gate_{name}"]) > tolerance:
+            raise MeasureError(f"code {code}: held gate {name} is {read[f'gate_{name}'] * 1e3:.2f} mV from its read value")
+    for output in LOGIC_OUTPUTS:
+        level = read[f"logic_{output}"]
+        if not (level < share * vaux or level > (1 - share) * vaux):
+            raise MeasureError(f"code {code}: logic output {output} sits at {level:.3f} V, between the rails")
+
+
+def check_names(gates):
+    return [f"gate_{n}" for n in gates] + [f"logic_{o}" for o in LOGIC_OUTPUTS]

@@ -1,0 +1,307 @@
+import struct
+
+import numpy as np
+import pytest
+
+from measure import held, loop, netlist, noise, spectrum, stress, wavefile
+from measure.spectrum import MeasureError
+
+# SPECTRUM
+
+
+def two_periods(points=2000, carrier=0.1, second=0.0, third=0.0, odd_bin=None, odd=0.0, offset=0.25):
+    t = np.arange(points) / points * 200e-6
+    w = 2 * np.pi * 10e3
+    x = offset + carrier * np.sin(w * t) + second * np.sin(2 * w * t + 0.3) + third * np.sin(3 * w * t)
+    if odd_bin:
+        x += odd * np.cos(2 * np.pi * 5e3 * odd_bin * t)
+    return t, x
+
+
+def test_tone_amplitude_is_peak_volts():
+    _, x = two_periods(carrier=0.1)
+    assert spectrum.tone(x, 2) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_thd_and_spur_known_answer():
+    _, x = two_periods(carrier=0.1, second=1e-3, third=5e-4, odd_bin=25, odd=1e-4)
+    thd, spur = spectrum.distortion(x, 2)
+    assert thd == pytest.approx(10 * np.log10((1e-6 + 2.5e-7) / 1e-2), abs=0.01)
+    assert spur == pytest.approx(-60.0, abs=0.01)
+
+
+def test_spur_picks_the_larger_in_both_orders():
+    _, base = two_periods(carrier=0.1)
+    t = np.arange(base.size) / base.size * 200e-6
+    low = 1e-4 * np.cos(2 * np.pi * 125e3 * t)
+    high = 3e-4 * np.cos(2 * np.pi * 135e3 * t)
+    for first, second in ((low, high), (high, low)):
+        _, spur = spectrum.distortion(base + first + second, 2)
+        assert spur == pytest.approx(20 * np.log10(3e-3), abs=0.01)
+
+
+def test_resample_rejects_window_outside_run():
+    t, x = two_periods()
+    with pytest.raises(MeasureError):
+        spectrum.resample(t, x, 0, 1e-3, 1000)
+
+
+def test_resample_rejects_garbled_values():
+    t, x = two_periods()
+    x[10] = np.nan
+    with pytest.raises(MeasureError):
+        spectrum.resample(t, x, 0, 100e-6, 100)
+    with pytest.raises(MeasureError):
+        spectrum.resample(t[:-1], x, 0, 100e-6, 100)
+
+
+# WAVE FILES
+
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(out) v(in)\n 0 1 2\n 1e-6 3 4\n")
+    waves = wavefile.read_wrdata(path)
+    assert list(waves["v(out)"]) == [1, 3]
+    assert list(waves["time"]) == [0, 1e-6]
+
+
+def test_wrdata_garbled_and_missing(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(out)\n 0 1\n 1e-6 nonsense\n")
+    with pytest.raises(MeasureError):
+        wavefile.read_wrdata(path)
+    with pytest.raises(MeasureError):
+        wavefile.read_wrdata(tmp_path / "absent.txt")
+
+
+def write_raw(path, names, rows, cut=0):
+    header = [
+        "Title: test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows)}",
+        "Variables:",
+    ] + [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)] + ["Binary:", ""]
+    data = b"".join(struct.pack("<" + "d" * len(r), *r) for r in rows)
+    path.write_bytes("\n".join(header).encode() + data[: len(data) - cut])
+
+
+def test_raw_reader(tmp_path):
+    path = tmp_path / "r.raw"
+    write_raw(path, ["time", "v(a)", "v(x1.b)"], [(0, 1.5, -0.5), (1e-6, 1.25, -0.75)])
+    waves = wavefile.read_raw(path)
+    assert list(waves["v(x1.b)"]) == [-0.5, -0.75]
+
+
+def test_raw_reader_cut_short(tmp_path):
+    path = tmp_path / "r.raw"
+    write_raw(path, ["time", "v(a)"], [(0, 1.0), (1e-6, 2.0)], cut=8)
+    with pytest.raises(MeasureError):
+        wavefile.read_raw(path)
+
+
+# LOOP GAIN
+
+
+def probe_runs(frequency, a0=1000.0, p1=1e3, p2=3e6, zo=2e3, zl=50e3, beta=0.5):
+    s = 2j * np.pi * frequency
+    k = a0 * beta / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    results = []
+    for vs, current in ((1, 0), (0, 1)):
+        out = []
+        for kk in k:
+            # nodes x (amplifier side), y (load side); probe plus node on y; current pushed into y
+            a = np.array([[-1 / zo, -kk / zo, 1], [0, 1 / zl, 1], [-1, 1, 0]], dtype=complex)
+            b = np.array([0, -current, vs], dtype=complex)
+            out.append(np.linalg.solve(a, b))
+        out = np.array(out)
+        results.append((out[:, 1], out[:, 2]))
+    true = k * zl / (zo + zl)
+    return results, true
+
+
+def test_tian_returns_the_true_loop_gain():
+    f = np.logspace(1, 8, 300)
+    ((v1, i1), (v2, i2)), true = probe_runs(f)
+    assert np.allclose(loop.tian(v1, i1, v2, i2), true, rtol=1e-9)
+
+
+def test_phase_margin_known_answer():
+    f = np.logspace(1, 8, 2000)
+    ((v1, i1), (v2, i2)), true = probe_runs(f)
+    margin, unity = loop.phase_margin(f, loop.tian(v1, i1, v2, i2))
+    dense = np.logspace(4, 8, 200000)
+    s = 2j * np.pi * dense
+    model = 1000 * 0.5 * (50e3 / 52e3) / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 3e6)))
+    k = np.argmin(np.abs(np.abs(model) - 1))
+    assert margin == pytest.approx(180 + np.degrees(np.angle(model[k])), abs=0.2)
+    assert unity == pytest.approx(dense[k], rel=0.01)
+
+
+def test_swapped_probe_sign_is_caught():
+    f = np.logspace(1, 8, 300)
+    ((v1, i1), (v2, i2)), _ = probe_runs(f)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(f, loop.tian(v1, -i1, v2, -i2))
+
+
+def test_bandwidth_single_pole():
+    f = np.logspace(2, 7, 500)
+    response = 8 / (1 + 1j * f / 300e3)
+    assert loop.bandwidth(f, response) == pytest.approx(300e3, rel=0.01)
+
+
+def test_loop_rejects_garbled_sweep():
+    f = np.logspace(1, 8, 300)
+    with pytest.raises(MeasureError):
+        loop.tian(np.ones(3), np.ones(3), np.ones(2), np.ones(3))
+    with pytest.raises(MeasureError):
+        loop.crossover(f, np.full(f.size, 0.5))
+
+
+# NOISE
+
+
+def test_integrate_white_noise():
+    f = np.logspace(0, 6, 400)
+    rms = noise.integrate(f, np.full(f.size, 10e-9), 20, 20e3)
+    assert rms == pytest.approx(10e-9 * np.sqrt(20e3 - 20), rel=1e-3)
+
+
+def test_sampled_kt_over_c_input_referred():
+    rms = noise.sampled([10e-12, 10e-12], 27, 8 / 9)
+    assert rms == pytest.approx(32.39e-6, rel=2e-3)
+
+
+def test_noise_rejects_short_sweep_and_bad_parts():
+    f = np.logspace(2, 4, 50)
+    with pytest.raises(MeasureError):
+        noise.integrate(f, np.ones(f.size), 20, 20e3)
+    with pytest.raises(MeasureError):
+        noise.sampled([], 27, 1)
+    with pytest.raises(MeasureError):
+        noise.total(1e-6, float("nan"))
+    assert noise.total(3e-6, 4e-6) == pytest.approx(5e-6)
+
+
+# DEVICE STRESS AND JUNCTIONS
+
+DECK = """test deck
+.subckt cell a b well vdd vss
+xn a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xs a b vss well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xp a b vdd vdd sky130_fd_pr__pfet_01v8 w=1
++ l=1
+.ends
+x1 n1 n2 n3 vdd 0 cell
+x2 n4 n2 n3 vdd 0 cell
+.control
+tran 1n 1u
+.endc
+.end
+"""
+
+
+def waves(**values):
+    t = np.array([0.0, 1e-6, 2e-6])
+    out = {"time": t}
+    for net, v in values.items():
+        out[f"v({net})"] = np.asarray(v, dtype=float) * np.ones(3)
+    return out
+
+
+def test_flatten_names_nets_as_ngspice():
+    devices = netlist.flatten(DECK)
+    names = {d.name: d.nets for d in devices}
+    assert names["x1.xn"] == ["n1", "n2", "0", "0"]
+    assert names["x2.xp"] == ["n4", "n2", "vdd", "vdd"]
+    assert len(devices) == 6
+
+
+def test_rating_margin_known_answer_both_orders():
+    devices = netlist.flatten(DECK)
+    for n1, n4 in ((2.0, 1.0), (1.0, 2.0)):
+        margin, pair, _, _ = stress.scan(devices, waves(n1=n1, n2=0.0, n3=0.0, n4=n4, vdd=0.5))
+        assert margin == pytest.approx(-0.05)
+        assert pair[0].startswith("x1." if n1 > n4 else "x2.")
+
+
+def test_junction_forward_bias_known_answer():
+    devices = netlist.flatten(DECK)
+    # the g5v0d10v5 body (well, n3) sits 30 mV above its source at vss
+    _, _, forward, junction = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=0.03, n4=0.1, vdd=0.5))
+    assert forward == pytest.approx(0.03)
+    assert junction[1] == "n3"
+    _, _, forward, _ = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=-0.4, n4=0.1, vdd=0.5))
+    assert forward == 0.0
+
+
+def test_scan_fails_on_missing_net_and_unknown_device():
+    devices = netlist.flatten(DECK)
+    with pytest.raises(MeasureError):
+        stress.scan(devices, waves(n1=0.1, n2=0.0, n4=0.1, vdd=0.5))
+    with pytest.raises(MeasureError):
+        netlist.flatten(DECK.replace("sky130_fd_pr__pfet_01v8", "nokit_pfet"))
+    with pytest.raises(MeasureError):
+        netlist.flatten(DECK.replace(".ends\n", ""))
+
+
+def test_instances_resolve_port_nets():
+    placed = netlist.instances(DECK, "cell")
+    assert [(d.name, d.nets[2]) for d in placed] == [("x1", "n3"), ("x2", "n3")]
+
+
+# HELD CIRCUIT
+
+CORE = """.subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref a b
+xls_inp inp g1 a b phi1 phi2 ref vaux vss g1 level_shift cs=10
+xls_inn inn g2 a b phi1 phi2 ref vaux vss g2 level_shift
++ cs=10
+xamp g1 g2 t l on op vss dl dout out vdd vddo vss opamp
+.ends vga_core
+"""
+
+
+def test_held_core_holds_every_shift_and_places_the_probe():
+    core = held.held_core(CORE, {"xls_inp": -0.8, "xls_inn": -0.79})
+    assert "vhold_xls_inp inp hold_xls_inp dc -0.800000" in core
+    assert "rhold_xls_inn hold_xls_inn g2 10meg noisy=0" in core
+    assert "dout out_amp vdd" in core
+    assert "vprobe out out_amp dc 0 ac {probe_v}" in core
+    assert "iprobe 0 out dc 0 ac {probe_i}" in core
+
+
+def test_held_core_fails_on_a_missing_read_value():
+    with pytest.raises(MeasureError):
+        held.held_core(CORE, {"xls_inp": -0.8})
+    with pytest.raises(MeasureError):
+        held.held_core(CORE, {"xls_inp": -0.8, "xls_inn": -0.8, "xls_tail": -0.7})
+    with pytest.raises(MeasureError):
+        held.held_core("* no core\n", {})
+
+
+def test_nodesets_at_an_instant():
+    w = {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.0, 2.0]), "i(v1)": np.array([1.0, 1.0])}
+    assert held.nodesets(w, 0.25) == ".nodeset v(a)=0.500000"
+    with pytest.raises(MeasureError):
+        held.nodesets(w, 2.0)
+
+
+def test_held_core_couples_the_virtual_ground_inside_the_block():
+    core = held.held_core(CORE, {"xls_inp": -0.8, "xls_inn": -0.79})
+    lines = core.splitlines()
+    assert lines[-1].startswith(".ends")
+    assert "cvg_drive inn vg_drive {couple}" in lines
+    assert "cout_ground out 0 {couple}" in lines
+    assert held.held_core(CORE, {"xls_inp": -0.8, "xls_inn": -0.79}, probe=False).count("couple") == 0
+
+
+def test_expand_includes(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inner.spice").write_text(".subckt inner a\n.ends\n")
+    text = netlist.expand_includes(".include cells/inner.spice\n.include /abs/kit.spice\n", str(tmp_path))
+    assert ".subckt inner a" in text and ".include /abs/kit.spice" in text
+    with pytest.raises(MeasureError):
+        netlist.expand_includes(".include cells/absent.spice\n", str(tmp_path))
