@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit
+.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit
 
 # SET-UP
 setup: tools
@@ -15,7 +15,7 @@ tools:
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 
 # BUILD
-build: logic ladder
+build: logic ladder clock
 
 # LOGIC
 # abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
@@ -40,6 +40,16 @@ build/cells/ladder.spice: cells/ladder.py
 
 ladder-commit: ladder
 	cp build/cells/ladder.spice cells/ladder.spice
+
+# REFRESH CLOCK SOURCES
+clock: build/benches/clock.spice
+
+build/benches/clock.spice: benches/clock.py
+	mkdir -p build/benches
+	$(PYTHON) benches/clock.py > $@
+
+clock-commit: clock
+	cp build/benches/clock.spice benches/clock.spice
 
 # PRESET STORAGE VOLTAGES
 preset: setup

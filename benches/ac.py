@@ -18,6 +18,8 @@ def main():
     waves = held.settle(header, cells, folder, CODES)
     shifts = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
+    devices = held.opamp_devices(cells_text)
+    storage = {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
     for index, code in enumerate(CODES):
         instant, stored, gates = held.read_state(waves, shifts, index)
@@ -29,8 +31,12 @@ def main():
             ".param probe_v=0 probe_i=0 couple=1e-18 vg_ac=0 source_ac=0",
             held.nodesets(waves, instant),
             ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
             "op",
             held.checks(gates),
+            held.operating_report(gates, devices) if index == 0 else "",
+            "\n".join(f"let storage_{name} = {cap}\necho \"storage_{name} = $&storage_{name}\"" for name, cap in storage.items()) if index == 0 else "",
             "let iq2 = -i(vvddo)",
             "echo \"iq2 = $&iq2\"",
             "alterparam probe_v=1",
@@ -67,8 +73,15 @@ def main():
                  ("text", control)]
         transcript = deck.run(folder, f"ac_{code}", deck.compose(f"cattail-vga held AC, code {code}", parts),
                               outputs=["probe_v.txt", "probe_i.txt", "closed.txt"])
-        read = deck.values(transcript, held.check_names(gates) + ["iq2", "cvg"])
+        report = held.operating_names(gates, devices) + [f"storage_{name}" for name in storage] if index == 0 else []
+        read = deck.values(transcript, held.check_names(gates) + ["iq2", "cvg"] + report)
         held.judge(read, gates, vaux, code)
+        if index == 0:
+            # OPERATING POINT
+            for name in held.operating_names(gates, devices):
+                print(f"{name} = {read[name]:.4f}")
+            for name in storage:
+                print(f"storage_pf_{name} = {read[f'storage_{name}'] * 1e12:.3f}")
         first = wavefile.read_wrdata(os.path.join(folder, "probe_v.txt"))
         second = wavefile.read_wrdata(os.path.join(folder, "probe_i.txt"))
         frequency = first["frequency"]

@@ -1,7 +1,13 @@
+* SIMULATOR
+* The kit's flip-flops land in wrong states when the time step is ruled by the analog
+* nodes, so the charge tolerance is cut to where their own nodes' charge counts, with Gear
+* integration, a femtofarad on every node and the stepped clock edges of clock.spice.
+* The femtofarad is far below the wire loads already estimated.
+.option method=gear cshunt=1e-15 chgtol=1e-16
+
 * REFRESH CLOCK
 * 8 us period, phi1 high 4.5 us, phi2 high 2.5 us, 0.5 us gaps, 20 ns edges, 1 kOhm source.
-vphi1 phi1_drive 0 pulse(0 {vaux} {clock_start+0.5u} 20n 20n 4.48u 8u)
-vphi2 phi2_drive 0 pulse(0 {vaux} {clock_start+5.5u} 20n 20n 2.48u 8u)
+.include benches/clock.spice
 rphi1 phi1_drive phi1 1k
 rphi2 phi2_drive phi2 1k
 

@@ -38,17 +38,20 @@ def main():
     instant, stored, gates = held.read_state(waves, shifts, 0)
     held_cells = os.path.join(folder, "held_noise.spice")
     with open(held_cells, "w") as handle:
-        handle.write(held.replace_core(cells_text, held.held_core(cells_text, stored, probe=False)))
+        core = held.replace_core(cells_text, held.held_core(cells_text, stored, probe=False))
+        handle.write(held.held_logic(core, held.logic_levels(waves, instant)))
     capacitance_lines = []
     for name, caps in capacitors.items():
         for index, cap in enumerate(caps):
             capacitance_lines += [f"let cap_{name}_{index} = {cap}", f'echo "cap_{name}_{index} = $&cap_{name}_{index}"']
     control = "\n".join([
         held.held_stimulus(CODE),
-        ".param source_ac=0",
+        ".param source_ac=1",
         ".option sparse",
         held.nodesets(waves, instant),
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "op",
         held.checks(gates),
         "\n".join(capacitance_lines),

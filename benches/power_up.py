@@ -21,9 +21,11 @@ OVERLOAD_START = TONE_START + 100e-6
 OVERLOAD_STOP = OVERLOAD_START + 200e-6
 STOP = OVERLOAD_STOP + 60e-6
 SKEW = 100e-9
+QUIET_PHASE = 4.0e-6
 STORED_TOLERANCE = 2e-3
 OUTPUT_TOLERANCE = 5e-3
 SHIFTS = ["ls_inp", "ls_inn", "ls_tail", "ls_load", "ls_on", "ls_op"]
+LOGIC_PREFIX = "xvga.xctrl."
 
 
 def phi1_edge_after(time):
@@ -59,6 +61,12 @@ def stimulus():
         "write power_up.raw",
         ".endc",
     ])
+
+
+def quiet_after(time):
+    """The first instant at or after time late in phi1, when every storage capacitor is isolated."""
+    periods = np.ceil((time - CLOCK_START - QUIET_PHASE) / PERIOD)
+    return CLOCK_START + QUIET_PHASE + periods * PERIOD
 
 
 def period_means(time, wave, start, stop):
@@ -129,7 +137,8 @@ def main():
     for name in SHIFTS:
         shift = shifts[f"x{name}"]
         stored = node(shift.nets[0]) - node(shift.nets[1])
-        change = np.interp(OVERLOAD_STOP, time, stored) - np.interp(OVERLOAD_START, time, stored)
+        change = (np.interp(quiet_after(OVERLOAD_STOP), time, stored)
+                  - np.interp(quiet_after(OVERLOAD_START), time, stored))
         print(f"overload_{name}_mv = {change * 1e3:.3f}")
         worst = max(worst, abs(change))
     print(f"overload_shift_mv = {worst * 1e3:.3f}")
@@ -139,6 +148,16 @@ def main():
     print(f"rating_margin_v = {margin:.4f}")
     print(f"forward_mv = {forward * 1e3:.2f}")
     print(f"# least headroom {pair}, largest forward bias {junction}", file=sys.stderr)
+
+    # The same scan without the kit's standard cells, whose stack nodes are pushed
+    # past the rails by their own gates' coupling, shows where the analog blocks stand.
+    analog = [d for d in devices if not d.name.startswith(LOGIC_PREFIX)]
+    if len(analog) == len(devices):
+        raise MeasureError(f"no device under {LOGIC_PREFIX} in the netlist")
+    margin, pair, forward, junction = stress.scan(analog, waves)
+    print(f"rating_margin_analog_v = {margin:.4f}")
+    print(f"forward_analog_mv = {forward * 1e3:.2f}")
+    print(f"# analog blocks: least headroom {pair}, largest forward bias {junction}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -41,16 +41,35 @@ xcd3 gate_s3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bottom plate on vss
 * Each gate below ground is driven through a coupling capacitor and clamped to
 * the well by a cross-coupled pair, so an off switch stays at Vgs near zero
 * however far the gate node moves.
-xca2 gate_s2 en1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_ca2 en1 vss {12.6e-18*36+41e-18*24}
-xcb2 clamp_s2 en1_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_cb2 en1_b vss {12.6e-18*36+41e-18*24}
+* The switch's drive and its clamp's drive never overlap. A clamp node that rose
+* while its switch gate was still high would push its coupling charge through the
+* pair into the well, which is the gate node itself.
+xno2apa no2a_mid en1_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2apb drive_s2 release_s2 no2a_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2ana drive_s2 en1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2anb drive_s2 release_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2bpa no2b_mid en1 vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2bpb release_s2 drive_s2 no2b_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2bna release_s2 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2bnb release_s2 drive_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno4apa no4a_mid en2_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno4apb drive_s4 release_s4 no4a_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno4ana drive_s4 en2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno4anb drive_s4 release_s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno4bpa no4b_mid en2 vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno4bpb release_s4 drive_s4 no4b_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno4bna release_s4 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno4bnb release_s4 drive_s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xca2 gate_s2 drive_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_ca2 drive_s2 vss {12.6e-18*36+41e-18*24}
+xcb2 clamp_s2 release_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_cb2 release_s2 vss {12.6e-18*36+41e-18*24}
 xk2a gate_s2 clamp_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk2b clamp_s2 gate_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xca4 gate_s4 en2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_ca4 en2 vss {12.6e-18*36+41e-18*24}
-xcb4 clamp_s4 en2_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_cb4 en2_b vss {12.6e-18*36+41e-18*24}
+xca4 gate_s4 drive_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_ca4 drive_s4 vss {12.6e-18*36+41e-18*24}
+xcb4 clamp_s4 release_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cp_cb4 release_s4 vss {12.6e-18*36+41e-18*24}
 xk4a gate_s4 clamp_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4b clamp_s4 gate_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -117,3 +117,51 @@ First review
      - A shift of 0.75 VT or more on ls_on and ls_op, output devices near an
        inversion coefficient of 1.
      - The ``iq2`` rows and the two ratio goals.
+
+Second review
+-------------
+
+The second review read the plan and the specification again and worked three
+cases through them. Each held for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The refresh switches below ground were driven between vss and vaux, so
+       an off switch on ls_op saw Vgs of +0.5 V. A clip that pulls the gate
+       node to -0.75 V brings that near the threshold of nfet_g5v0d10v5, and
+       the leak drains the shift within a 25 us clip.
+     - serious
+     - Each switch below ground is driven through a coupling capacitor and
+       clamped to its own p-well, so an off switch sits at Vgs near zero
+       wherever its node goes. The clamp and switch drives come from a
+       non-overlapping pair.
+     - ``power_up`` clips the output both ways at every corner and holds the
+       project's row ``overload_shift`` (2 mV).
+   * - S2
+     - At 18 dB an input offset reaches the output times 9. The planned 6 mV
+       of offset moves the output 54 mV, which at ss_cold leaves the trough
+       of a 0.27 V swing 36 mV from ground, and THD falls to about -35 dB.
+       The thd row runs without offset, so it cannot see this.
+     - serious
+     - The offset budget is 1.5 mV at 3 sigma.
+     - The project's row ``thd_offset`` runs the 18 dB THD bench at ss_cold
+       with 1.5 mV of input offset in each sign and holds -50 dB.
+   * - S3
+     - The plan set no rail order. With vdd up first and the storage
+       capacitors empty, the input-pair gate nodes and their p-wells sit at
+       0.25 V against a replica output at 0 V, a forward bias of 0.25 V for
+       several refresh periods.
+     - serious
+     - vaux and the refresh clock run for 20 periods before vdd and the
+       input rise, as the datasheet states, and start-up is counted from
+       vaux.
+     - ``power_up`` uses that order and scans every junction over the whole
+       run.

@@ -23,3 +23,61 @@ floating. The plate drifted, and when its code was taken it dumped its charge
 into the virtual ground, a kick of -65 mV in an open-loop test. An unselected
 capacitor is now shorted to ``out`` by a switch driven from the inverted tap,
 which cut the kick to 5 to 11 mV without loading the ladder.
+
+Isolated-well diodes without current
+------------------------------------
+
+The first runs of a level shift with the kit's ``pw2dn`` and ``ps2dn``
+diodes, whose area was given in um2, showed no anode current in ngspice 45.
+The refresh stalled and the whole-circuit transient aborted. The diodes now
+take their area and perimeter in m2 and m, which gives the right DC current
+but drops their junction charge, so a 39 fF capacitor from each p-well to vaux
+stands in for the p-well to deep n-well capacitance.
+
+Flip-flops changing state in the whole-circuit run
+--------------------------------------------------
+
+In the first whole-circuit transients the kit's flip-flops in ``vga_ctrl``
+changed state at phi1 edges with their inputs steady. At tt the 0 dB tap
+opened for a period now and then. At ff_hot every flip-flop flipped at once
+several times in 100 us, which opened the loop and railed the output. The
+same netlist alone, with the same clock, kept its state at every corner, so
+the fault lies in the simulation. In the whole circuit a single Newton step
+across the internal clock edge landed the latches in the other state, with
+the clock, reset and data inputs clean. Tighter tolerances
+(``reltol=1e-4`` or ``trtol=1``) made it rarer at twice the run time but did
+not end it, and neither did 1 fF on every node (``cshunt``) with the clock
+edges written as five steps of 4 ns, each a breakpoint. Gear integration on
+top of those kept the state in an 800 us run at ff_hot, but the gain-code
+steps of ``power_up`` still showed a tap pattern of one period that the RTL
+never makes. The same steps on ``vga_ctrl`` alone reproduced it, with a
+flip-flop changing state while its clock, data and reset were steady. The
+charge tolerance of the time-step control was the cause. At its default of
+10 fC it is larger than the whole charge of a flip-flop's internal node, so
+nothing held the step down across the logic's own transitions. With
+``chgtol=1e-16`` the logic alone followed the RTL's tap sequence exactly
+(Icarus on ``vga_ctrl.sv`` with the same bit edges). The tighter tolerance
+roughly halves the speed of a whole-circuit run. The benches use all four
+measures, and the preset runs at tt, ss_cold and ff_hot fail if a tap or
+``ref`` leaves its reset level.
+
+Clamp charge pushed into the gate nodes
+---------------------------------------
+
+Each switch below ground is driven through a coupling capacitor and clamped
+to its p-well, which is the gate node it serves. The switch drive and the
+clamp drive came from one inverter and its input, so at the end of phi2 the
+clamp node rose while the switch gate was still high. The clamp pair then
+pushed its coupling charge into the well. The virtual ground and the
+inverting input gate jumped 40 mV together at every phase edge, the output
+kicked by up to 90 mV, and THD at 18 dB came out at -27.5 dB at tt. The two
+drives now come from a pair of cross-coupled NOR gates, so they never
+overlap. In a 100 us run at tt from the preset, the ripple on the virtual
+ground over one refresh period fell from 125 mV to 18 mV peak to peak.
+
+Preset read in a kick
+---------------------
+
+The first preset of the storage gates was read 0.25 us after the end of phi2,
+inside the kick of that edge, so the two input gates differed by 14 mV. The
+preset is now read late in phi1, when the loop has settled.

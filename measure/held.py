@@ -205,3 +205,60 @@ def judge(read, gates, vaux, code, tolerance=1e-3, share=0.1):
 
 def check_names(gates):
     return [f"gate_{n}" for n in gates] + [f"logic_{o}" for o in LOGIC_OUTPUTS]
+
+
+# OPERATING POINT REPORT
+
+def opamp_devices(cells_text, path="xvga.xcore.xop"):
+    """ngspice names of the op-amp's transistors, keyed by their instance names."""
+    block = subckt_block(netlist.expand_includes(cells_text, deck.ROOT), "opamp")
+    devices = {}
+    for line in netlist.logical_lines(block)[1:]:
+        tokens = line.split()
+        model = [t for t in tokens[1:] if "=" not in t][-1].lower()
+        if tokens[0].lower().startswith("x") and re.fullmatch(r"sky130_fd_pr__[np]fet_01v8", model):
+            devices[tokens[0].lower()] = f"@m.{path}.{tokens[0].lower()}.m{model}"
+    if not devices:
+        raise MeasureError("the op-amp holds no transistor")
+    return devices
+
+
+def operating_report(gates, devices):
+    """Control lines printing each gate voltage and each transistor's Vds - Vdsat in mV."""
+    lines = []
+    for name, (net, _) in gates.items():
+        lines += [f"let op_{name}_v = v({net})", f'echo "op_{name}_v = $&op_{name}_v"']
+    for name, device in devices.items():
+        lines += [f"let headroom_{name}_mv = (abs({device}[vds]) - abs({device}[vdsat])) * 1e3",
+                  f'echo "headroom_{name}_mv = $&headroom_{name}_mv"']
+    return "\n".join(lines)
+
+
+def operating_names(gates, devices):
+    return [f"op_{n}_v" for n in gates] + [f"headroom_{n}_mv" for n in devices]
+
+
+def held_logic(cells_text, levels):
+    """vga_ctrl replaced by DC sources at its read output levels.
+
+    ngspice's .noise gives a wrong transfer, by a factor near a thousand at 18 dB,
+    whenever the kit's standard cells are in the netlist, so the noise deck holds the
+    logic's outputs, which stay still in the held state, at the levels read from the
+    settling run."""
+    block = subckt_block(cells_text, "vga_ctrl")
+    ports = netlist.logical_lines(block)[0].split()[2:]
+    if "vss" not in ports:
+        raise MeasureError("vga_ctrl has no vss port")
+    lines = [" ".join([".subckt", "vga_ctrl"] + ports)]
+    for output in LOGIC_OUTPUTS:
+        if output not in ports:
+            raise MeasureError(f"vga_ctrl has no output {output}")
+        lines.append(f"vheld_{output} {output} vss dc {levels[output]:.6f}")
+    lines.append(".ends vga_ctrl")
+    return cells_text.replace(block, "\n".join(lines))
+
+
+def logic_levels(waves, instant):
+    """Each logic output's voltage at one instant of the settling run."""
+    time = waves["time"]
+    return {output: float(np.interp(instant, time, waves[f"v(xvga.{output})"])) for output in LOGIC_OUTPUTS}

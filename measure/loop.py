@@ -9,14 +9,14 @@ def tian(voltage_1, current_1, voltage_2, current_2):
     The probe's voltage source has its plus node on the load side (y) and its
     minus node on the amplifier side; the current source pushes into y.
     Run 1 drives the voltage source, run 2 the current source. Each run gives
-    v(y) and the current i(probe) that ngspice reports for the voltage source."""
+    v(y) and the current i(probe) that ngspice reports for the voltage source,
+    which flows from its plus node through it to the amplifier side."""
     v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (voltage_1, current_1, voltage_2, current_2))
     if not (v1.shape == i1.shape == v2.shape == i2.shape) or v1.size < 2:
         raise MeasureError("probe runs differ in length or are empty")
     if not all(np.all(np.isfinite(x)) for x in (v1, i1, v2, i2)):
         raise MeasureError("probe run holds a value that is not finite")
-    into_1, into_2 = -i1, -i2
-    return -1 / (1 - 1 / (2 * (into_1 * v2 - v1 * into_2) + v1 + into_2))
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
 def crossover(frequency, gain):

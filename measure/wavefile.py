@@ -13,6 +13,12 @@ def read_wrdata(path):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if len(header) < 2:
         raise MeasureError(f"{path} has no header of vector names")
+    for name in header:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasureError(f"{path} starts with numbers, not vector names (set wr_vecnames)")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:

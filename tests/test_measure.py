@@ -75,6 +75,13 @@ def test_wrdata_garbled_and_missing(tmp_path):
         wavefile.read_wrdata(tmp_path / "absent.txt")
 
 
+def test_wrdata_without_names(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 1e2 1 1e2 2\n 2e2 3 2e2 4\n 3e2 5 3e2 6\n")
+    with pytest.raises(MeasureError):
+        wavefile.read_wrdata(path)
+
+
 def write_raw(path, names, rows, cut=0):
     header = [
         "Title: test",
@@ -112,9 +119,10 @@ def probe_runs(frequency, a0=1000.0, p1=1e3, p2=3e6, zo=2e3, zl=50e3, beta=0.5):
     for vs, current in ((1, 0), (0, 1)):
         out = []
         for kk in k:
-            # nodes x (amplifier side), y (load side); probe plus node on y; current pushed into y
+            # nodes x (amplifier side), y (load side) and the probe's branch current i, which
+            # flows from its plus node y through it to x, as ngspice reports it; current pushed into y
             a = np.array([[-1 / zo, -kk / zo, 1], [0, 1 / zl, 1], [-1, 1, 0]], dtype=complex)
-            b = np.array([0, -current, vs], dtype=complex)
+            b = np.array([0, current, vs], dtype=complex)
             out.append(np.linalg.solve(a, b))
         out = np.array(out)
         results.append((out[:, 1], out[:, 2]))
