@@ -25,7 +25,8 @@ def main():
         instant, stored, gates = held.read_state(waves, shifts, index)
         held_cells = os.path.join(folder, f"held_{code}.spice")
         with open(held_cells, "w") as handle:
-            handle.write(held.replace_core(cells_text, held.held_core(cells_text, stored)))
+            core = held.replace_core(cells_text, held.held_core(cells_text, stored))
+            handle.write(held.held_logic(core, held.logic_levels(waves, instant)))
         control = "\n".join([
             held.held_stimulus(code),
             ".param probe_v=0 probe_i=0 couple=1e-18 vg_ac=0 source_ac=0",

@@ -7,8 +7,9 @@ sys.path.insert(0, os.getcwd())
 from measure import spectrum, wavefile  # noqa: E402
 
 # WINDOWS
-# Two tone periods per code, in code order 0, 6, 12 and 18 dB.
-WINDOWS = [(160e-6, 288e-6), (336e-6, 464e-6), (512e-6, 640e-6), (688e-6, 816e-6)]
+# One tone period per code, in code order 0, 6, 12 and 18 dB.
+WINDOWS = [(96e-6, 160e-6), (224e-6, 288e-6), (352e-6, 416e-6), (480e-6, 544e-6)]
+TONE_BIN = 1
 RATIOS = [1, 2, 4, 8]
 POINTS = 4000
 
@@ -19,8 +20,8 @@ def main():
     for code, ((start, stop), ratio) in enumerate(zip(WINDOWS, RATIOS)):
         out = spectrum.resample(time, waves["v(out)"], start, stop, POINTS)
         source = spectrum.resample(time, waves["v(source)"], start, stop, POINTS)
-        out_bin = np.fft.rfft(out)[2]
-        source_bin = np.fft.rfft(source)[2]
+        out_bin = np.fft.rfft(out)[TONE_BIN]
+        source_bin = np.fft.rfft(source)[TONE_BIN]
         phase = np.degrees(np.angle(out_bin / source_bin))
         if abs(abs(phase) - 180) > 30:
             raise spectrum.MeasureError(f"code {code}: output is not inverted (phase {phase:.1f} deg)")

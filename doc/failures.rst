@@ -81,3 +81,48 @@ Preset read in a kick
 The first preset of the storage gates was read 0.25 us after the end of phi2,
 inside the kick of that edge, so the two input gates differed by 14 mV. The
 preset is now read late in phi1, when the loop has settled.
+
+Tian probe read with the wrong current sign
+-------------------------------------------
+
+The first ``ac`` run gave a loop gain of 0.5 at 180 degrees at every
+frequency. The reduction took the probe current as flowing into the load
+side, while ngspice reports a voltage source's current as flowing from its
+plus node through the source. The test circuit in ``tests/test_measure.py``
+had been written with the same wrong convention, so it passed. The test now
+solves its probe circuit with ngspice's convention and pushes its current
+into the load side as the bench does. The reduction uses the reported current
+as it is, and the typical run gives 55.7 degrees at the 0 dB code.
+
+Noise transfer wrong with the kit's standard cells
+--------------------------------------------------
+
+The first ``noise`` run gave 475 uVrms. Its transfer from the source to the
+output was 0.0012 where an AC run of the same held circuit gave 7.9. The
+output noise was a few nV/rtHz and held no trace of the ladder or the input
+pair. We cut the netlist down step by step. With the storage capacitors
+ideal the fault stayed, and with ``vga_ctrl`` replaced by DC sources on its
+outputs it went, so ngspice's noise analysis goes wrong when the kit's
+standard cells are in the netlist. In the held state the logic does not move,
+so the noise deck now holds its outputs with sources at the levels read from
+the settling run, and the run gives 49.3 uVrms.
+
+Virtual-ground capacitance three times the plan
+-----------------------------------------------
+
+The lead capacitors were sized for 0.12 pF at the virtual ground. The ``ac``
+bench read 0.46 pF at the 0 dB code, of which 0.12 pF is that code's own lead
+capacitor, so vg itself carries about 0.34 pF in the schematic. The lead
+capacitors are now sized for 0.34 pF.
+
+Input-pair well below ground while vdd is off
+---------------------------------------------
+
+With vaux and the clock running before vdd, as the power-up order requires,
+the refresh stores its shifts while the op-amp has no supply. The gate nodes
+go below ground, the input pair conducts, and the tail node, which is also
+the pair's n-well, is pulled to -0.26 V. The well to substrate junction is
+then forward-biased by up to 0.26 V for the 160 us before vdd rises, and the
+drain of M2 by 0.40 V against it. Bringing vdd up first instead forward-biases
+the input switches' p-wells, as the second review found. This is not fixed
+yet, and the junction row stands in the pending list.

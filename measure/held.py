@@ -193,14 +193,18 @@ def checks(gates):
 
 
 def judge(read, gates, vaux, code, tolerance=1e-3, share=0.1):
-    """Fail where a held gate left its read value or a logic output sits between the rails."""
+    """Fail where a held gate left its read value, or a logic output is not at the rail that
+    the held state at this code needs: its own tap closed, the others open, ref low."""
     for name in gates:
         if abs(read[f"gate_{name}"]) > tolerance:
             raise MeasureError(f"code {code}: held gate {name} is {read[f'gate_{name}'] * 1e3:.2f} mV from its read value")
     for output in LOGIC_OUTPUTS:
         level = read[f"logic_{output}"]
-        if not (level < share * vaux or level > (1 - share) * vaux):
-            raise MeasureError(f"code {code}: logic output {output} sits at {level:.3f} V, between the rails")
+        high = output == f"tap{code}"
+        if high and not level > (1 - share) * vaux:
+            raise MeasureError(f"code {code}: logic output {output} sits at {level:.3f} V, not at vaux")
+        if not high and not level < share * vaux:
+            raise MeasureError(f"code {code}: logic output {output} sits at {level:.3f} V, not at vss")
 
 
 def check_names(gates):
@@ -242,9 +246,10 @@ def held_logic(cells_text, levels):
     """vga_ctrl replaced by DC sources at its read output levels.
 
     ngspice's .noise gives a wrong transfer, by a factor near a thousand at 18 dB,
-    whenever the kit's standard cells are in the netlist, so the noise deck holds the
-    logic's outputs, which stay still in the held state, at the levels read from the
-    settling run."""
+    whenever the kit's standard cells are in the netlist, and the held operating point
+    can find the flip-flops in other states than the settling run left them in. The
+    logic's outputs stay still in the held state, so both held decks drive them with
+    sources at the levels read from the settling run."""
     block = subckt_block(cells_text, "vga_ctrl")
     ports = netlist.logical_lines(block)[0].split()[2:]
     if "vss" not in ports:

@@ -1,0 +1,67 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import deck, spectrum  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import thd  # noqa: E402
+
+# OFFSET
+# An op-amp input offset of 1.5 mV moves the output as 9/8 of it does at the source,
+# so the source's DC is moved by 1.6875 mV in each sign, the two runs side by side.
+SHIFT = 1.6875e-3
+SIGNS = {"plus": 1, "minus": -1}
+
+
+def stimulus(shift):
+    return "\n".join([
+        ".param clock_start=0",
+        "vsource tone 0 dc {vdd/2} sin({vdd/2} {0.3*vdd/8} 10k 0 0 0)",
+        f"voffset source tone dc {shift:.6g}",
+        "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
+        "vhold hold_drive 0 dc 0",
+        "vg1 g1_drive 0 dc {vaux}",
+        "vg0 g0_drive 0 dc {vaux}",
+        ".option num_threads=1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(out)",
+        f"tran 20n {thd.STOP:.9g} 0 50n",
+        "wrdata thd.txt v(out)",
+        ".endc",
+    ])
+
+
+def simulate(header, cells, folder, name, sign):
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice")),
+             ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
+             ("include", deck.project("benches/preset.spice")), ("text", stimulus(sign * SHIFT))]
+    text = deck.compose(f"cattail-vga THD at 18 dB with the input offset budget, {name}", parts)
+    deck.run(sub, "thd_offset", text, outputs=["thd.txt"])
+    return os.path.join(sub, "thd.txt")
+
+
+def main():
+    header, cells, folder = deck.environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vaux = float(os.environ["SIGNOFF_VAUX"])
+    with ThreadPoolExecutor(max_workers=len(SIGNS)) as pool:
+        waves = {name: pool.submit(simulate, header, cells, folder, name, sign) for name, sign in SIGNS.items()}
+        paths = {name: future.result() for name, future in waves.items()}
+    for name, path in paths.items():
+        result = thd.analyse(path, vdd, vaux, power=False)
+        print(f"thd_db_{name} = {result['thd_db']:.3f}")
+        print(f"thd_db = {result['thd_db']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spectrum.MeasureError, KeyError, OSError) as error:
+        print(f"thd_offset: {error}", file=sys.stderr)
+        sys.exit(1)
