@@ -73,3 +73,118 @@ vaux and the refresh clock must run for 20 refresh periods (160 us) before
 vdd and the input rise. Start-up is counted from the start of vaux. The
 results table gives the time for the storage voltages and the output to settle
 from empty capacitors.
+
+Results
+-------
+
+The figures come from the CI run of ``signoff run signoff/vga.toml`` on a
+clean clone of commit 5c04a1f, all from the schematic. Where a row runs at the three corners
+the worst corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Quantity
+     - Limit
+     - tt
+     - Worst corner
+     - Status
+   * - Gain error, any code
+     - 0.2 dB at tt, 0.5 dB
+     - 0.139 dB
+     - 0.167 dB (ff_hot)
+     - met
+   * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
+     - -50 dB
+     - -57.6 dB
+     - -51.0 dB (ff_hot)
+     - met
+   * - THD with 1.5 mV input offset
+     - -50 dB
+     - not run
+     - -52.5 dB (ss_cold)
+     - met
+   * - Closed-loop bandwidth, 18 dB
+     - 200 kHz
+     - 389 kHz
+     - 272 kHz (ss_cold)
+     - met
+   * - Phase margin, every code, held
+     - 55 deg
+     - 70.8 deg
+     - 68.5 deg (ss_cold)
+     - met
+   * - Power, vdd and vaux
+     - 30 uW
+     - 12.0 uW
+     - not run
+     - met
+   * - Input offset, 3 sigma, 30 samples
+     - 15 mV
+     - 10.9 mV
+     - not run
+     - met
+   * - Input noise, 20 Hz to 20 kHz, estimate
+     - 50 uVrms
+     - 49.3 uVrms
+     - not run
+     - met
+   * - Second-stage current at 0.5 V
+     - 0.5 to 2 of typical
+     - 10.6 uA
+     - 7.96 to 14.6 uA
+     - met
+   * - Start-up from empty capacitors
+     - 1000 us
+     - 788 us
+     - 892 us (ss_cold)
+     - met
+   * - Stored-voltage change across a clip
+     - 2 mV
+     - 2.45 mV
+     - 4.05 mV (ff_hot)
+     - missed
+   * - Least headroom to a device rating
+     - 0 V
+     - -0.29 V
+     - -0.33 V (ff_hot)
+     - missed
+   * - Largest junction forward bias
+     - 25 mV
+     - 492 mV
+     - 492 mV (tt)
+     - missed
+   * - Refresh spur
+     - -60 dBc (stretch)
+     - -39.9 dBc
+     - -37.8 dBc (ss_cold)
+     - missed
+
+Supporting figures
+------------------
+
+The noise estimate is 37.3 uVrms from ``.noise`` of the held circuit at
+18 dB plus 32.3 uVrms of sampled kT/C from the two 10 pF input storage
+capacitors, summed in power. The virtual-ground capacitance read by ``ac``
+at the 0 dB code, with that code's lead capacitor, is 0.61 to 0.73 pF over
+the corners. At ss_cold the tail device M5 keeps only 6 mV of Vds - Vdsat,
+against 24 mV at tt, and the second-stage current in the held circuit is
+5.5 uA at ss_cold (0.45 V) and 19.3 uA at ff_hot (0.55 V). The 4.5 pF storage
+capacitors read 4.01 pF at ff_hot, where the MIM capacitance is low, and the
+10 pF ones 8.91 pF. Without the kit's standard
+cells, the least rating headroom in ``power_up`` is +0.064 V at tt and
+-0.020 V at ff_hot, and the largest forward bias is 398 mV at tt.
+
+Open items
+----------
+
+The rows that are still missed stand in the pending list with their figures.
+The worst device-rating pair and the largest forward bias both lie inside
+the kit's standard cells of ``vga_ctrl``, whose internal stack nodes are
+coupled past the rails at clock edges. Without those cells the analog blocks
+keep a positive rating margin, but the input pair's n-well is still
+forward-biased while vaux runs before vdd. The clip in ``power_up`` still
+moves the stored voltage of ls_op by more than the 2 mV that the project
+allows. The measured input offset is well inside the specification's 15 mV
+but above the 1.5 mV that THD at ss_cold with the worst offset allows.

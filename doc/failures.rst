@@ -75,6 +75,18 @@ drives now come from a pair of cross-coupled NOR gates, so they never
 overlap. In a 100 us run at tt from the preset, the ripple on the virtual
 ground over one refresh period fell from 125 mV to 18 mV peak to peak.
 
+Held logic in a wrong state
+---------------------------
+
+In the first whole run of the configuration, ``ac`` failed at ss_cold and ff_hot because a
+held gate sat 272 mV and 490 mV from its read value. The held operating
+point had found the flip-flops with every tap open and ``ref`` high, so the
+loop was open, although the settling run had left the right code. The check
+only asked that each logic output sit near a rail. The AC deck now holds the
+logic outputs with sources at their read levels, as the noise deck does, and
+the check asks for the code's own tap closed, the others open and ``ref``
+low.
+
 Preset read in a kick
 ---------------------
 
@@ -92,7 +104,8 @@ plus node through the source. The test circuit in ``tests/test_measure.py``
 had been written with the same wrong convention, so it passed. The test now
 solves its probe circuit with ngspice's convention and pushes its current
 into the load side as the bench does. The reduction uses the reported current
-as it is, and the typical run gives 55.7 degrees at the 0 dB code.
+as it is. The typical run then gave 55.7 degrees at the 0 dB code, before the
+lead capacitors were resized (see below).
 
 Noise transfer wrong with the kit's standard cells
 --------------------------------------------------
@@ -105,7 +118,7 @@ ideal the fault stayed, and with ``vga_ctrl`` replaced by DC sources on its
 outputs it went, so ngspice's noise analysis goes wrong when the kit's
 standard cells are in the netlist. In the held state the logic does not move,
 so the noise deck now holds its outputs with sources at the levels read from
-the settling run, and the run gives 49.3 uVrms.
+the settling run. The CI run gives 49.3 uVrms at tt.
 
 Virtual-ground capacitance three times the plan
 -----------------------------------------------
@@ -113,7 +126,8 @@ Virtual-ground capacitance three times the plan
 The lead capacitors were sized for 0.12 pF at the virtual ground. The ``ac``
 bench read 0.46 pF at the 0 dB code, of which 0.12 pF is that code's own lead
 capacitor, so vg itself carries about 0.34 pF in the schematic. The lead
-capacitors are now sized for 0.34 pF.
+capacitors are now sized for 0.34 pF, and the phase margin at the 0 dB code
+rose from 55.7 to 70.8 degrees at tt in the CI run.
 
 Input-pair well below ground while vdd is off
 ---------------------------------------------
@@ -126,3 +140,22 @@ then forward-biased by up to 0.26 V for the 160 us before vdd rises, and the
 drain of M2 by 0.40 V against it. Bringing vdd up first instead forward-biases
 the input switches' p-wells, as the second review found. This is not fixed
 yet, and the junction row stands in the pending list.
+
+Code steps closer than the code latency
+---------------------------------------
+
+``power_up`` first stepped the gain code every five refresh periods. A code
+reaches the taps five periods after its bits move (two synchroniser stages,
+two equal samples and the make-before-break period), so the old tap was
+still closed when the measurement window of the next step began, and the
+code-skew row read 4.5 to 8.9 us where the logic had done exactly what the
+RTL does. The steps are now eight periods apart.
+
+Offset run too short to settle
+------------------------------
+
+To save CI time the offset run was cut from 30 to 20 refresh periods, with
+the average taken over the last five. The 3-sigma offset of the 30 samples
+rose from 7.3 mV to 10.9 mV, so the shorter run is not fully settled from
+the preset. Both are inside the specification's 15 mV. The row now reports
+the shorter run's figure, which errs high.

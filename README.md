@@ -24,7 +24,39 @@ two-phase non-overlapping refresh clock.
  in ──► ladder (res_high_po, 90 units) ─► taps ─► gain_switch ◄┘
 ```
 
-RESULTS
+## Results
+
+Every figure here is from transistor-level simulation of the schematic, with
+junction areas and estimated wire loads, in the CI run of `signoff run
+signoff/vga.toml` (the `make test` of `.ci/run`) on a clean clone of commit
+5c04a1f, whose circuits and benches are those of this tree. The worst value over the corners tt, ss_cold and ff_hot is given
+where the row runs at more than one. Nothing is drawn or extracted yet, and
+the model does not exist yet.
+
+| row | limit | result | worst corner | status |
+|---|---|---|---|---|
+| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.139 dB | tt, 18 dB code | met |
+| gain error, every corner | at most 0.5 dB | 0.167 dB | ff_hot | met |
+| start-up from empty storage capacitors | at most 1000 us | 892 us | ss_cold | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -51.0 dB (-57.6 dB at tt) | ff_hot | met |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -52.5 dB | ss_cold | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 272 kHz | ss_cold | met |
+| phase margin, every code, refresh held | at least 55 deg | 68.5 deg | ss_cold, 0 dB code | met |
+| power, typical | at most 30 uW | 12.0 uW | tt | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | 10.9 mV | tt | met |
+| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 49.3 uVrms | tt | met |
+| second-stage current ratio to typical (10.6 uA) | 0.5 to 2 | 0.75 to 1.38 | ss 0 C, ff 70 C | met |
+| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | met |
+| stored-voltage change across a clip (project row) | at most 2 mV | 4.05 mV | ff_hot | missed |
+| least headroom to a device rating | at least 0 V | -0.33 V | ff_hot | missed |
+| largest junction forward bias | at most 25 mV | 492 mV | tt | missed |
+| THD stretch, typical | at most -60 dB | -57.6 dB | tt | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -37.8 dBc | ss_cold | stretch, missed |
+| model THD against transistors | within 3 dB | not built | | pending |
+| logic bench, reset test, flow slack and routing | | not built | | pending |
+
+Rows that are not met, and the parts not built yet, stand in
+`signoff/pending` with their figures, so the verdict is `SIGNOFF OPEN`.
 
 ## Using it
 
@@ -44,7 +76,13 @@ Two commands do all the set-up on a fresh machine:
 
 While designing, one bench at one corner is `signoff sim signoff/vga.toml BENCH --corner tt`.
 After a change to the op-amp or a level shift, `make preset` rewrites the
-storage voltages that the benches start from.
+storage voltages that the benches start from at tt, ss_cold and ff_hot
+(about ten minutes).
+
+`.ci/run` on a clean clone took 48 minutes on 8 cores, of which the benches
+took 40 and the planted fault 8. This is over the 30 minutes that CI aims at.
+The flip-flop tolerances in the benches roughly halve the simulator's speed,
+and `power_up` alone runs about 20 minutes at each corner.
 
 ## Files
 
