@@ -19,7 +19,6 @@ SNAPSHOT = STOP - PERIOD + 4.0e-6
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RESET_DONE = 2e-6
 CELLS = re.compile(r'^cells = \[(.*?)\]', re.M)
-LEVELS = {"tt": "tt", "ss": "ss", "ff": "ff"}
 
 
 def cells():
