@@ -4,6 +4,8 @@
 * integration, a femtofarad on every node and the stepped clock edges of clock.spice.
 * The femtofarad is far below the wire loads already estimated.
 .option method=gear cshunt=1e-15 chgtol=1e-16
+* KLU takes about 30% less time than the default solver on this netlist.
+.option klu
 
 * REFRESH CLOCK
 * 8 us period, phi1 high 4.5 us, phi2 high 2.5 us, 0.5 us gaps, 20 ns edges, 1 kOhm source.

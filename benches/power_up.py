@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -8,66 +9,95 @@ from measure import deck, netlist, stress, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 # SEQUENCE
-# vaux and the refresh clock run 20 periods before vdd and the input rise.
-# Every time is counted from the start of the vaux ramp.
+# Two runs go side by side. The start-up run begins with the storage capacitors discharged
+# and the code at 0 dB. The step run begins from the preset storage voltages with the rails
+# up, steps the code and then clips the output both ways.
 PERIOD = 8e-6
-CLOCK_START = 20e-6
-VDD_START = CLOCK_START + 20 * PERIOD
-SETTLED = 1000e-6
-FINAL_WINDOW = 10 * PERIOD
-# A code reaches the taps five periods after its bits move, so the steps are eight apart.
-CODE_STEPS = [SETTLED, SETTLED + 8 * PERIOD, SETTLED + 16 * PERIOD]
-TONE_START = SETTLED + 24 * PERIOD
-OVERLOAD_START = TONE_START + 100e-6
-OVERLOAD_STOP = OVERLOAD_START + 200e-6
-STOP = OVERLOAD_STOP + 60e-6
-SKEW = 100e-9
 QUIET_PHASE = 4.0e-6
 STORED_TOLERANCE = 2e-3
 OUTPUT_TOLERANCE = 5e-3
 SHIFTS = ["ls_inp", "ls_inn", "ls_tail", "ls_load", "ls_on", "ls_op"]
 LOGIC_PREFIX = "xvga.xctrl."
 
+# START-UP RUN
+# vaux and the refresh clock run 20 periods before vdd and the input rise.
+# Every time is counted from the start of the vaux ramp.
+CLOCK_START = 20e-6
+VDD_START = CLOCK_START + 20 * PERIOD
+SETTLED = 1000e-6
+FINAL_WINDOW = 10 * PERIOD
+STARTUP_STOP = SETTLED + PERIOD
 
-def phi1_edge_after(time):
-    periods = np.ceil((time - CLOCK_START - 0.5e-6) / PERIOD)
-    return CLOCK_START + 0.5e-6 + periods * PERIOD
+# STEP RUN
+# A code reaches the taps five periods after its bits move, so the steps are eight apart.
+STEP_CLOCK_START = 0.0
+CODE_STEPS = [12 * PERIOD, 20 * PERIOD, 28 * PERIOD]
+TONE_START = 36 * PERIOD
+OVERLOAD_START = TONE_START + 100e-6
+OVERLOAD_STOP = OVERLOAD_START + 200e-6
+STEP_STOP = OVERLOAD_STOP + 60e-6
+SKEW = 100e-9
+# The preset is not a state the circuit passes through, and its first refresh edges
+# forward-bias the clamps for a moment, so the step run is scanned from here on.
+# The start-up run, scanned whole, covers the way to the settled state.
+STEP_SCAN_START = 8 * PERIOD
 
 
-def stimulus():
-    edges = [phi1_edge_after(t) for t in CODE_STEPS]
-    # code 0 to 1, then 1 to 2 and 2 to 3 with the bits skewed across a phi1 edge
-    g0 = f"pwl(0 0 {edges[0]:.9g} 0 {edges[0] + 20e-9:.9g} {{vaux}} {edges[1] + SKEW:.9g} {{vaux}} {edges[1] + SKEW + 20e-9:.9g} 0 {edges[2] - SKEW:.9g} 0 {edges[2] - SKEW + 20e-9:.9g} {{vaux}})"
-    g1 = f"pwl(0 0 {edges[1] - SKEW:.9g} 0 {edges[1] - SKEW + 20e-9:.9g} {{vaux}})"
-    full = "{0.3*vdd/8}"
+def phi1_edge_after(time, clock_start):
+    periods = np.ceil((time - clock_start - 0.5e-6) / PERIOD)
+    return clock_start + 0.5e-6 + periods * PERIOD
+
+
+def control(name, stop):
+    return [
+        ".option num_threads=1",
+        ".control",
+        "set filetype=binary",
+        "save all",
+        f"tran 20n {stop:.9g} 0 100n{' uic' if name == 'startup' else ''}",
+        f"write {name}.raw",
+        ".endc",
+    ]
+
+
+def startup_stimulus():
     return "\n".join([
         f".param clock_start={CLOCK_START:.9g}",
         "vvaux vaux 0 pwl(0 0 10u {vaux})",
         f"vvdd vdd 0 pwl(0 0 {VDD_START:.9g} 0 {VDD_START + 10e-6:.9g} {{vdd}})",
         f"vvddo vddo 0 pwl(0 0 {VDD_START:.9g} 0 {VDD_START + 10e-6:.9g} {{vdd}})",
-        f"vlevel level 0 pwl(0 0 {VDD_START:.9g} 0 {VDD_START + 10e-6:.9g} {{vdd/2}})",
+        f"vsource source 0 pwl(0 0 {VDD_START:.9g} 0 {VDD_START + 10e-6:.9g} {{vdd/2}})",
+        f"vreset reset_drive 0 pwl(0 0 {CLOCK_START + 10e-6:.9g} 0 {CLOCK_START + 10.02e-6:.9g} {{vaux}})",
+        "vhold hold_drive 0 dc 0",
+        "vg1 g1_drive 0 dc 0",
+        "vg0 g0_drive 0 dc 0",
+    ] + control("startup", STARTUP_STOP))
+
+
+def step_stimulus():
+    edges = [phi1_edge_after(t, STEP_CLOCK_START) for t in CODE_STEPS]
+    # code 0 to 1, then 1 to 2 and 2 to 3 with the bits skewed across a phi1 edge
+    g0 = f"pwl(0 0 {edges[0]:.9g} 0 {edges[0] + 20e-9:.9g} {{vaux}} {edges[1] + SKEW:.9g} {{vaux}} {edges[1] + SKEW + 20e-9:.9g} 0 {edges[2] - SKEW:.9g} 0 {edges[2] - SKEW + 20e-9:.9g} {{vaux}})"
+    g1 = f"pwl(0 0 {edges[1] - SKEW:.9g} 0 {edges[1] - SKEW + 20e-9:.9g} {{vaux}})"
+    full = "{0.3*vdd/8}"
+    return "\n".join([
+        f".param clock_start={STEP_CLOCK_START:.9g}",
+        "vlevel level 0 dc {vdd/2}",
         f"vtone1 tone1 level sin(0 {full} 10k {TONE_START:.9g})",
         f"vtone2 tone2 tone1 sin(0 {{-0.3*vdd/8}} 10k {OVERLOAD_START:.9g})",
         f"vtone3 tone3 tone2 sin(0 {{0.6*vdd/8}} 10k {OVERLOAD_START:.9g})",
         f"vtone4 source tone3 sin(0 {{-0.6*vdd/8}} 10k {OVERLOAD_STOP:.9g})",
-        f"vreset reset_drive 0 pwl(0 0 {CLOCK_START + 10e-6:.9g} 0 {CLOCK_START + 10.02e-6:.9g} {{vaux}})",
+        "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
         "vhold hold_drive 0 dc 0",
         f"vg1 g1_drive 0 {g1}",
         f"vg0 g0_drive 0 {g0}",
-        ".option num_threads=1",
-        ".control",
-        "set filetype=binary",
-        "save all",
-        f"tran 20n {STOP:.9g} 0 100n uic",
-        "write power_up.raw",
-        ".endc",
-    ])
+    ] + control("step", STEP_STOP))
 
 
-def quiet_after(time):
+def quiet_after(time, clock_start):
     """The first instant at or after time late in phi1, when every storage capacitor is isolated."""
-    periods = np.ceil((time - CLOCK_START - QUIET_PHASE) / PERIOD)
-    return CLOCK_START + QUIET_PHASE + periods * PERIOD
+    periods = np.ceil((time - clock_start - QUIET_PHASE) / PERIOD)
+    return clock_start + QUIET_PHASE + periods * PERIOD
 
 
 def period_means(time, wave, start, stop):
@@ -86,38 +116,54 @@ def settle_time(time, wave, tolerance):
     return 0.0 if outside.size == 0 else float(ends[outside[-1]])
 
 
+def simulate(header, cells, folder, name, rails, stimulus):
+    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice"))]
+    if rails:
+        parts.append(("include", deck.project("benches/rails.spice")))
+    parts.append(("include", deck.project("benches/fixture.spice")))
+    if rails:
+        parts.append(("include", deck.project("benches/preset.spice")))
+    parts.append(("text", stimulus))
+    text = deck.compose(f"cattail-vga power-up bench, {name} run", parts)
+    deck.run(folder, name, text, outputs=[f"{name}.raw"])
+    return os.path.join(folder, f"{name}.raw")
+
+
+def stored_voltage(waves, shift):
+    return waves[f"v({shift.nets[0]})"] - waves[f"v({shift.nets[1]})"]
+
+
 def main():
     header, cells, folder = deck.environment()
-    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice")),
-             ("include", deck.project("benches/fixture.spice")), ("text", stimulus())]
-    text = deck.compose("cattail-vga power-up, code steps and overload", parts)
-    deck.run(folder, "power_up", text, outputs=["power_up.raw"])
-    waves = wavefile.read_raw(os.path.join(folder, "power_up.raw"))
-    time = waves["time"]
+    runs = {"startup": (False, startup_stimulus()), "step": (True, step_stimulus())}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(simulate, header, cells, folder, name, rails, stimulus)
+                   for name, (rails, stimulus) in runs.items()}
+        paths = {name: future.result() for name, future in futures.items()}
+    waves = {name: wavefile.read_raw(path) for name, path in paths.items()}
 
     flat = "\n".join(open(path).read() for path in (cells, deck.project("cells/vga.spice"),
                                                      deck.project("benches/fixture.spice")))
-    flat += "\n" + stimulus()
     devices = netlist.flatten(flat)
     shifts = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}
     missing = [name for name in SHIFTS if f"x{name}" not in shifts]
     if missing:
         raise MeasureError(f"vga_core has no level shift {', '.join(missing)}")
 
-    def node(net):
-        return np.zeros_like(time) if net == "0" else waves[f"v({net})"]
-
     # START-UP
-    latest = settle_time(time, node("out"), OUTPUT_TOLERANCE)
+    start = waves["startup"]
+    time = start["time"]
+    latest = settle_time(time, start["v(out)"], OUTPUT_TOLERANCE)
     for name in SHIFTS:
-        shift = shifts[f"x{name}"]
-        stored = node(shift.nets[0]) - node(shift.nets[1])
+        stored = stored_voltage(start, shifts[f"x{name}"])
         latest = max(latest, settle_time(time, stored, STORED_TOLERANCE))
         print(f"stored_{name}_v = {np.interp(SETTLED, time, stored):.5f}")
     print(f"startup_us = {latest * 1e6:.1f}")
 
     # CODE STEPS
-    taps = [node(f"xvga.tap{k}") > 0.5 * node("vaux") for k in range(4)]
+    step = waves["step"]
+    time = step["time"]
+    taps = [step[f"v(xvga.tap{k})"] > 0.5 * step["v(vaux)"] for k in range(4)]
     allowed = [(0, 1), (1, 2), (2, 3)]
     wrong = np.zeros_like(time, dtype=bool)
     window = (time >= CODE_STEPS[0]) & (time < TONE_START)
@@ -135,30 +181,36 @@ def main():
 
     # OVERLOAD
     worst = 0.0
+    before = quiet_after(OVERLOAD_START, STEP_CLOCK_START)
+    after = quiet_after(OVERLOAD_STOP, STEP_CLOCK_START)
     for name in SHIFTS:
-        shift = shifts[f"x{name}"]
-        stored = node(shift.nets[0]) - node(shift.nets[1])
-        change = (np.interp(quiet_after(OVERLOAD_STOP), time, stored)
-                  - np.interp(quiet_after(OVERLOAD_START), time, stored))
+        stored = stored_voltage(step, shifts[f"x{name}"])
+        change = np.interp(after, time, stored) - np.interp(before, time, stored)
         print(f"overload_{name}_mv = {change * 1e3:.3f}")
         worst = max(worst, abs(change))
     print(f"overload_shift_mv = {worst * 1e3:.3f}")
 
     # DEVICE SAFETY
-    margin, pair, forward, junction = stress.scan(devices, waves)
-    print(f"rating_margin_v = {margin:.4f}")
-    print(f"forward_mv = {forward * 1e3:.2f}")
-    print(f"# least headroom {pair}, largest forward bias {junction}", file=sys.stderr)
-
+    # Both runs are scanned, and the worst of the two is the figure.
+    first = int(np.searchsorted(step["time"], STEP_SCAN_START))
+    scanned = {"startup": start, "step": {name: wave[first:] for name, wave in step.items()}}
     # The same scan without the kit's standard cells, whose stack nodes are pushed
     # past the rails by their own gates' coupling, shows where the analog blocks stand.
     analog = [d for d in devices if not d.name.startswith(LOGIC_PREFIX)]
     if len(analog) == len(devices):
         raise MeasureError(f"no device under {LOGIC_PREFIX} in the netlist")
-    margin, pair, forward, junction = stress.scan(analog, waves)
-    print(f"rating_margin_analog_v = {margin:.4f}")
-    print(f"forward_analog_mv = {forward * 1e3:.2f}")
-    print(f"# analog blocks: least headroom {pair}, largest forward bias {junction}", file=sys.stderr)
+    for suffix, subset, label in (("", devices, "every device"), ("_analog", analog, "analog blocks")):
+        found = [(name,) + stress.scan(subset, run) for name, run in scanned.items()]
+        least = min(found, key=lambda item: item[1])
+        most = max(found, key=lambda item: item[3])
+        print(f"rating_margin{suffix}_v = {least[1]:.4f}")
+        print(f"forward{suffix}_mv = {most[3] * 1e3:.2f}")
+        print(f"# {label}: least headroom {least[2]} in the {least[0]} run, "
+              f"largest forward bias {most[4]} in the {most[0]} run", file=sys.stderr)
+
+    # The raw files of three corners take gigabytes, so they go once read.
+    for path in paths.values():
+        os.remove(path)
 
 
 if __name__ == "__main__":

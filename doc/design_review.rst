@@ -163,5 +163,5 @@ cases through them. Each held for the plan as it then stood.
      - vaux and the refresh clock run for 20 periods before vdd and the
        input rise, as the datasheet states, and start-up is counted from
        vaux.
-     - ``power_up`` uses that order and scans every junction over the whole
-       run.
+     - The start-up run of ``power_up`` uses that order and scans every
+       junction over the whole run.

@@ -159,3 +159,43 @@ the average taken over the last five. The 3-sigma offset of the 30 samples
 rose from 7.3 mV to 10.9 mV, so the shorter run is not fully settled from
 the preset. Both are inside the specification's 15 mV. The row now reports
 the shorter run's figure, which errs high.
+
+power_up failing in CI
+----------------------
+
+The CI run of the first cut ended ``SIGNOFF FAIL`` with the spec group
+failing. The part of its output that we have does not name the row, but
+``power_up`` is missing from the command benches whose figures were taken,
+so that bench failed there. It ran one transient of 1552 us at each corner,
+which took 17 minutes on the development machine, saved every node and wrote
+a raw file of 2.3 GB a corner, which it then read whole into memory. We do
+not know which of the time allowed for a run, the memory or the disk it
+crossed on the CI machine. The bench now runs two shorter transients side by
+side, the start-up from empty capacitors (1008 us) and the code steps and
+overload from the preset (648 us). It maps its raw files instead of reading
+them and deletes them once read. Every bench now uses the KLU solver, which
+took 30% less time than the default one on the same deck.
+
+Flip-flop state change in the first step of an edge
+---------------------------------------------------
+
+The first run of the code steps from the preset showed the taps at ``0101``
+for one period, where the RTL gives ``0110``. The flip-flop of code bit 0
+changed state in a step of 1.4 ns at the start of a phi1 edge, with its clock
+still low, right after a step of 91 ns. Following a long step, the error
+estimate of the time-step control saw too little of the change to reject it.
+The default solver gave the same fault, so KLU was not its cause. With the
+step before each edge held short, by a maximum step of 20 ns or by
+breakpoints 40 ns and 8 ns before each edge, the code followed the RTL. The
+clock sources now carry those two breakpoints, which add about 8% to the
+time points of a run.
+
+Preset start forward-biasing a clamp
+------------------------------------
+
+The code-step run starts from the preset storage voltages. At its first phi1
+edge the clamp of ``ls_inp`` was forward-biased by 826 mV for a moment, since
+the operating point at the preset does not leave the clamp nodes where the
+refresh keeps them. From the second edge on it stayed within 25 mV. The preset
+is not a state the circuit passes through, so that run is scanned from its
+eighth period on. The start-up run, from empty capacitors, is scanned whole.

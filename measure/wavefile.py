@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from .spectrum import MeasureError
@@ -29,16 +31,25 @@ def read_wrdata(path):
 
 
 def read_raw(path):
-    """Read an ngspice binary raw file of real vectors (a transient or an operating point)."""
+    """Read an ngspice binary raw file of real vectors (a transient or an operating point).
+
+    The values are mapped from the file, not copied, since a whole-circuit run holds gigabytes."""
+    marker_text = b"Binary:\n"
     try:
         with open(path, "rb") as handle:
-            blob = handle.read()
+            head = b""
+            while marker_text not in head:
+                chunk = handle.read(1 << 16)
+                if not chunk:
+                    break
+                head += chunk
+        size = os.path.getsize(path)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    marker = blob.find(b"Binary:\n")
+    marker = head.find(marker_text)
     if marker < 0:
         raise MeasureError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode("latin-1").splitlines()
+    header = head[:marker].decode("latin-1").splitlines()
     fields = {}
     names = []
     in_variables = False
@@ -61,8 +72,8 @@ def read_raw(path):
         raise MeasureError(f"{path} header lacks its counts") from error
     if len(names) != count:
         raise MeasureError(f"{path} lists {len(names)} of {count} variables")
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size < count * points:
+    start = marker + len(marker_text)
+    if count * points == 0 or size - start < 8 * count * points:
         raise MeasureError(f"{path} is cut short")
-    data = data[: count * points].reshape(points, count)
+    data = np.memmap(path, dtype="<f8", mode="r", offset=start, shape=(points, count))
     return {name: data[:, column] for column, name in enumerate(names)}
