@@ -77,8 +77,8 @@ from empty capacitors.
 Results
 -------
 
-The figures come from the CI run of ``signoff run signoff/vga.toml`` on a
-clean clone of commit 5c04a1f, all from the schematic. Where a row runs at the three corners
+The figures come from a run of ``.ci/run``, which calls ``signoff run
+signoff/vga.toml``, on a clean clone of commit 1602065, all from the schematic. Where a row runs at the three corners
 the worst corner is named.
 
 .. list-table::
@@ -122,7 +122,7 @@ the worst corner is named.
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - 10.9 mV
+     - 11.0 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
@@ -142,8 +142,8 @@ the worst corner is named.
      - met
    * - Stored-voltage change across a clip
      - 2 mV
-     - 2.45 mV
-     - 4.05 mV (ff_hot)
+     - 2.36 mV
+     - 4.11 mV (ff_hot)
      - missed
    * - Least headroom to a device rating
      - 0 V
@@ -174,7 +174,9 @@ against 24 mV at tt, and the second-stage current in the held circuit is
 capacitors read 4.01 pF at ff_hot, where the MIM capacitance is low, and the
 10 pF ones 8.91 pF. Without the kit's standard
 cells, the least rating headroom in ``power_up`` is +0.064 V at tt and
--0.020 V at ff_hot, and the largest forward bias is 398 mV at tt.
+-0.020 V at ff_hot, and the largest forward bias is 413 mV at ss_cold, at a
+switch of ls_load, and 398 mV at tt, at the input pair's n-well, both in the
+start-up run.
 
 Open items
 ----------

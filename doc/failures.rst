@@ -174,7 +174,9 @@ crossed on the CI machine. The bench now runs two shorter transients side by
 side, the start-up from empty capacitors (1008 us) and the code steps and
 overload from the preset (648 us). It maps its raw files instead of reading
 them and deletes them once read. Every bench now uses the KLU solver, which
-took 30% less time than the default one on the same deck.
+took 30% less time than the default one on the same deck. In a run of
+``.ci/run`` on a clean clone of commit 1602065 the bench took 19 minutes a
+corner and printed every figure.
 
 Flip-flop state change in the first step of an edge
 ---------------------------------------------------

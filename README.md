@@ -27,9 +27,9 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 Every figure here is from transistor-level simulation of the schematic, with
-junction areas and estimated wire loads, in the CI run of `signoff run
-signoff/vga.toml` (the `make test` of `.ci/run`) on a clean clone of commit
-5c04a1f, whose circuits and benches are those of this tree. The worst value over the corners tt, ss_cold and ff_hot is given
+junction areas and estimated wire loads, in a run of `.ci/run` (whose `make test`
+calls `signoff run signoff/vga.toml`) on a clean clone of commit 1602065,
+whose circuits and benches are those of this tree. The worst value over the corners tt, ss_cold and ff_hot is given
 where the row runs at more than one. Nothing is drawn or extracted yet, and
 the model does not exist yet.
 
@@ -43,11 +43,11 @@ the model does not exist yet.
 | closed-loop bandwidth at 18 dB | at least 200 kHz | 272 kHz | ss_cold | met |
 | phase margin, every code, refresh held | at least 55 deg | 68.5 deg | ss_cold, 0 dB code | met |
 | power, typical | at most 30 uW | 12.0 uW | tt | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | 10.9 mV | tt | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | 11.0 mV | tt | met |
 | input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 49.3 uVrms | tt | met |
 | second-stage current ratio to typical (10.6 uA) | 0.5 to 2 | 0.75 to 1.38 | ss 0 C, ff 70 C | met |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 4.05 mV | ff_hot | missed |
+| stored-voltage change across a clip (project row) | at most 2 mV | 4.11 mV | ff_hot | missed |
 | least headroom to a device rating | at least 0 V | -0.33 V | ff_hot | missed |
 | largest junction forward bias | at most 25 mV | 492 mV | tt | missed |
 | THD stretch, typical | at most -60 dB | -57.6 dB | tt | stretch, missed |
@@ -79,10 +79,12 @@ After a change to the op-amp or a level shift, `make preset` rewrites the
 storage voltages that the benches start from at tt, ss_cold and ff_hot
 (about ten minutes).
 
-`.ci/run` on a clean clone took 48 minutes on 8 cores, of which the benches
-took 40 and the planted fault 8. This is over the 30 minutes that CI aims at.
-The flip-flop tolerances in the benches roughly halve the simulator's speed,
-and `power_up` alone runs about 20 minutes at each corner.
+`.ci/run` on a clean clone of commit 1602065 took 40 minutes on 8 cores, of
+which the benches took 34 and the planted fault 6. This is over the 30
+minutes that CI aims at. The simulator settings that keep the kit's
+flip-flops in their right states make every whole-circuit run slow, and the
+start-up run of `power_up` (1008 us from empty capacitors) alone takes about
+19 minutes at each corner while the other benches share the cores.
 
 ## Files
 
