@@ -69,9 +69,7 @@ def main():
             "wrdata closed.txt cr ci",
             ".endc",
         ])
-        parts = [("include", header), ("include", held_cells), ("include", deck.project("cells/vga.spice")),
-                 ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
-                 ("text", control)]
+        parts = deck.circuit(header, held_cells, preset=False) + [("text", control)]
         transcript = deck.run(folder, f"ac_{code}", deck.compose(f"cattail-vga held AC, code {code}", parts),
                               outputs=["probe_v.txt", "probe_i.txt", "closed.txt"])
         report = held.operating_names(gates, devices) + [f"storage_{name}" for name in storage] if index == 0 else []

@@ -48,13 +48,13 @@ def phi1_edge_after(time, clock_start):
     return clock_start + 0.5e-6 + periods * PERIOD
 
 
-def control(name, stop):
+def control(name, stop, uic):
     return [
         ".option num_threads=1",
         ".control",
         "set filetype=binary",
         "save all",
-        f"tran 20n {stop:.9g} 0 100n{' uic' if name == 'startup' else ''}",
+        f"tran 20n {stop:.9g} 0 100n{' uic' if uic else ''}",
         f"write {name}.raw",
         ".endc",
     ]
@@ -71,7 +71,7 @@ def startup_stimulus():
         "vhold hold_drive 0 dc 0",
         "vg1 g1_drive 0 dc 0",
         "vg0 g0_drive 0 dc 0",
-    ] + control("startup", STARTUP_STOP))
+    ] + control("startup", STARTUP_STOP, uic=True))
 
 
 def step_stimulus():
@@ -91,7 +91,7 @@ def step_stimulus():
         "vhold hold_drive 0 dc 0",
         f"vg1 g1_drive 0 {g1}",
         f"vg0 g0_drive 0 {g0}",
-    ] + control("step", STEP_STOP))
+    ] + control("step", STEP_STOP, uic=False))
 
 
 def quiet_after(time, clock_start):
@@ -117,13 +117,7 @@ def settle_time(time, wave, tolerance):
 
 
 def simulate(header, cells, folder, name, rails, stimulus):
-    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice"))]
-    if rails:
-        parts.append(("include", deck.project("benches/rails.spice")))
-    parts.append(("include", deck.project("benches/fixture.spice")))
-    if rails:
-        parts.append(("include", deck.project("benches/preset.spice")))
-    parts.append(("text", stimulus))
+    parts = deck.circuit(header, cells, rails=rails, preset=rails) + [("text", stimulus)]
     text = deck.compose(f"cattail-vga power-up bench, {name} run", parts)
     deck.run(folder, name, text, outputs=[f"{name}.raw"])
     return os.path.join(folder, f"{name}.raw")

@@ -38,9 +38,7 @@ def stimulus(shift):
 def simulate(header, cells, folder, name, sign):
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
-    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice")),
-             ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
-             ("include", deck.project("benches/preset.spice")), ("text", stimulus(sign * SHIFT))]
+    parts = deck.circuit(header, cells) + [("text", stimulus(sign * SHIFT))]
     text = deck.compose(f"cattail-vga THD at 18 dB with the input offset budget, {name}", parts)
     deck.run(sub, "thd_offset", text, outputs=["thd.txt"])
     return os.path.join(sub, "thd.txt")

@@ -26,6 +26,18 @@ def environment():
     return header, netlist, folder
 
 
+def circuit(header, cells, rails=True, preset=True):
+    """Include parts of the whole circuit under test: the kit header, the cells, the top, the
+    rails, the bench fixture and the preset storage voltages. A deck without rails drives its own."""
+    parts = [("include", header), ("include", cells), ("include", project("cells/vga.spice"))]
+    if rails:
+        parts.append(("include", project("benches/rails.spice")))
+    parts.append(("include", project("benches/fixture.spice")))
+    if preset:
+        parts.append(("include", project("benches/preset.spice")))
+    return parts
+
+
 def compose(title, parts):
     """A deck from a title and a list of (kind, text) parts: 'include' names a file, 'text' is literal."""
     lines = [title]

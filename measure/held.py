@@ -149,9 +149,7 @@ def held_stimulus(code):
 
 
 def settle(header, cells, folder, codes):
-    parts = [("include", header), ("include", cells), ("include", deck.project("cells/vga.spice")),
-             ("include", deck.project("benches/rails.spice")), ("include", deck.project("benches/fixture.spice")),
-             ("include", deck.project("benches/preset.spice")), ("text", stimulus(codes))]
+    parts = deck.circuit(header, cells) + [("text", stimulus(codes))]
     deck.run(folder, "settle", deck.compose("cattail-vga settle and hold", parts), outputs=["settle.raw"])
     return wavefile.read_raw(os.path.join(folder, "settle.raw"))
 
