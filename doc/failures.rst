@@ -118,7 +118,8 @@ ideal the fault stayed, and with ``vga_ctrl`` replaced by DC sources on its
 outputs it went, so ngspice's noise analysis goes wrong when the kit's
 standard cells are in the netlist. In the held state the logic does not move,
 so the noise deck now holds its outputs with sources at the levels read from
-the settling run. The CI run gives 49.3 uVrms at tt.
+the settling run. The run of ``.ci/run`` on a clean clone of commit 1602065
+gives 49.3 uVrms at tt, from the schematic.
 
 Virtual-ground capacitance three times the plan
 -----------------------------------------------
@@ -127,7 +128,8 @@ The lead capacitors were sized for 0.12 pF at the virtual ground. The ``ac``
 bench read 0.46 pF at the 0 dB code, of which 0.12 pF is that code's own lead
 capacitor, so vg itself carries about 0.34 pF in the schematic. The lead
 capacitors are now sized for 0.34 pF, and the phase margin at the 0 dB code
-rose from 55.7 to 70.8 degrees at tt in the CI run.
+rose from 55.7 to 70.8 degrees at tt in the run of ``.ci/run`` on a clean
+clone of commit 5c04a1f, from the schematic.
 
 Input-pair well below ground while vdd is off
 ---------------------------------------------
@@ -163,7 +165,7 @@ the shorter run's figure, which errs high.
 power_up failing in CI
 ----------------------
 
-The CI run of the first cut ended ``SIGNOFF FAIL`` with the spec group
+The project's CI run of commit 5af340a ended ``SIGNOFF FAIL`` with the spec group
 failing. The part of its output that we have does not name the row, but
 ``power_up`` is missing from the command benches whose figures were taken,
 so that bench failed there. It ran one transient of 1552 us at each corner,
