@@ -4,9 +4,7 @@
 * STORAGE AND FLYING CAPACITORS
 * Both top plates face g, so the bottom-plate parasitic lands on the driven nodes.
 xcs g d sky130_fd_pr__cap_mim_m3_1 w={side_s} l={side_s}
-cp_s d vss {12.6e-18*side_s*side_s+41e-18*4*side_s}
 xcf top bottom sky130_fd_pr__cap_mim_m3_1 w={side_f} l={side_f}
-cp_f bottom vss {12.6e-18*side_f*side_f+41e-18*4*side_f}
 
 * REFRESH SWITCHES
 xs1 bottom gate_s1 hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -61,24 +59,18 @@ xno4bpb release_s4 drive_s4 no4b_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 xno4bna release_s4 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xno4bnb release_s4 drive_s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xca2 gate_s2 drive_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_ca2 drive_s2 vss {12.6e-18*36+41e-18*24}
 xcb2 clamp_s2 release_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_cb2 release_s2 vss {12.6e-18*36+41e-18*24}
 xk2a gate_s2 clamp_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk2b clamp_s2 gate_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xca4 gate_s4 drive_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_ca4 drive_s4 vss {12.6e-18*36+41e-18*24}
 xcb4 clamp_s4 release_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-cp_cb4 release_s4 vss {12.6e-18*36+41e-18*24}
 xk4a gate_s4 clamp_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4b clamp_s4 gate_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ISOLATED WELL
 * ngspice 45 loses the anode current of these level-3 kit diodes when their area is in um2,
-* so they take m2 and m, which keeps their DC right but drops their charge. cp_well carries
-* the p-well to deep n-well capacitance instead (39 fF for 120 um2 at 2.1 V reverse).
+* so they take m2 and m, which keeps their DC right but drops their charge.
 xpw well vaux sky130_fd_pr__model__parasitic__diode_pw2dn area=120e-12 perim=44e-6
-cp_well well vaux 39f
 xdn vss vaux sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
 
 .ends level_shift

@@ -24,7 +24,6 @@ xm7 out g_op vddo vddo sky130_fd_pr__pfet_01v8 w=42 l=1 nf=8 ad=12.18 as=12.18 p
 
 * COMPENSATION
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF for 2.7 MHz
-cp_cc out vss 13.6f
 xrz zero d_out vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kOhm, zero in the left half-plane
 
 .ends opamp

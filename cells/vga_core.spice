@@ -20,14 +20,4 @@ xls_load d_load g_load rn_load_lo rn_load_hi phi1 phi2 ref vaux vss rn_load_lo l
 xls_on d_out g_on rn_on_lo rn_on_hi phi1 phi2 ref vaux vss rn_on_lo level_shift cs=4.5e-12 cf=0.56e-12
 xls_op d_out g_op rp_op_hi rp_op_lo phi1 phi2 ref vaux vss g_op level_shift cs=4.5e-12 cf=0.56e-12
 
-* WIRE LOADS
-cw_inp inp vss 20f
-cw_inn inn vss 20f
-cw_g_inp g_inp vss 10f
-cw_g_inn g_inn vss 10f
-cw_d_out d_out vss 15f
-cw_out out vss 30f
-cw_phi1 phi1 vss 60f
-cw_phi2 phi2 vss 60f
-
 .ends vga_core
