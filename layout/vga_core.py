@@ -1,0 +1,482 @@
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "li_label": (67, 5), "met1_label": (68, 5),
+    "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
+}
+UNIT = 1000
+
+# RULES
+# Wider than the kit's minimum everywhere, so no rule is met exactly.
+PAD1 = 0.32            # metal 1 and 2 around a via1
+PAD2 = 0.40            # metal 2 and 3 around a via2, metal 3 and 4 around a via3
+TRACK = 0.30           # metal 2 track
+TRACK_PITCH = 0.80
+COLUMN = 0.40          # metal 3 spine column
+COLUMN_PITCH = 1.00
+WIRE4 = 0.60           # metal 4 wire
+CHANNEL_GAP = 1.0      # from a device's ring to the first track
+QUARTER = (1, False)   # a quarter turn
+FLIP = (2, True)       # mirrored left to right
+RING_GAP = 0.5        # between rings of one bulk net, implants filled across
+RESISTOR_GAP = 0.9    # between resistor rings, for the poly marker's spacing
+GROUP_GAP = 2.2        # between rings of different bulk nets, for well spacing
+
+GENERATOR = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet5": "sky130_fd_pr__nfet_g5v0d10v5",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "rpoly35": "sky130_fd_pr__res_high_po_0p35",
+    "rpoly69": "sky130_fd_pr__res_high_po_0p69",
+}
+MODEL_KIND = {
+    "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__nfet_g5v0d10v5": "nfet5", "sky130_fd_pr__cap_mim_m3_1": "mim",
+    "sky130_fd_pr__res_high_po": "rpoly",
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+def um(value):
+    """Database units on the kit's 5 nm grid."""
+    return 5 * int(round(value * UNIT / 5))
+
+
+# SCHEMATIC
+def read_devices(path):
+    """Kit devices of the first subcircuit in a file: name -> (kind, nets, sizes)."""
+    devices = {}
+    for line in open(os.path.join(ROOT, path)):
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        model = next((w for w in words if w in MODEL_KIND), None)
+        if model is None:
+            continue
+        position = words.index(model)
+        sizes = {}
+        for word in words[position + 1:]:
+            key, value = word.split("=")
+            sizes[key] = value
+        devices[words[0][1:]] = (MODEL_KIND[model], words[1:position], sizes)
+    return devices
+
+
+# DEVICE CELLS
+def generate(devices, folder):
+    """One Magic cell for each device cell name, from the kit's generators, all in one GDS."""
+    os.makedirs(folder, exist_ok=True)
+    # Stale cells on disk would shadow the new ones, whose generated children were never saved.
+    for stale in os.listdir(folder):
+        if stale.endswith(".mag") or stale == "devices.gds":
+            os.remove(os.path.join(folder, stale))
+    script = []
+    for name, (kind, parameters) in devices.items():
+        generator = GENERATOR[kind]
+        script += [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{generator}_defaults]"]
+        script += [f"dict set p {key} {value}" for key, value in parameters.items()]
+        script += [f"magic::gencell sky130::{generator} device {{*}}$p", "save"]
+    script += ["load devices -silent"]
+    for index, name in enumerate(devices):
+        script += [f"box {index * 100}um 0 {index * 100}um 0", f"getcell {name}"]
+    script += ["save", "gds write devices.gds", "quit -noprompt"]
+    with open(os.path.join(folder, "devices.tcl"), "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    with open(os.path.join(folder, "devices.log"), "w") as log:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "devices.tcl"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    gds = os.path.join(folder, "devices.gds")
+    if result.returncode != 0 or not os.path.isfile(gds):
+        raise LayoutError(f"Magic did not write the devices; see {folder}/devices.log")
+    return gds
+
+
+def boxes(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    found = []
+    if index is None:
+        return found
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        found.append(iterator.shape().bbox().transformed(iterator.trans()))
+        iterator.next()
+    return found
+
+
+def microns(box):
+    return box.left / UNIT, box.bottom / UNIT, box.right / UNIT, box.top / UNIT
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, side):
+        x, y = um(x) / UNIT, um(y) / UNIT
+        self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, PAD1)
+        self.square("met2", x, y, PAD1)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("met2", x, y, PAD2)
+        self.square("met3", x, y, PAD2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, PAD2)
+        self.square("met4", x, y, PAD2)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.29)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.index[f"{layer}_label"]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def place(self, cell, x, y, rotation=(0, False)):
+        """An instance whose boundary's lower left corner lands on (x, y); returns its transform."""
+        box = boundary(self.layout, cell)
+        moved = box.transformed(db.Trans(*rotation, 0, 0))
+        trans = db.Trans(*rotation, um(x) - moved.left, um(y) - moved.bottom)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        return trans
+
+
+def kind_of(cell):
+    return cell.name.split("_")[0]
+
+
+def boundary(layout, cell):
+    """The device's own outline: the ring's centre line for transistors and resistors."""
+    index = layout.find_layer(235, 4)
+    if index is not None and not cell.bbox_per_layer(index).empty():
+        return cell.bbox_per_layer(index)
+    return cell.bbox()
+
+
+# TERMINALS
+def mos_terminals(layout, cell):
+    """Source and drain strips (upright, alternating from the left) and gate pads on metal 1."""
+    metal = boxes(layout, cell, "met1")
+    strips = sorted((b for b in metal if b.height() > b.width()), key=lambda b: b.left)
+    bottom = min(b.bottom for b in strips)
+    pads = [b for b in metal if b.top < bottom]
+    if len(strips) < 2 or not pads:
+        raise LayoutError(f"{cell.name} has no transistor terminals on metal 1")
+    ring = boundary(layout, cell)
+    return {"strips": strips, "pads": pads, "ring": ring}
+
+
+class Row:
+    """Devices side by side on one baseline, rings abutted within a bulk group.
+
+    Source and drain strips rise on metal 1 to metal 2 tracks above the row; gate pads join
+    on metal 1 and drop to tracks below. A group is (bulk net, [(cell, drain, gate, source)])."""
+
+    def __init__(self, canvas, x, y, groups):
+        self.canvas = canvas
+        self.up = []          # (x, y from, net)
+        self.down = []
+        self.left = x
+        layout = canvas.layout
+        ring_top = y
+        for bulk, units in groups:
+            for index, (name, drain, gate, source) in enumerate(units):
+                cell = layout.cell(name)
+                trans = canvas.place(cell, x, y)
+                terminals = mos_terminals(layout, cell)
+                ring = terminals["ring"].transformed(trans)
+                strips = [b.transformed(trans) for b in terminals["strips"]]
+                pads = [b.transformed(trans) for b in terminals["pads"]]
+                for number, strip in enumerate(strips):
+                    x1, y1, x2, y2 = microns(strip)
+                    self.up.append(((x1 + x2) / 2, y2, source if number % 2 == 0 else drain))
+                x1 = min(b.left for b in pads) / UNIT
+                x2 = max(b.right for b in pads) / UNIT
+                y1 = min(b.bottom for b in pads) / UNIT
+                y2 = min(b.top for b in pads) / UNIT
+                canvas.rect("met1", x1, y1, x2, y2)
+                self.down.append(((x1 + x2) / 2, y1, gate))
+                # Bulk contact on the ring's upper left corner.
+                rx1, ry1, rx2, ry2 = microns(ring)
+                canvas.mcon(rx1, ry2)
+                self.up.append((rx1, ry2, bulk))
+                ring_top = max(ring_top, ry2)
+                if index > 0:
+                    # Implants and wells of neighbouring rings merge across the gap.
+                    top = max(ry2, previous[3])
+                    implant = "nsdm" if kind_of(cell) == "pfet" else "psdm"
+                    canvas.rect(implant, previous[2], ry1 - 0.21, rx1, top + 0.21)
+                    if kind_of(cell) == "pfet":
+                        canvas.rect("nwell", previous[2], ry1 - 0.265, rx1, top + 0.265)
+                previous = (rx1, ry1, rx2, ry2)
+                x = rx2 + RING_GAP
+            x += GROUP_GAP - RING_GAP
+        self.right = x
+        self.ring_top = ring_top
+        self.bottom = y
+
+    def wire(self, spine):
+        """Tracks above and below, and each track's run to its spine column."""
+        above = self.ring_top + CHANNEL_GAP
+        nets = list(dict.fromkeys(net for _, _, net in self.up))
+        tracks = {net: above + index * TRACK_PITCH for index, net in enumerate(nets)}
+        for x, y, net in self.up:
+            self.canvas.rect("met1", x - 0.13, y - 0.1, x + 0.13, tracks[net])
+            self.canvas.via1(x, tracks[net])
+        for net, y in tracks.items():
+            right = max(x for x, _, other in self.up if other == net)
+            spine.join(net, right + PAD1 / 2, y)
+        self.top = above + len(nets) * TRACK_PITCH
+        below = self.bottom - CHANNEL_GAP
+        nets = list(dict.fromkeys(net for _, _, net in self.down))
+        tracks = {net: below - index * TRACK_PITCH for index, net in enumerate(nets)}
+        for x, y, net in self.down:
+            self.canvas.rect("met1", x - 0.13, tracks[net], x + 0.13, y + 0.1)
+            self.canvas.via1(x, tracks[net])
+        for net, y in tracks.items():
+            right = max(x for x, _, other in self.down if other == net)
+            spine.join(net, right + PAD1 / 2, y)
+        self.floor = below - len(nets) * TRACK_PITCH
+
+
+class Spine:
+    """Upright metal 3 columns, one a net, left of everything in a cell."""
+
+    def __init__(self, canvas, x, nets):
+        self.canvas = canvas
+        self.x = {net: x + COLUMN / 2 + index * COLUMN_PITCH for index, net in enumerate(nets)}
+        self.right = x + len(nets) * COLUMN_PITCH
+        self.span = {}
+
+    def reach(self, net, y):
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y), max(high, y))
+
+    def join(self, net, x, y):
+        """A metal 2 track from x left to the net's column, and a via2 up to it."""
+        if net not in self.x:
+            raise LayoutError(f"no spine column for {net}")
+        column = self.x[net]
+        self.canvas.rect("met2", column, y - TRACK / 2, x, y + TRACK / 2)
+        self.canvas.via2(column, y)
+        self.reach(net, y)
+
+    def join4(self, net, x, y):
+        """A metal 4 wire from x left to the net's column, and a via3 down to it."""
+        column = self.x[net]
+        self.canvas.rect("met4", column - PAD2 / 2, y - WIRE4 / 2, x, y + WIRE4 / 2)
+        self.canvas.via3(column, y)
+        self.reach(net, y)
+
+    def draw(self, labels=()):
+        for net, (low, high) in self.span.items():
+            column = self.x[net]
+            if high - low < 0.4:
+                high = low + 0.4
+            self.canvas.rect("met3", column - COLUMN / 2, low - PAD2 / 2, column + COLUMN / 2, high + PAD2 / 2)
+            if net in labels:
+                self.canvas.label("met3", column, low, net)
+
+
+# DEVICE TABLE
+class Kit:
+    """Device cells named by kind and size, generated once for the whole core."""
+
+    def __init__(self):
+        self.wanted = {}
+
+    def mos(self, kind, width, length, fingers=1):
+        name = f"{kind}_w{width:g}_l{length:g}_f{fingers}".replace(".", "p")
+        self.wanted[name] = (kind, {"w": f"{width:.3f}", "l": f"{length:.3f}", "nf": fingers,
+                                    "topc": 0, "botc": 1})
+        return name
+
+    def resistor(self, width, length):
+        kind = {0.35: "rpoly35", 0.69: "rpoly69"}[width]
+        name = f"{kind}_l{length:g}".replace(".", "p")
+        self.wanted[name] = (kind, {"l": f"{length:.3f}"})
+        return name
+
+    def mim(self, width, length):
+        name = f"mim_w{width:g}_l{length:g}".replace(".", "p")
+        self.wanted[name] = ("mim", {"w": f"{width:.2f}", "l": f"{length:.2f}"})
+        return name
+
+
+def units(kit, device, split=True):
+    """A schematic transistor as (cell, count): its fingers as separate units, or one cell."""
+    kind, nets, sizes = device
+    fingers = int(sizes.get("nf", 1))
+    width, length = float(sizes["w"]), float(sizes["l"])
+    if split:
+        return kit.mos(kind, width / fingers, length), fingers
+    return kit.mos(kind, width / fingers, length, fingers), 1
+
+
+# OP-AMP
+def plan_opamp(kit):
+    devices = read_devices("cells/opamp.spice")
+    plan = {"devices": devices}
+    pair, count = units(kit, devices["m1"])
+    mirror, mirror_count = units(kit, devices["m3"])
+    plan["pair"] = pair
+    plan["pair_pattern"] = "ABBA" * (count // 2)
+    plan["mirror"] = mirror
+    plan["mirror_pattern"] = "ABBA" * (mirror_count // 2)
+    for name in ("m5", "m6", "m7", "m8"):
+        plan[name] = units(kit, devices[name], split=False)[0]
+    bias = [d for n, d in devices.items() if n.startswith("rb")]
+    plan["bias"] = [kit.resistor(float(d[2]["w"]), float(d[2]["l"])) for d in bias]
+    plan["rz"] = kit.resistor(float(devices["rz"][2]["w"]), float(devices["rz"][2]["l"]))
+    plan["cc"] = kit.mim(float(devices["cc"][2]["w"]), float(devices["cc"][2]["l"]))
+    return plan
+
+
+def resistor_terminals(layout, cell, trans):
+    """The two end pads of a poly resistor on metal 1, in placed coordinates."""
+    pads = sorted((b.transformed(trans) for b in boxes(layout, cell, "met1")), key=lambda b: (b.left, b.bottom))
+    return [db.DBox(microns(b)[0], microns(b)[1], microns(b)[2], microns(b)[3]).center() for b in pads]
+
+
+def tap_corner(canvas, spine, x, y, net, track_y=None):
+    """A ring corner on li, up to metal 2 and along to the net's column."""
+    canvas.mcon(x, y)
+    canvas.via1(x, y)
+    spine.join(net, x, y)
+
+
+def draw_resistor_chain(canvas, spine, layout, cells, x, y, first, last):
+    """Rotated units stacked with shared rings, joined end to end in a zigzag."""
+    ends = []
+    pitch = None
+    for index, name in enumerate(cells):
+        cell = layout.cell(name)
+        box = boundary(layout, cell)
+        pitch = box.width() / UNIT
+        trans = canvas.place(cell, x, y + index * (pitch + RESISTOR_GAP), QUARTER)
+        ends.append(sorted(resistor_terminals(layout, cell, trans), key=lambda p: p.x))
+    for index in range(len(ends) - 1):
+        side = 1 if index % 2 == 0 else 0
+        a, b = ends[index][side], ends[index + 1][side]
+        canvas.rect("met1", a.x - 0.13, a.y, a.x + 0.13, b.y)
+    left_first = ends[0][0]
+    canvas.via1(left_first.x, left_first.y)
+    spine.join(first, left_first.x, left_first.y)
+    final = ends[-1][0] if len(ends) % 2 == 0 else ends[-1][1]
+    if len(ends) % 2 == 0:
+        canvas.via1(final.x, final.y)
+        spine.join(last, final.x, final.y)
+    else:
+        rise = (pitch + RESISTOR_GAP) / 2
+        canvas.rect("met1", final.x - 0.13, final.y, final.x + 0.13, final.y + rise)
+        canvas.via1(final.x, final.y + rise)
+        spine.join(last, final.x, final.y + rise)
+    tap_corner(canvas, spine, x, y, "vss")
+    return y + len(cells) * (pitch + RESISTOR_GAP)
+
+
+def draw_mim(canvas, spine, layout, name, x, y, top, bottom):
+    """A MIM flipped so its bottom-plate strip faces the spine; the top plate leaves upward."""
+    cell = layout.cell(name)
+    trans = canvas.place(cell, x, y, FLIP)
+    plates = sorted((b.transformed(trans) for b in boxes(layout, cell, "met4")), key=lambda b: b.width())
+    strip, plate = [microns(b) for b in plates[:2]]
+    middle = (strip[1] + strip[3]) / 2
+    spine.join4(bottom, strip[2], middle)
+    cx = (plate[0] + plate[2]) / 2
+    rise = plate[3] + 1.5
+    canvas.rect("met4", cx - WIRE4 / 2, plate[3] - 0.5, cx + WIRE4 / 2, rise + WIRE4 / 2)
+    spine.join4(top, cx + WIRE4 / 2, rise)
+    return plate[3] + 1.5 + WIRE4
+
+
+OPAMP_NETS = ["vss", "vdd", "vddo", "tail", "out", "zero", "d_out", "d_load", "d_tail",
+              "g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op"]
+OPAMP_PORTS = ["g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op", "d_tail", "d_load", "d_out",
+               "out", "vdd", "vddo", "vss"]
+
+
+def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
+    layout = canvas.layout
+    spine = Spine(canvas, x0, OPAMP_NETS)
+    x = spine.right + 2.0
+    y = y0 + 2.0
+
+    # COMPENSATION
+    y = draw_mim(canvas, spine, layout, plan["cc"], x, y, "zero", "out") + 2.0
+    y = draw_resistor_chain(canvas, spine, layout, [plan["rz"]], x, y, "zero", "d_out") + 2.5
+
+    # BIAS CHAIN
+    y = draw_resistor_chain(canvas, spine, layout, plan["bias"], x, y, "d_tail", "vss") + 2.5
+
+    # NMOS ROW
+    mirror = [(plan["mirror"], "d_out" if s == "A" else "d_load", "g_load", "vss") for s in plan["mirror_pattern"]]
+    groups = [("vss", mirror + [(plan["m6"], "out", "g_on", "vss")])]
+    y += CHANNEL_GAP + TRACK_PITCH * 3
+    row = Row(canvas, x, y, groups)
+    row.wire(spine)
+    y = row.top + 0.5
+
+    # PMOS ROW
+    pair = [(plan["pair"], "d_out" if s == "A" else "d_load", "g_inp" if s == "A" else "g_inn", "tail")
+            for s in plan["pair_pattern"]]
+    dummy = (plan["pair"], "tail", "tail", "tail")
+    groups = [("vdd", [(plan["m8"], "d_tail", "g_tail", "vdd"), (plan["m5"], "tail", "g_tail", "vdd")]),
+              ("tail", [dummy] + pair + [dummy]),
+              ("vddo", [(plan["m7"], "out", "g_op", "vddo")])]
+    y += CHANNEL_GAP + TRACK_PITCH * 5
+    row = Row(canvas, x, y, groups)
+    row.wire(spine)
+    spine.draw(OPAMP_PORTS)
+    return spine, row
+
+
+def main():
+    build = os.path.join(ROOT, "build", "layout")
+    kit = Kit()
+    plan = plan_opamp(kit)
+    devices = generate(kit.wanted, build)
+    layout = db.Layout()
+    layout.dbu = 1.0 / UNIT
+    layout.read(devices)
+    layout.delete_cell(layout.cell("devices").cell_index())
+    canvas = Canvas(layout, "opamp")
+    draw_opamp(canvas, plan)
+    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+    canvas.cell.write(os.path.join(ROOT, "build", "gds", "opamp.gds"))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LayoutError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        sys.exit(1)
