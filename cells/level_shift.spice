@@ -67,10 +67,4 @@ xcb4 clamp_s4 release_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xk4a gate_s4 clamp_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xk4b clamp_s4 gate_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ISOLATED WELL
-* ngspice 45 loses the anode current of these level-3 kit diodes when their area is in um2,
-* so they take m2 and m, which keeps their DC right but drops their charge.
-xpw well vaux sky130_fd_pr__model__parasitic__diode_pw2dn area=120e-12 perim=44e-6
-xdn vss vaux sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6
-
 .ends level_shift
