@@ -12,7 +12,7 @@ LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li_label": (67, 5), "met1_label": (68, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "li_label": (67, 5), "met1_label": (68, 5),
     "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 UNIT = 1000
@@ -30,7 +30,10 @@ CHANNEL_GAP = 1.0      # from a device's ring to the first track
 QUARTER = (1, False)   # a quarter turn
 FLIP = (2, True)       # mirrored left to right
 RING_GAP = 0.5        # between rings of one bulk net, implants filled across
+RING_GAP_THICK = 0.7  # thick-oxide rings are 0.29 wide
 RESISTOR_GAP = 0.9    # between resistor rings, for the poly marker's spacing
+CAP_GAP = 2.5
+STAIR_PITCH = 1.3
 GROUP_GAP = 2.2        # between rings of different bulk nets, for well spacing
 
 GENERATOR = {
@@ -176,7 +179,7 @@ def kind_of(cell):
 def boundary(layout, cell):
     """The device's own outline: the ring's centre line for transistors and resistors."""
     index = layout.find_layer(235, 4)
-    if index is not None and not cell.bbox_per_layer(index).empty():
+    if kind_of(cell) != "mim" and index is not None and not cell.bbox_per_layer(index).empty():
         return cell.bbox_per_layer(index)
     return cell.bbox()
 
@@ -207,6 +210,7 @@ class Row:
         self.left = x
         layout = canvas.layout
         ring_top = y
+        self.ring_bottom = y
         for bulk, units in groups:
             for index, (name, drain, gate, source) in enumerate(units):
                 cell = layout.cell(name)
@@ -229,17 +233,22 @@ class Row:
                 canvas.mcon(rx1, ry2)
                 self.up.append((rx1, ry2, bulk))
                 ring_top = max(ring_top, ry2)
+                self.ring_bottom = min(self.ring_bottom, ry1)
+                kind = kind_of(cell)
                 if index > 0:
                     # Implants and wells of neighbouring rings merge across the gap.
                     top = max(ry2, previous[3])
-                    implant = "nsdm" if kind_of(cell) == "pfet" else "psdm"
-                    canvas.rect(implant, previous[2], ry1 - 0.21, rx1, top + 0.21)
-                    if kind_of(cell) == "pfet":
+                    implant = "nsdm" if kind == "pfet" else "psdm"
+                    reach = 0.27 if kind == "nfet5" else 0.21
+                    canvas.rect(implant, previous[2], ry1 - reach, rx1, top + reach)
+                    if kind == "pfet":
                         canvas.rect("nwell", previous[2], ry1 - 0.265, rx1, top + 0.265)
+                    if kind == "nfet5":
+                        canvas.rect("hvi", previous[2], ry1 - 0.33, rx1, top + 0.33)
                 previous = (rx1, ry1, rx2, ry2)
-                x = rx2 + RING_GAP
+                x = rx2 + (RING_GAP_THICK if kind == "nfet5" else RING_GAP)
             x += GROUP_GAP - RING_GAP
-        self.right = x
+        self.right = x - GROUP_GAP
         self.ring_top = ring_top
         self.bottom = y
 
@@ -325,9 +334,9 @@ class Kit:
         self.wanted[name] = (kind, {"l": f"{length:.3f}"})
         return name
 
-    def mim(self, width, length):
-        name = f"mim_w{width:g}_l{length:g}".replace(".", "p")
-        self.wanted[name] = ("mim", {"w": f"{width:.2f}", "l": f"{length:.2f}"})
+    def mim(self, width, length, rows=1):
+        name = f"mim_w{width:g}_l{length:g}_r{rows}".replace(".", "p")
+        self.wanted[name] = ("mim", {"w": f"{width:.2f}", "l": f"{length:.2f}", "ny": rows})
         return name
 
 
@@ -403,19 +412,42 @@ def draw_resistor_chain(canvas, spine, layout, cells, x, y, first, last):
     return y + len(cells) * (pitch + RESISTOR_GAP)
 
 
-def draw_mim(canvas, spine, layout, name, x, y, top, bottom):
-    """A MIM flipped so its bottom-plate strip faces the spine; the top plate leaves upward."""
-    cell = layout.cell(name)
-    trans = canvas.place(cell, x, y, FLIP)
-    plates = sorted((b.transformed(trans) for b in boxes(layout, cell, "met4")), key=lambda b: b.width())
-    strip, plate = [microns(b) for b in plates[:2]]
-    middle = (strip[1] + strip[3]) / 2
-    spine.join4(bottom, strip[2], middle)
-    cx = (plate[0] + plate[2]) / 2
-    rise = plate[3] + 1.5
-    canvas.rect("met4", cx - WIRE4 / 2, plate[3] - 0.5, cx + WIRE4 / 2, rise + WIRE4 / 2)
-    spine.join4(top, cx + WIRE4 / 2, rise)
-    return plate[3] + 1.5 + WIRE4
+def draw_caps(canvas, spine, layout, caps, x, y):
+    """MIM columns side by side, flipped so each bottom-plate strip is on the left.
+
+    Every strip and top plate rises on metal 4 to its own level of a staircase above the
+    caps, which climbs from left to right, and runs left along it to the spine."""
+    terminals = []
+    top = y
+    for name, plate_net, strip_net in caps:
+        cell = layout.cell(name)
+        trans = canvas.place(cell, x, y, FLIP)
+        shapes = [microns(b.transformed(trans)) for b in boxes(layout, cell, "met4")]
+        height = max(b[3] for b in shapes) - min(b[1] for b in shapes)
+        strips = [b for b in shapes if b[2] - b[0] < 1.0 and b[3] - b[1] > 0.8 * height]
+        plates = [b for b in shapes if b[2] - b[0] >= 1.0]
+        plate = max(plates, key=lambda b: b[3])
+        for strip in strips:
+            terminals.append(((strip[0] + strip[2]) / 2, strip[3], strip_net))
+        terminals.append(((plate[0] + plate[2]) / 2, plate[3], plate_net))
+        top = max(top, max(b[3] for b in shapes))
+        x = microns(cell.bbox().transformed(trans))[2] + CAP_GAP
+    level = top + 1.5
+    for cx, cy, net in sorted(terminals):
+        canvas.rect("met4", cx - WIRE4 / 2, cy - 0.5, cx + WIRE4 / 2, level + WIRE4 / 2)
+        spine.join4(net, cx + WIRE4 / 2, level)
+        level += STAIR_PITCH
+    return level, x
+
+
+def row_nets(groups):
+    """Nets on the tracks above a row and below it."""
+    up, down = [], []
+    for bulk, units in groups:
+        for name, drain, gate, source in units:
+            up += [source, drain, bulk]
+            down.append(gate)
+    return list(dict.fromkeys(up)), list(dict.fromkeys(down))
 
 
 OPAMP_NETS = ["vss", "vdd", "vddo", "tail", "out", "zero", "d_out", "d_load", "d_tail",
@@ -431,7 +463,7 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     y = y0 + 2.0
 
     # COMPENSATION
-    y = draw_mim(canvas, spine, layout, plan["cc"], x, y, "zero", "out") + 2.0
+    y = draw_caps(canvas, spine, layout, [(plan["cc"], "zero", "out")], x, y)[0] + 2.0
     y = draw_resistor_chain(canvas, spine, layout, [plan["rz"]], x, y, "zero", "d_out") + 2.5
 
     # BIAS CHAIN
@@ -459,19 +491,127 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     return spine, row
 
 
+# LEVEL SHIFT
+LEVEL_SHIFT_PORTS = ["d", "g", "hi", "lo", "phi1", "phi2", "ref", "vaux", "vss", "well"]
+ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
+RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
+
+
+def mim_side(capacitance):
+    return capacitance / 2e-15
+
+
+def storage_array(kit, capacitance, columns=2, limit=900.0):
+    """Equal units in columns, each unit under the generator's 30 um side."""
+    area = capacitance / 2e-15
+    count = columns
+    while area / count > limit:
+        count += columns
+    side = round((area / count) ** 0.5, 2)
+    return [kit.mim(side, side, count // columns) for _ in range(columns)]
+
+
+def plan_level_shift(kit, cs, cf, storage=True):
+    devices = read_devices("cells/level_shift.spice")
+    plan = {"rows": {}, "caps": []}
+    for kind, bulk in (("nfet", "vss"), ("pfet", "vaux"), ("nfet5", "well")):
+        chosen = [(name, device) for name, device in devices.items() if device[0] == kind]
+        units_ = []
+        for name, (_, nets, sizes) in chosen:
+            if nets[3] != bulk:
+                raise LayoutError(f"{name} has its bulk on {nets[3]}, not {bulk}")
+            units_.append((kit.mos(kind, float(sizes["w"]), float(sizes["l"])), nets[0], nets[1], nets[2]))
+        plan["rows"][kind] = [(bulk, units_)]
+    if storage:
+        plate, strip = devices["cs"][1]
+        plan["caps"] += [(cell, plate, strip) for cell in storage_array(kit, cs)]
+    side = round(mim_side(cf) ** 0.5, 2)
+    plate, strip = devices["cf"][1]
+    plan["caps"].append((kit.mim(side, side), plate, strip))
+    for name in ("cd3", "ca2", "cb2", "ca4", "cb4"):
+        kind, nets, sizes = devices[name]
+        plan["caps"].append((kit.mim(float(sizes["w"]), float(sizes["l"])), nets[0], nets[1]))
+    plan["nets"] = list(dict.fromkeys(LEVEL_SHIFT_PORTS + [n for _, (_, nets, _) in devices.items() for n in nets]))
+    return plan
+
+
+def channel_depth(groups):
+    up, down = row_nets(groups)
+    return CHANNEL_GAP + len(down) * TRACK_PITCH, CHANNEL_GAP + len(up) * TRACK_PITCH
+
+
+def draw_island(canvas, spine, row, net):
+    """Deep n-well under a row, ringed by n-well with its tap on the net."""
+    x1, y1 = row.left - ISLAND, row.ring_bottom - ISLAND
+    x2, y2 = row.right + ISLAND, row.ring_top + ISLAND
+    canvas.rect("dnwell", x1, y1, x2, y2)
+    inner = RING_WELL - 0.4
+    for a, b, c, d in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + inner), (x1 - 0.4, y2 - inner, x2 + 0.4, y2 + 0.4),
+                       (x1 - 0.4, y1 - 0.4, x1 + inner, y2 + 0.4), (x2 - inner, y1 - 0.4, x2 + 0.4, y2 + 0.4)):
+        canvas.rect("nwell", a, b, c, d)
+    middle = 0.4 + (RING_WELL - 0.4 - 0.4) / 2 - 0.4
+    for a, b, c, d in ((x1 + 0.2, y1 + 0.2, x2 - 0.2, y1 + 0.8), (x1 + 0.2, y2 - 0.8, x2 - 0.2, y2 - 0.2),
+                       (x1 + 0.2, y1 + 0.2, x1 + 0.8, y2 - 0.2), (x2 - 0.8, y1 + 0.2, x2 - 0.2, y2 - 0.2)):
+        canvas.rect("tap", a, b, c, d)
+        canvas.rect("li", a, b, c, d)
+    canvas.rect("nsdm", x1 + 0.07, y1 + 0.07, x2 - 0.07, y1 + 0.93)
+    canvas.rect("nsdm", x1 + 0.07, y2 - 0.93, x2 - 0.07, y2 - 0.07)
+    canvas.rect("nsdm", x1 + 0.07, y1 + 0.07, x1 + 0.93, y2 - 0.07)
+    canvas.rect("nsdm", x2 - 0.93, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    # The tap leaves on the left at mid-height, where no track of the row runs.
+    tx, ty = x1 + 0.5, (y1 + y2) / 2
+    canvas.square("licon", tx, ty, 0.17)
+    canvas.mcon(tx, ty)
+    canvas.via1(tx, ty)
+    spine.join(net, tx, ty)
+    return y2 + 0.4
+
+
+def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
+    layout = canvas.layout
+    spine = Spine(canvas, x0, plan["nets"])
+    x = spine.right + 2.0
+
+    # CAPACITORS
+    y, right = draw_caps(canvas, spine, layout, plan["caps"], x, y0 + 2.0)
+
+    # ROWS
+    y += 1.0
+    for kind in ("nfet", "pfet"):
+        groups = plan["rows"][kind]
+        below, above = channel_depth(groups)
+        row = Row(canvas, x, y + below, groups)
+        row.wire(spine)
+        y = row.top + 0.5
+
+    # ISOLATED WELL
+    groups = plan["rows"]["nfet5"]
+    below, above = channel_depth(groups)
+    y += 5.0
+    row = Row(canvas, x + ISLAND + 1.0, y + below + ISLAND, groups)
+    row.wire(spine)
+    draw_island(canvas, spine, row, "vaux")
+    spine.draw(LEVEL_SHIFT_PORTS)
+    return spine
+
+
 def main():
     build = os.path.join(ROOT, "build", "layout")
     kit = Kit()
     plan = plan_opamp(kit)
+    shift = plan_level_shift(kit, 4.5e-12, 0.56e-12)
     devices = generate(kit.wanted, build)
     layout = db.Layout()
     layout.dbu = 1.0 / UNIT
     layout.read(devices)
     layout.delete_cell(layout.cell("devices").cell_index())
+    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
     canvas = Canvas(layout, "opamp")
     draw_opamp(canvas, plan)
-    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
     canvas.cell.write(os.path.join(ROOT, "build", "gds", "opamp.gds"))
+    canvas = Canvas(layout, "level_shift")
+    draw_level_shift(canvas, shift)
+    canvas.cell.write(os.path.join(ROOT, "build", "gds", "level_shift.gds"))
 
 
 if __name__ == "__main__":
