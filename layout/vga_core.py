@@ -488,7 +488,7 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     row = Row(canvas, x, y, groups)
     row.wire(spine)
     spine.draw(OPAMP_PORTS)
-    return spine, row
+    return spine
 
 
 # LEVEL SHIFT
@@ -595,23 +595,213 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
     return spine
 
 
+# CORE
+CHANNEL_PITCH = 1.4   # metal 4 tracks of the core's channel
+WIRE3 = 0.4
+RISER_CLEAR = 1.0
+ROW_GAP = 3.0
+INPUT_UNIT = 25.0     # side of one input storage unit
+
+
+def read_subcircuit(path):
+    """Ports of the first subcircuit in a file, and its instances as name -> (cell, nets, parameters)."""
+    ports, instances = None, {}
+    for line in open(os.path.join(ROOT, path)):
+        line = line.split("$")[0].strip()
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and ports is None:
+            ports = [w for w in words[2:] if "=" not in w]
+        elif words[0].lower().startswith("x") and ports is not None:
+            nets = [w for w in words[1:] if "=" not in w]
+            parameters = dict(w.split("=") for w in words[1:] if "=" in w)
+            instances[words[0][1:]] = (nets[-1], nets[:-1], parameters)
+    return ports, instances
+
+
+def farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnu]?)", text.lower())
+    if match is None:
+        raise LayoutError(f"cannot read the capacitance {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def plan_inputs(kit, capacitance):
+    """Four active columns, A B B A, with dummy columns at the sides and a dummy row below."""
+    area = capacitance / 2e-15
+    count = round(area / INPUT_UNIT ** 2)
+    if count % 4 or abs(count * INPUT_UNIT ** 2 - area) > 0.005 * area:
+        raise LayoutError(f"{capacitance:g} F does not split into columns of {INPUT_UNIT} um units")
+    rows = count // 2     # each array takes two of the four columns
+    return {"active": kit.mim(INPUT_UNIT, INPUT_UNIT, rows), "side": kit.mim(INPUT_UNIT, INPUT_UNIT, rows + 1),
+            "single": kit.mim(INPUT_UNIT, INPUT_UNIT, 1), "pattern": "ABBA"}
+
+
+def short_plates(canvas, layout, cell, trans):
+    """A dummy's strip tied to its plate across the top, so it is a shorted dummy."""
+    shapes = [microns(b.transformed(trans)) for b in boxes(layout, cell, "met4")]
+    top = max(b[3] for b in shapes)
+    strip = min(shapes, key=lambda b: b[0])
+    plate = max(shapes, key=lambda b: b[3] if b[2] - b[0] >= 1.0 else -1e9)
+    canvas.rect("met4", strip[0], top + 0.5, (plate[0] + plate[2]) / 2 + 0.3, top + 1.1)
+    canvas.rect("met4", strip[0], top - 0.5, strip[2], top + 1.1)
+    canvas.rect("met4", (plate[0] + plate[2]) / 2 - 0.3, plate[3] - 0.3, (plate[0] + plate[2]) / 2 + 0.3, top + 1.1)
+
+
+def draw_inputs(canvas, layout, plan, x, y, nets):
+    """The two input storage arrays interleaved on a common centroid; returns risers (x, y, net)."""
+    risers = []
+    columns = ["side"] + list(plan["pattern"]) + ["side"]
+    single = layout.cell(plan["single"])
+    for kind in columns:
+        if kind == "side":
+            cell = layout.cell(plan["side"])
+            trans = canvas.place(cell, x, y, FLIP)
+            short_plates(canvas, layout, cell, trans)
+        else:
+            trans = canvas.place(single, x, y, FLIP)
+            short_plates(canvas, layout, single, trans)
+            cell = layout.cell(plan["active"])
+            below = microns(single.bbox().transformed(trans))[3] + CAP_GAP
+            trans = canvas.place(cell, x, below, FLIP)
+            shapes = [microns(b.transformed(trans)) for b in boxes(layout, cell, "met4")]
+            top = max(b[3] for b in shapes)
+            strip = min(shapes, key=lambda b: b[0])
+            plate = [b for b in shapes if b[2] - b[0] >= 1.0][0]
+            plate_net, strip_net = nets[kind]
+            # Both terminals climb on metal 4 clear of the bottom plate, then turn to metal 3.
+            for cx, net in (((strip[0] + strip[2]) / 2, strip_net), ((plate[0] + plate[2]) / 2, plate_net)):
+                canvas.rect("met4", cx - 0.3, top - 0.5, cx + 0.3, top + 1.5)
+                canvas.via3(cx, top + 1.2)
+                risers.append((cx, top + 1.2, net))
+        x = microns(cell.bbox().transformed(trans))[2] + CAP_GAP
+    return risers, x
+
+
+class Channel:
+    """Metal 4 tracks, one a net of the core, reached by metal 3 risers from above and below."""
+
+    def __init__(self, canvas, y, nets):
+        self.canvas = canvas
+        self.y = {net: y + WIRE4 / 2 + index * CHANNEL_PITCH for index, net in enumerate(nets)}
+        self.top = y + len(nets) * CHANNEL_PITCH
+        self.span = {}
+
+    def rise(self, net, x, y):
+        """A metal 3 riser from (x, y) to the net's track, and a via3 onto it."""
+        track = self.y[net]
+        self.canvas.rect("met3", x - WIRE3 / 2, min(y, track) - 0.2, x + WIRE3 / 2, max(y, track) + 0.2)
+        self.canvas.via3(x, track)
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self, ports):
+        for net, (low, high) in self.span.items():
+            y = self.y[net]
+            self.canvas.rect("met4", low - PAD2 / 2, y - WIRE4 / 2, max(high + PAD2 / 2, low + 2.0), y + WIRE4 / 2)
+            if net in ports:
+                self.canvas.label("met4", low, y, net)
+        missing = [net for net in ports if net not in self.span]
+        if missing:
+            raise LayoutError(f"ports with no track: {' '.join(missing)}")
+
+
 def main():
     build = os.path.join(ROOT, "build", "layout")
     kit = Kit()
-    plan = plan_opamp(kit)
-    shift = plan_level_shift(kit, 4.5e-12, 0.56e-12)
+    core_ports, instances = read_subcircuit("cells/vga_core.spice")
+    opamp_ports, _ = read_subcircuit("cells/opamp.spice")
+    shift_ports, _ = read_subcircuit("cells/level_shift.spice")
+    opamp = plan_opamp(kit)
+    shifts, inputs = {}, None
+    for name, (cell, nets, parameters) in instances.items():
+        if cell != "level_shift":
+            continue
+        cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
+        storage = cs < 8e-12
+        if not storage:
+            inputs = plan_inputs(kit, cs)
+        key = (cs, cf, storage)
+        if key not in shifts:
+            shifts[key] = plan_level_shift(kit, cs, cf, storage)
     devices = generate(kit.wanted, build)
     layout = db.Layout()
     layout.dbu = 1.0 / UNIT
     layout.read(devices)
     layout.delete_cell(layout.cell("devices").cell_index())
-    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+
+    # BLOCKS
+    cells = {}
     canvas = Canvas(layout, "opamp")
-    draw_opamp(canvas, plan)
-    canvas.cell.write(os.path.join(ROOT, "build", "gds", "opamp.gds"))
-    canvas = Canvas(layout, "level_shift")
-    draw_level_shift(canvas, shift)
-    canvas.cell.write(os.path.join(ROOT, "build", "gds", "level_shift.gds"))
+    cells["opamp"] = (canvas.cell, draw_opamp(canvas, opamp))
+    for index, (key, plan) in enumerate(shifts.items()):
+        canvas = Canvas(layout, f"level_shift_{index}")
+        cells[key] = (canvas.cell, draw_level_shift(canvas, plan))
+
+    # PLACEMENT
+    # The op-amp, input arrays and input shifts sit below the channel; the other four
+    # shifts are mirrored above it, so every spine reaches the channel straight.
+    top = Canvas(layout, "vga_core")
+    placed = []
+    below, above = [], []
+    for name, (cell, nets, parameters) in instances.items():
+        if cell == "opamp":
+            below.insert(0, (name, "opamp", opamp_ports, nets))
+        else:
+            cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
+            key = (cs, cf, cs < 8e-12)
+            (above if key[2] else below).append((name, key, shift_ports, nets))
+    channel_nets = list(dict.fromkeys(core_ports + [n for _, (_, nets, _) in instances.items() for n in nets]))
+    heights = [cells[key][0].bbox().height() / UNIT for _, key, _, _ in below]
+    x = 0.0
+    risers = []
+    inputs_nets = {}
+    for name, key, ports, nets in below:
+        if key != "opamp" and not key[2]:
+            mapping = dict(zip(ports, nets))
+            inputs_nets["A" if not inputs_nets else "B"] = (mapping["g"], mapping["d"])
+    base = 0.0
+    for name, key, ports, nets in below:
+        cell, spine = cells[key]
+        box = cell.bbox()
+        trans = db.Trans(0, False, um(x) - box.left, um(base) - box.bottom)
+        top.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        shift = trans.disp.x / UNIT, trans.disp.y / UNIT
+        for port, net in zip(ports, nets):
+            low, high = spine.span[port]
+            risers.append((spine.x[port] + shift[0], high + shift[1], net))
+        x += box.width() / UNIT + ROW_GAP
+        if key == "opamp":
+            array_risers, x = draw_inputs(top, layout, inputs, x, base, inputs_nets)
+            risers += array_risers
+            x += ROW_GAP
+    height = max(cells[key][0].bbox().height() / UNIT for _, key, _, _ in below)
+    height = max(height, max(y for _, y, _ in risers) - base)
+    channel = Channel(top, base + height + 3.0, channel_nets)
+    for rx, ry, net in risers:
+        channel.rise(net, rx, ry)
+    x = 0.0
+    floor = channel.top + 3.0
+    taken = sorted(rx for rx, _, _ in risers)
+    for name, key, ports, nets in above:
+        cell, spine = cells[key]
+        box = cell.bbox()
+        # Slide right until no riser of this shift meets one from below inside the channel.
+        while any(abs(x - box.left / UNIT + spine.x[port] - other) < RISER_CLEAR
+                  for port in ports for other in taken):
+            x += 0.5
+        trans = db.Trans(0, True, um(x) - box.left, um(floor) + box.top)
+        top.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        shift = trans.disp.x / UNIT, trans.disp.y / UNIT
+        for port, net in zip(ports, nets):
+            low, high = spine.span[port]
+            channel.rise(net, spine.x[port] + shift[0], shift[1] - high)
+        x += box.width() / UNIT + ROW_GAP
+    channel.draw(core_ports)
+    os.makedirs(os.path.join(ROOT, "build", "gds"), exist_ok=True)
+    top.cell.write(os.path.join(ROOT, "build", "gds", "vga_core.gds"))
 
 
 if __name__ == "__main__":
