@@ -2,20 +2,20 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit
+.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit layout
 
 # SET-UP
 setup: tools
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 tools:
-	@for tool in ngspice yosys signoff; do \
+	@for tool in ngspice yosys signoff magic; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 
 # BUILD
-build: logic ladder clock
+build: logic ladder clock layout
 
 # LOGIC
 # abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
@@ -50,6 +50,14 @@ build/benches/clock.spice: benches/clock.py
 
 clock-commit: clock
 	cp build/benches/clock.spice benches/clock.spice
+
+# LAYOUT
+# Magic's generators draw the devices and KLayout's Python module places and wires them.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/gds/vga_core.gds
+
+build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spice cells/level_shift.spice
+	$(LAYOUT_PYTHON) layout/vga_core.py
 
 # PRESET STORAGE VOLTAGES
 preset: setup
