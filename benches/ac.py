@@ -18,8 +18,10 @@ def main():
     waves = held.settle(header, cells, folder, CODES)
     shifts = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
-    devices = held.opamp_devices(cells_text)
-    storage = {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
+    # An extracted core has no op-amp or storage instances left to report on.
+    extracted = held.is_extracted(cells_text)
+    devices = {} if extracted else held.opamp_devices(cells_text)
+    storage = {} if extracted else {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
     for index, code in enumerate(CODES):
         instant, stored, gates = held.read_state(waves, shifts, index)

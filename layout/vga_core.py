@@ -648,6 +648,7 @@ def short_plates(canvas, layout, cell, trans):
     canvas.rect("met4", strip[0], top + 0.5, (plate[0] + plate[2]) / 2 + 0.3, top + 1.1)
     canvas.rect("met4", strip[0], top - 0.5, strip[2], top + 1.1)
     canvas.rect("met4", (plate[0] + plate[2]) / 2 - 0.3, plate[3] - 0.3, (plate[0] + plate[2]) / 2 + 0.3, top + 1.1)
+    return (strip[0] + strip[2]) / 2, top + 0.8
 
 
 def draw_inputs(canvas, layout, plan, x, y, nets):
@@ -655,11 +656,15 @@ def draw_inputs(canvas, layout, plan, x, y, nets):
     risers = []
     columns = ["side"] + list(plan["pattern"]) + ["side"]
     single = layout.cell(plan["single"])
+    left = x
     for kind in columns:
         if kind == "side":
+            # Dummies sit on vss, since a floating plate pair leaves the simulator a singular node.
             cell = layout.cell(plan["side"])
             trans = canvas.place(cell, x, y, FLIP)
-            short_plates(canvas, layout, cell, trans)
+            cx, cy = short_plates(canvas, layout, cell, trans)
+            canvas.via3(cx, cy)
+            risers.append((cx, cy, "vss"))
         else:
             trans = canvas.place(single, x, y, FLIP)
             short_plates(canvas, layout, single, trans)
@@ -677,6 +682,9 @@ def draw_inputs(canvas, layout, plan, x, y, nets):
                 canvas.via3(cx, top + 1.2)
                 risers.append((cx, top + 1.2, net))
         x = microns(cell.bbox().transformed(trans))[2] + CAP_GAP
+    # The dummy row below joins the side columns through its bottom plates.
+    middle = y + microns(single.bbox())[3] / 2
+    canvas.rect("met3", left, middle - 1.0, x - CAP_GAP, middle + 1.0)
     return risers, x
 
 

@@ -18,14 +18,18 @@ def subckt_block(text, name):
     return match.group(0)
 
 
-def held_core(text, stored, probe=True):
+def held_core(text, stored, probe=True, shifts=None):
     """vga_core with every storage capacitor held and, optionally, the small-signal probes.
 
     `stored` maps each level-shift instance name to its read voltage V(d) - V(g). Each is held
     by a source in series with a noiseless 10 MOhm resistor from d to g. The Tian probe's voltage
     source has its plus node on the load (out) and its current source pushes into out. For the
     virtual-ground capacitance, {couple} farads join inn to a drive source and out to ground; at
-    1e-18 they are out of the way."""
+    1e-18 they are out of the way.
+
+    An extracted core is flat, so its shifts' drive and gate nets come from `shifts` (name ->
+    (d, g)), by default the schematic's, and the probe cuts the core's own out port, which
+    inside the core reaches only the op-amp."""
     block = subckt_block(text, "vga_core")
     lines = netlist.logical_lines(block)
     body = []
@@ -41,8 +45,7 @@ def held_core(text, stored, probe=True):
                 raise MeasureError(f"no read voltage for {name}")
             d, g = tokens[1], tokens[2]
             body.append(line)
-            body.append(f"vhold_{name} {d} hold_{name} dc {stored[name]:.6f}")
-            body.append(f"rhold_{name} hold_{name} {g} {HOLD_RESISTANCE} noisy=0")
+            body += hold_lines(name, d, g, stored[name])
             found.add(name)
             continue
         if model == "opamp" and probe:
@@ -54,8 +57,25 @@ def held_core(text, stored, probe=True):
             body.append(f"iprobe 0 {out} dc 0 ac {{probe_i}}")
             continue
         body.append(line)
+    ports = lines[0].split()
+    flat = not found and opamps == 0
+    if flat:
+        if shifts is None:
+            shifts = schematic_shift_nets()
+        if not shifts:
+            raise MeasureError("vga_core holds no level shift")
+        for name, (d, g) in shifts.items():
+            if name not in stored:
+                raise MeasureError(f"no read voltage for {name}")
+            body[-1:-1] = hold_lines(name, d, g, stored[name])
+            found.add(name)
+        if probe:
+            out = ports[4]
+            body = [body[0]] + [cut_net(line, out, "out_amp") for line in body[1:-1]] + [body[-1]]
+            body.insert(-1, f"vprobe {out} out_amp dc 0 ac {{probe_v}}")
+            body.insert(-1, f"iprobe 0 {out} dc 0 ac {{probe_i}}")
+            opamps = 1
     if probe:
-        ports = lines[0].split()
         inn, out = ports[3], ports[4]
         body.insert(-1, f"cvg_drive {inn} vg_drive {{couple}}")
         body.insert(-1, "vvg_drive vg_drive 0 dc 0 ac {vg_ac}")
@@ -66,6 +86,44 @@ def held_core(text, stored, probe=True):
     if probe and opamps != 1:
         raise MeasureError(f"vga_core holds {opamps} op-amps, not one")
     return "\n".join(body) + "\n"
+
+
+def hold_lines(name, d, g, value):
+    return [f"vhold_{name} {d} hold_{name} dc {value:.6f}", f"rhold_{name} hold_{name} {g} {HOLD_RESISTANCE} noisy=0"]
+
+
+def cut_net(line, net, other):
+    """An element line with one net renamed; directives and parameters are left alone."""
+    tokens = line.split()
+    if tokens[0].startswith("."):
+        return line
+    return " ".join([tokens[0]] + [other if token == net else token for token in tokens[1:]])
+
+
+def is_extracted(text):
+    """Whether vga_core's block is flat, with no level shift or op-amp instance."""
+    block = subckt_block(text, "vga_core")
+    for line in netlist.logical_lines(block)[1:]:
+        tokens = line.split()
+        if tokens[0].lower().startswith("x"):
+            model = [t for t in tokens if "=" not in t][-1].lower()
+            if model in ("level_shift", "opamp"):
+                return False
+    return True
+
+
+def schematic_text():
+    return netlist.expand_includes(open(deck.project("cells/vga_core.spice")).read(), deck.ROOT)
+
+
+def schematic_shift_nets():
+    """Drive and gate nets of each level shift, as vga_core's schematic names them."""
+    nets = {}
+    for line in netlist.logical_lines(subckt_block(schematic_text(), "vga_core"))[1:]:
+        tokens = line.split()
+        if [t for t in tokens if "=" not in t][-1].lower() == "level_shift":
+            nets[tokens[0].lower()] = (tokens[1], tokens[2])
+    return nets
 
 
 def replace_core(text, core):
@@ -156,6 +214,11 @@ def settle(header, cells, folder, codes):
 
 def shifts_of(cells_text):
     """Each level shift of the bench's circuit, keyed by its name inside vga_core."""
+    if is_extracted(cells_text):
+        # The extracted core keeps the schematic's net names, so its shifts are the schematic's.
+        schematic = schematic_text()
+        blocks = [subckt_block(schematic, name) for name in ("opamp", "level_shift", "vga_core")]
+        cells_text = replace_core(cells_text, "\n".join(blocks))
     flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
                       open(deck.project("benches/fixture.spice")).read()])
     found = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}

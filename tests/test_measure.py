@@ -306,6 +306,46 @@ def test_held_core_couples_the_virtual_ground_inside_the_block():
     assert held.held_core(CORE, {"xls_inp": -0.8, "xls_inn": -0.79}, probe=False).count("couple") == 0
 
 
+FLAT_CORE = """.subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref a b
+X0 out g_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=1
+X1 g1 inp sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X2 g2 inn sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+C0 out vss 12f
+C1 d_out outer 3f
+.ends
+"""
+
+
+def test_held_flat_core_holds_the_given_nets_and_cuts_out():
+    core = held.held_core(FLAT_CORE, {"xls_inp": -0.8, "xls_inn": -0.79},
+                          shifts={"xls_inp": ("inp", "g1"), "xls_inn": ("inn", "g2")})
+    lines = core.splitlines()
+    assert lines[0].split()[4] == "out"
+    assert "X0 out_amp g_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=1" in lines
+    assert "C0 out_amp vss 12f" in lines
+    assert "C1 d_out outer 3f" in lines
+    assert "vhold_xls_inn inn hold_xls_inn dc -0.790000" in lines
+    assert "rhold_xls_inp hold_xls_inp g1 10meg noisy=0" in lines
+    assert "vprobe out out_amp dc 0 ac {probe_v}" in lines
+    assert lines[-1].startswith(".ends")
+
+
+def test_held_flat_core_fails_on_a_missing_shift():
+    with pytest.raises(MeasureError):
+        held.held_core(FLAT_CORE, {"xls_inp": -0.8}, shifts={"xls_inp": ("inp", "g1"), "xls_inn": ("inn", "g2")})
+    with pytest.raises(MeasureError):
+        held.held_core(FLAT_CORE, {"xls_inp": -0.8, "xls_tail": -0.7}, shifts={"xls_inp": ("inp", "g1")})
+    with pytest.raises(MeasureError):
+        held.held_core(FLAT_CORE, {}, shifts={})
+
+
+def test_extracted_core_is_told_from_the_schematic():
+    assert held.is_extracted(FLAT_CORE)
+    assert not held.is_extracted(CORE)
+    with pytest.raises(MeasureError):
+        held.is_extracted("* no core\n")
+
+
 def test_expand_includes(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "inner.spice").write_text(".subckt inner a\n.ends\n")
