@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit layout
+.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit layout layout-picture
 
 # SET-UP
 setup: tools
@@ -59,6 +59,9 @@ layout: build/gds/vga_core.gds
 build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spice cells/level_shift.spice
 	$(LAYOUT_PYTHON) layout/vga_core.py
 
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/vga_core.gds doc/vga_core_layout.png
+
 # PRESET STORAGE VOLTAGES
 preset: setup
 	$(PYTHON) benches/preset.py
@@ -75,3 +78,4 @@ test: setup build
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/vga.toml
+	signoff run signoff/vga_core.toml

@@ -18,7 +18,6 @@ LAYERS = {
 UNIT = 1000
 
 # RULES
-# Wider than the kit's minimum everywhere, so no rule is met exactly.
 PAD1 = 0.32            # metal 1 and 2 around a via1
 PAD2 = 0.40            # metal 2 and 3 around a via2, metal 3 and 4 around a via3
 TRACK = 0.30           # metal 2 track
@@ -375,7 +374,7 @@ def resistor_terminals(layout, cell, trans):
     return [db.DBox(microns(b)[0], microns(b)[1], microns(b)[2], microns(b)[3]).center() for b in pads]
 
 
-def tap_corner(canvas, spine, x, y, net, track_y=None):
+def tap_corner(canvas, spine, x, y, net):
     """A ring corner on li, up to metal 2 and along to the net's column."""
     canvas.mcon(x, y)
     canvas.via1(x, y)
@@ -549,7 +548,6 @@ def draw_island(canvas, spine, row, net):
     for a, b, c, d in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + inner), (x1 - 0.4, y2 - inner, x2 + 0.4, y2 + 0.4),
                        (x1 - 0.4, y1 - 0.4, x1 + inner, y2 + 0.4), (x2 - inner, y1 - 0.4, x2 + 0.4, y2 + 0.4)):
         canvas.rect("nwell", a, b, c, d)
-    middle = 0.4 + (RING_WELL - 0.4 - 0.4) / 2 - 0.4
     for a, b, c, d in ((x1 + 0.2, y1 + 0.2, x2 - 0.2, y1 + 0.8), (x1 + 0.2, y2 - 0.8, x2 - 0.2, y2 - 0.2),
                        (x1 + 0.2, y1 + 0.2, x1 + 0.8, y2 - 0.2), (x2 - 0.8, y1 + 0.2, x2 - 0.2, y2 - 0.2)):
         canvas.rect("tap", a, b, c, d)
@@ -600,7 +598,6 @@ CHANNEL_PITCH = 1.4   # metal 4 tracks of the core's channel
 WIRE3 = 0.4
 RISER_CLEAR = 1.0
 ROW_GAP = 3.0
-INPUT_UNIT = 25.0     # side of one input storage unit
 
 
 def read_subcircuit(path):
@@ -628,15 +625,16 @@ def farads(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def plan_inputs(kit, capacitance):
+def plan_inputs(kit, capacitance, limit=900.0):
     """Four active columns, A B B A, with dummy columns at the sides and a dummy row below."""
     area = capacitance / 2e-15
-    count = round(area / INPUT_UNIT ** 2)
-    if count % 4 or abs(count * INPUT_UNIT ** 2 - area) > 0.005 * area:
-        raise LayoutError(f"{capacitance:g} F does not split into columns of {INPUT_UNIT} um units")
+    count = 2
+    while area / count > limit:
+        count += 2
+    side = round((area / count) ** 0.5, 2)
     rows = count // 2     # each array takes two of the four columns
-    return {"active": kit.mim(INPUT_UNIT, INPUT_UNIT, rows), "side": kit.mim(INPUT_UNIT, INPUT_UNIT, rows + 1),
-            "single": kit.mim(INPUT_UNIT, INPUT_UNIT, 1), "pattern": "ABBA"}
+    return {"active": kit.mim(side, side, rows), "side": kit.mim(side, side, rows + 1),
+            "single": kit.mim(side, side, 1), "pattern": "ABBA"}
 
 
 def short_plates(canvas, layout, cell, trans):
@@ -723,12 +721,13 @@ def main():
     opamp_ports, _ = read_subcircuit("cells/opamp.spice")
     shift_ports, _ = read_subcircuit("cells/level_shift.spice")
     opamp = plan_opamp(kit)
+    # The shifts driven from the core's inputs share the interleaved arrays.
     shifts, inputs = {}, None
     for name, (cell, nets, parameters) in instances.items():
         if cell != "level_shift":
             continue
         cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
-        storage = cs < 8e-12
+        storage = nets[0] not in core_ports[:2]
         if not storage:
             inputs = plan_inputs(kit, cs)
         key = (cs, cf, storage)
@@ -752,17 +751,15 @@ def main():
     # The op-amp, input arrays and input shifts sit below the channel; the other four
     # shifts are mirrored above it, so every spine reaches the channel straight.
     top = Canvas(layout, "vga_core")
-    placed = []
     below, above = [], []
     for name, (cell, nets, parameters) in instances.items():
         if cell == "opamp":
             below.insert(0, (name, "opamp", opamp_ports, nets))
         else:
             cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
-            key = (cs, cf, cs < 8e-12)
+            key = (cs, cf, nets[0] not in core_ports[:2])
             (above if key[2] else below).append((name, key, shift_ports, nets))
     channel_nets = list(dict.fromkeys(core_ports + [n for _, (_, nets, _) in instances.items() for n in nets]))
-    heights = [cells[key][0].bbox().height() / UNIT for _, key, _, _ in below]
     x = 0.0
     risers = []
     inputs_nets = {}
