@@ -203,3 +203,24 @@ the operating point at the preset does not leave the clamp nodes where the
 refresh keeps them. From the second edge on it stayed within 25 mV. The preset
 is not a state the circuit passes through, so that run is scanned from its
 eighth period on. The start-up run, from empty capacitors, is scanned whole.
+
+Isolated-well diodes against LVS
+--------------------------------
+
+The first LVS of the drawn level shift, on a configuration of that cell alone,
+matched every transistor and capacitor but found the ``pw2dn`` and ``ps2dn``
+diodes of the schematic missing from the layout. Magic's rules for the kit
+extract no diode between a p-well or the substrate and deep n-well (they give
+``ps2dn`` only on the photodiode layer), so no drawing can match them. The two
+diodes left the schematic. Neither the schematic nor the extracted core now
+carries the leakage or the junction capacitance of the isolated wells.
+
+Floating dummy capacitors
+-------------------------
+
+The first held AC run on the extracted core (``signoff sim
+signoff/vga_core.toml ac --corner tt``, layout of commit 46bc6a1) stopped on
+ngspice's singular-matrix warning at the node of the input arrays' dummy
+capacitors, whose plates were shorted together but tied to nothing else. The
+dummies now sit on vss, and the same run gave a phase margin of 65.9 degrees at
+its worst code.

@@ -628,11 +628,11 @@ def farads(text):
 def plan_inputs(kit, capacitance, limit=900.0):
     """Four active columns, A B B A, with dummy columns at the sides and a dummy row below."""
     area = capacitance / 2e-15
-    count = 2
+    count = 4             # units of one array, in two columns of even height
     while area / count > limit:
-        count += 2
+        count += 4
     side = round((area / count) ** 0.5, 2)
-    rows = count // 2     # each array takes two of the four columns
+    rows = count // 2
     return {"active": kit.mim(side, side, rows), "side": kit.mim(side, side, rows + 1),
             "single": kit.mim(side, side, 1), "pattern": "ABBA"}
 
