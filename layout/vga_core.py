@@ -12,8 +12,7 @@ LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "li_label": (67, 5), "met1_label": (68, 5),
-    "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "met4_label": (71, 5),
 }
 UNIT = 1000
 
@@ -197,7 +196,7 @@ def mos_terminals(layout, cell):
 
 
 class Row:
-    """Devices side by side on one baseline, rings abutted within a bulk group.
+    """Devices side by side on one baseline, their rings close within a bulk group.
 
     Source and drain strips rise on metal 1 to metal 2 tracks above the row; gate pads join
     on metal 1 and drop to tracks below. A group is (bulk net, [(cell, drain, gate, source)])."""
@@ -304,14 +303,12 @@ class Spine:
         self.canvas.via3(column, y)
         self.reach(net, y)
 
-    def draw(self, labels=()):
+    def draw(self):
         for net, (low, high) in self.span.items():
             column = self.x[net]
             if high - low < 0.4:
                 high = low + 0.4
             self.canvas.rect("met3", column - COLUMN / 2, low - PAD2 / 2, column + COLUMN / 2, high + PAD2 / 2)
-            if net in labels:
-                self.canvas.label("met3", column, low, net)
 
 
 # DEVICE TABLE
@@ -451,9 +448,6 @@ def row_nets(groups):
 
 OPAMP_NETS = ["vss", "vdd", "vddo", "tail", "out", "zero", "d_out", "d_load", "d_tail",
               "g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op"]
-OPAMP_PORTS = ["g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op", "d_tail", "d_load", "d_out",
-               "out", "vdd", "vddo", "vss"]
-
 
 def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     layout = canvas.layout
@@ -486,7 +480,7 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     y += CHANNEL_GAP + TRACK_PITCH * 5
     row = Row(canvas, x, y, groups)
     row.wire(spine)
-    spine.draw(OPAMP_PORTS)
+    spine.draw()
     return spine
 
 
@@ -589,7 +583,7 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
     row = Row(canvas, x + ISLAND + 1.0, y + below + ISLAND, groups)
     row.wire(spine)
     draw_island(canvas, spine, row, "vaux")
-    spine.draw(LEVEL_SHIFT_PORTS)
+    spine.draw()
     return spine
 
 
