@@ -591,6 +591,9 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
 CHANNEL_PITCH = 1.4   # metal 4 tracks of the core's channel
 WIRE3 = 0.4
 RISER_CLEAR = 1.0
+INPUT_GAP = 4.5       # between input stacks, room for two risers
+RISER_INSET = 1.6     # from a bottom plate, which keeps 1.2 um from other metal 3
+INPUT_TOP_GAP = 3.0   # above an input column, room for its turns
 ROW_GAP = 3.0
 
 
@@ -644,40 +647,52 @@ def short_plates(canvas, layout, cell, trans):
 
 
 def draw_inputs(canvas, layout, plan, x, y, nets):
-    """The two input storage arrays interleaved on a common centroid; returns risers (x, y, net)."""
-    risers = []
-    columns = ["side"] + list(plan["pattern"]) + ["side"]
+    """The two input storage arrays interleaved on a common centroid inside a ring of dummies.
+
+    Each stack is a dummy unit, a column and a dummy unit. An active column's strip and
+    plate turn on metal 4 into the gaps beside it and rise there on metal 3, between the
+    dummies above. Returns the risers (x, y, net), the right edge and the top."""
     single = layout.cell(plan["single"])
+    column = layout.cell(plan["active"])
+    unit = single.bbox().height() / UNIT
+    middle = y + unit + CAP_GAP
+    upper = middle + column.bbox().height() / UNIT + INPUT_TOP_GAP
+    stacks = ["side"] + list(plan["pattern"]) + ["side"]
+    risers, edges, turns = [], [], []
     left = x
-    for kind in columns:
+    for index, kind in enumerate(stacks):
+        short_plates(canvas, layout, single, canvas.place(single, x, y, FLIP))
+        cap = short_plates(canvas, layout, single, canvas.place(single, x, upper, FLIP))
+        trans = canvas.place(column, x, middle, FLIP)
+        box = microns(column.bbox().transformed(trans))
         if kind == "side":
-            # Dummies sit on vss, since a floating plate pair leaves the simulator a singular node.
-            cell = layout.cell(plan["side"])
-            trans = canvas.place(cell, x, y, FLIP)
-            cx, cy = short_plates(canvas, layout, cell, trans)
-            canvas.via3(cx, cy)
-            risers.append((cx, cy, "vss"))
+            short_plates(canvas, layout, column, trans)
+            # The outer edge joins the side's three dummies through their bottom plates.
+            edge = box[0] if index == 0 else box[2] - 1.0
+            canvas.rect("met3", edge, y + unit / 2, edge + 1.0, upper + unit / 2)
+            if index == 0:
+                canvas.via3(*cap)
+                risers.append((cap[0], cap[1], "vss"))
         else:
-            trans = canvas.place(single, x, y, FLIP)
-            short_plates(canvas, layout, single, trans)
-            cell = layout.cell(plan["active"])
-            below = microns(single.bbox().transformed(trans))[3] + CAP_GAP
-            trans = canvas.place(cell, x, below, FLIP)
-            shapes = [microns(b.transformed(trans)) for b in boxes(layout, cell, "met4")]
-            top = max(b[3] for b in shapes)
+            shapes = [microns(b.transformed(trans)) for b in boxes(layout, column, "met4")]
             strip = min(shapes, key=lambda b: b[0])
             plate = [b for b in shapes if b[2] - b[0] >= 1.0][0]
             plate_net, strip_net = nets[kind]
-            # Both terminals climb on metal 4 clear of the bottom plate, then turn to metal 3.
-            for cx, net in (((strip[0] + strip[2]) / 2, strip_net), ((plate[0] + plate[2]) / 2, plate_net)):
-                canvas.rect("met4", cx - 0.3, top - 0.5, cx + 0.3, top + 1.5)
-                canvas.via3(cx, top + 1.2)
-                risers.append((cx, top + 1.2, net))
-        x = microns(cell.bbox().transformed(trans))[2] + CAP_GAP
-    # The dummy row below joins the side columns through its bottom plates.
-    middle = y + microns(single.bbox())[3] / 2
-    canvas.rect("met3", left, middle - 1.0, x - CAP_GAP, middle + 1.0)
-    return risers, x
+            turns.append(((strip[0] + strip[2]) / 2, box[3], strip_net, index, "left"))
+            turns.append(((plate[0] + plate[2]) / 2, box[3], plate_net, index, "right"))
+        edges.append((box[0], box[2]))
+        x = box[2] + INPUT_GAP
+    for cx, top, net, index, side in turns:
+        rise = edges[index - 1][1] + INPUT_GAP - RISER_INSET if side == "left" else edges[index][1] + RISER_INSET
+        level = top + 1.0
+        canvas.rect("met4", cx - 0.3, top - 0.5, cx + 0.3, level + 0.3)
+        canvas.rect("met4", min(cx, rise) - 0.3, level - 0.3, max(cx, rise) + 0.3, level + 0.3)
+        canvas.via3(rise, level)
+        risers.append((rise, level, net))
+    # Dummies below share one bottom-plate bar; dummies above share one metal 4 rail.
+    canvas.rect("met3", left, y + unit / 2 - 1.0, x - INPUT_GAP, y + unit / 2 + 1.0)
+    canvas.rect("met4", left, cap[1] - 0.3, x - INPUT_GAP, cap[1] + 0.3)
+    return risers, x, cap[1] + 0.3
 
 
 class Channel:
@@ -773,11 +788,11 @@ def main():
             risers.append((spine.x[port] + shift[0], high + shift[1], net))
         x += box.width() / UNIT + ROW_GAP
         if key == "opamp":
-            array_risers, x = draw_inputs(top, layout, inputs, x, base, inputs_nets)
+            array_risers, x, array_top = draw_inputs(top, layout, inputs, x, base, inputs_nets)
             risers += array_risers
             x += ROW_GAP
     height = max(cells[key][0].bbox().height() / UNIT for _, key, _, _ in below)
-    height = max(height, max(y for _, y, _ in risers) - base)
+    height = max(height, max(y for _, y, _ in risers) - base, array_top - base)
     channel = Channel(top, base + height + 3.0, channel_nets)
     for rx, ry, net in risers:
         channel.rise(net, rx, ry)
