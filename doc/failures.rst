@@ -222,5 +222,5 @@ The first held AC run on the extracted core (``signoff sim
 signoff/vga_core.toml ac --corner tt``, layout of commit 46bc6a1) stopped on
 ngspice's singular-matrix warning at the node of the input arrays' dummy
 capacitors, whose plates were shorted together but tied to nothing else. The
-dummies now sit on vss, and the same run gave a phase margin of 65.9 degrees at
-its worst code.
+dummies now sit on vss. With the closed dummy ring of commit 2d5f00e the same
+run gave a phase margin of 65.1 degrees at its worst code.
