@@ -623,7 +623,7 @@ def farads(text):
 
 
 def plan_inputs(kit, capacitance, limit=900.0):
-    """Four active columns, A B B A, with dummy columns at the sides and a dummy row below."""
+    """Four active columns, A B B A, with side columns and rows of dummies around them."""
     area = capacitance / 2e-15
     count = 4             # units of one array, in two columns of even height
     while area / count > limit:
