@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -379,7 +380,7 @@ def tap_corner(canvas, spine, x, y, net):
 
 
 def draw_resistor_chain(canvas, spine, layout, cells, x, y, first, last):
-    """Rotated units stacked with shared rings, joined end to end in a zigzag."""
+    """Rotated units stacked apart, joined end to end in a zigzag."""
     ends = []
     pitch = None
     for index, name in enumerate(cells):
@@ -449,6 +450,7 @@ def row_nets(groups):
 OPAMP_NETS = ["vss", "vdd", "vddo", "tail", "out", "zero", "d_out", "d_load", "d_tail",
               "g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op"]
 
+
 def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
     layout = canvas.layout
     spine = Spine(canvas, x0, OPAMP_NETS)
@@ -490,10 +492,6 @@ ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
 RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
 
 
-def mim_side(capacitance):
-    return capacitance / 2e-15
-
-
 def storage_array(kit, capacitance, columns=2, limit=900.0):
     """Equal units in columns, each unit under the generator's 30 um side."""
     area = capacitance / 2e-15
@@ -504,7 +502,8 @@ def storage_array(kit, capacitance, columns=2, limit=900.0):
     return [kit.mim(side, side, count // columns) for _ in range(columns)]
 
 
-def plan_level_shift(kit, cs, cf, storage=True):
+def plan_level_shift(kit, parameters, storage=True):
+    """Rows by kind and every MIM of the schematic, sizes evaluated for this instance's parameters."""
     devices = read_devices("cells/level_shift.spice")
     plan = {"rows": {}, "caps": []}
     for kind, bulk in (("nfet", "vss"), ("pfet", "vaux"), ("nfet5", "well")):
@@ -515,17 +514,41 @@ def plan_level_shift(kit, cs, cf, storage=True):
                 raise LayoutError(f"{name} has its bulk on {nets[3]}, not {bulk}")
             units_.append((kit.mos(kind, float(sizes["w"]), float(sizes["l"])), nets[0], nets[1], nets[2]))
         plan["rows"][kind] = [(bulk, units_)]
-    if storage:
-        plate, strip = devices["cs"][1]
-        plan["caps"] += [(cell, plate, strip) for cell in storage_array(kit, cs)]
-    side = round(mim_side(cf) ** 0.5, 2)
-    plate, strip = devices["cf"][1]
-    plan["caps"].append((kit.mim(side, side), plate, strip))
-    for name in ("cd3", "ca2", "cb2", "ca4", "cb4"):
-        kind, nets, sizes = devices[name]
-        plan["caps"].append((kit.mim(float(sizes["w"]), float(sizes["l"])), nets[0], nets[1]))
+    other = [kind for kind, _, _ in devices.values() if kind not in ("nfet", "pfet", "nfet5", "mim")]
+    if other:
+        raise LayoutError(f"level_shift holds devices this layout does not draw: {' '.join(sorted(set(other)))}")
+    values = subcircuit_values("cells/level_shift.spice", parameters)
+    for name, (kind, nets, sizes) in devices.items():
+        if kind != "mim":
+            continue
+        width, length = (value_of(sizes[key], values) for key in ("w", "l"))
+        if name == "cs":
+            if storage:
+                plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
+            continue
+        plan["caps"].append((kit.mim(round(width, 2), round(length, 2)), nets[0], nets[1]))
     plan["nets"] = list(dict.fromkeys(LEVEL_SHIFT_PORTS + [n for _, (_, nets, _) in devices.items() for n in nets]))
     return plan
+
+
+def subcircuit_values(path, parameters):
+    """The subcircuit's parameters, its defaults overridden by an instance's, and its .param lines."""
+    values = {"sqrt": math.sqrt}
+    for line in open(os.path.join(ROOT, path)):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in (".subckt", ".param"):
+            for word in words[1:]:
+                if "=" in word:
+                    key, text = word.split("=", 1)
+                    values[key] = value_of(parameters.get(key, text), values)
+    return values
+
+
+def value_of(text, values):
+    """A number, with SPICE's scale letters, or a braced expression of known parameters."""
+    if text.startswith("{") and text.endswith("}"):
+        return float(eval(text[1:-1], {"__builtins__": {}}, values))
+    return number(text)
 
 
 def channel_depth(groups):
@@ -614,11 +637,11 @@ def read_subcircuit(path):
     return ports, instances
 
 
-def farads(text):
+def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     match = re.fullmatch(r"([0-9.eE+-]+)([fpnu]?)", text.lower())
     if match is None:
-        raise LayoutError(f"cannot read the capacitance {text}")
+        raise LayoutError(f"cannot read the value {text}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
@@ -735,13 +758,13 @@ def main():
     for name, (cell, nets, parameters) in instances.items():
         if cell != "level_shift":
             continue
-        cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
         storage = nets[0] not in core_ports[:2]
+        key = (tuple(sorted(parameters.items())), storage)
         if not storage:
-            inputs = plan_inputs(kit, cs)
-        key = (cs, cf, storage)
+            values = subcircuit_values("cells/level_shift.spice", parameters)
+            inputs = plan_inputs(kit, values["cs"])
         if key not in shifts:
-            shifts[key] = plan_level_shift(kit, cs, cf, storage)
+            shifts[key] = plan_level_shift(kit, parameters, storage)
     devices = generate(kit.wanted, build)
     layout = db.Layout()
     layout.dbu = 1.0 / UNIT
@@ -765,15 +788,14 @@ def main():
         if cell == "opamp":
             below.insert(0, (name, "opamp", opamp_ports, nets))
         else:
-            cs, cf = farads(parameters["cs"]), farads(parameters["cf"])
-            key = (cs, cf, nets[0] not in core_ports[:2])
-            (above if key[2] else below).append((name, key, shift_ports, nets))
+            key = (tuple(sorted(parameters.items())), nets[0] not in core_ports[:2])
+            (above if key[1] else below).append((name, key, shift_ports, nets))
     channel_nets = list(dict.fromkeys(core_ports + [n for _, (_, nets, _) in instances.items() for n in nets]))
     x = 0.0
     risers = []
     inputs_nets = {}
     for name, key, ports, nets in below:
-        if key != "opamp" and not key[2]:
+        if key != "opamp" and not key[1]:
             mapping = dict(zip(ports, nets))
             inputs_nets["A" if not inputs_nets else "B"] = (mapping["g"], mapping["d"])
     base = 0.0
