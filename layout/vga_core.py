@@ -487,7 +487,6 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
 
 
 # LEVEL SHIFT
-LEVEL_SHIFT_PORTS = ["d", "g", "hi", "lo", "phi1", "phi2", "ref", "vaux", "vss", "well"]
 ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
 RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
 
@@ -527,7 +526,9 @@ def plan_level_shift(kit, parameters, storage=True):
                 plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
             continue
         plan["caps"].append((kit.mim(round(width, 2), round(length, 2)), nets[0], nets[1]))
-    plan["nets"] = list(dict.fromkeys(LEVEL_SHIFT_PORTS + [n for _, (_, nets, _) in devices.items() for n in nets]))
+    # Ports take the first columns, so the risers to the core's channel sit together.
+    ports, _ = read_subcircuit("cells/level_shift.spice")
+    plan["nets"] = list(dict.fromkeys(ports + [n for _, (_, nets, _) in devices.items() for n in nets]))
     return plan
 
 
