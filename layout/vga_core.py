@@ -489,9 +489,10 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
 # LEVEL SHIFT
 ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
 RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
+MIM_SIDE = 30.0       # the generator's largest side
 
 
-def storage_array(kit, capacitance, columns=2, limit=900.0):
+def storage_array(kit, capacitance, columns=2, limit=MIM_SIDE ** 2):
     """Equal units in columns, each unit under the generator's 30 um side."""
     area = capacitance / 2e-15
     count = columns
@@ -524,6 +525,9 @@ def plan_level_shift(kit, parameters, storage=True):
         if name == "cs":
             if storage:
                 plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
+            continue
+        if max(width, length) > MIM_SIDE:
+            plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
             continue
         plan["caps"].append((kit.mim(round(width, 2), round(length, 2)), nets[0], nets[1]))
     # Ports take the first columns, so the risers to the core's channel sit together.
@@ -646,7 +650,7 @@ def number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def plan_inputs(kit, capacitance, limit=900.0):
+def plan_inputs(kit, capacitance, limit=MIM_SIDE ** 2):
     """Four active columns, A B B A, with side columns and rows of dummies around them."""
     area = capacitance / 2e-15
     count = 4             # units of one array, in two columns of even height
