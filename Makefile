@@ -1,6 +1,8 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
+# The Python that carries KLayout's module, which the layout script needs.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit layout layout-picture
 
@@ -13,6 +15,7 @@ tools:
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "missing KLayout's Python module in $(LAYOUT_PYTHON)"; exit 1; }
 
 # BUILD
 build: logic ladder clock layout
@@ -53,7 +56,6 @@ clock-commit: clock
 
 # LAYOUT
 # Magic's generators draw the devices and KLayout's Python module places and wires them.
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout: build/gds/vga_core.gds
 
 build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spice cells/level_shift.spice
