@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit
+.PHONY: setup tools build test main logic logic-commit ladder ladder-commit clock clock-commit start start-commit
 
 # SET-UP
 setup: tools
@@ -15,7 +15,7 @@ tools:
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 
 # BUILD
-build: logic ladder clock
+build: logic ladder clock start
 
 # LOGIC
 # abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
@@ -51,9 +51,16 @@ build/benches/clock.spice: benches/clock.py
 clock-commit: clock
 	cp build/benches/clock.spice benches/clock.spice
 
-# PRESET STORAGE VOLTAGES
-preset: setup
-	$(PYTHON) benches/preset.py
+# START OF EVERY RUN
+start: build/benches/start.spice
+
+build/benches/start.spice: benches/start.py cells/vga.spice cells/vga_core.spice cells/level_shift.spice signoff/vga.toml
+	mkdir -p build/benches
+	$(PYTHON) benches/start.py > $@.tmp
+	mv $@.tmp $@
+
+start-commit: start
+	cp build/benches/start.spice benches/start.spice
 
 # MAIN JOB
 # The whole amplifier at typical: gain at each code, then THD at 18 dB.

@@ -21,6 +21,12 @@ def main():
     devices = held.opamp_devices(cells_text)
     storage = {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
+    # DROOP WHILE HELD
+    droop = held.droop(waves, shifts, 0, len(CODES) - 1)
+    for name, rate in droop.items():
+        print(f"droop_mv_per_ms_{name} = {rate:.4f}")
+    print(f"droop_mv_per_ms = {max(abs(rate) for rate in droop.values()):.4f}")
+
     for index, code in enumerate(CODES):
         instant, stored, gates = held.read_state(waves, shifts, index)
         held_cells = os.path.join(folder, f"held_{code}.spice")
@@ -69,7 +75,7 @@ def main():
             "wrdata closed.txt cr ci",
             ".endc",
         ])
-        parts = deck.circuit(header, held_cells, preset=False) + [("text", control)]
+        parts = deck.circuit(header, held_cells, start=False) + [("text", control)]
         transcript = deck.run(folder, f"ac_{code}", deck.compose(f"cattail-vga held AC, code {code}", parts),
                               outputs=["probe_v.txt", "probe_i.txt", "closed.txt"])
         report = held.operating_names(gates, devices) + [f"storage_{name}" for name in storage] if index == 0 else []

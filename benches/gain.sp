@@ -2,14 +2,14 @@ cattail-vga gain at the four codes
 .include cells/vga.spice
 .include benches/rails.spice
 .include benches/fixture.spice
-.include benches/preset.spice
+.include benches/start.spice
 .param clock_start=0
 .option num_threads=1
 
 * STIMULUS
 * 15 mV peak on vdd/2 at 15.625 kHz, an eighth of the refresh rate, so a window of one
 * tone period holds eight whole refresh periods. The first code is measured after 12
-* refresh periods from the preset. A code reaches the taps five periods after its bits
+* refresh periods from the replica-held start. A code reaches the taps five periods after its bits
 * move, so each step comes eight periods before the next window.
 vsource source 0 dc {vdd/2} sin({vdd/2} 15m 15.625k 0 0 0)
 vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})

@@ -2,7 +2,7 @@ cattail-vga second-stage quiescent current
 .include cells/vga.spice
 .include benches/rails.spice
 .include benches/fixture.spice
-.include benches/preset.spice
+.include benches/start.spice
 .param clock_start=0
 .option num_threads=1
 

@@ -60,7 +60,7 @@ def main():
         "wrdata noise.txt inoise_spectrum",
         ".endc",
     ])
-    parts = deck.circuit(header, held_cells, preset=False) + [("text", control)]
+    parts = deck.circuit(header, held_cells, start=False) + [("text", control)]
     transcript = deck.run(folder, "noise", deck.compose("cattail-vga held noise at 18 dB", parts), outputs=["noise.txt"])
     cap_names = [f"cap_{n}_{k}" for n, caps in capacitors.items() for k in range(len(caps))]
     read = deck.values(transcript, held.check_names(gates) + cap_names)

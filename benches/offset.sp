@@ -2,12 +2,12 @@ cattail-vga input offset with refresh running
 .include cells/vga.spice
 .include benches/rails.spice
 .include benches/fixture.spice
-.include benches/preset.spice
+.include benches/start.spice
 .param clock_start=0
 .option num_threads=1
 
 * STIMULUS
-* 18 dB code from reset, no tone, averaged over the five refresh periods after 15 from the preset storage voltages.
+* 18 dB code from reset, no tone, averaged over the five refresh periods after 15 from the replica-held start.
 * The op-amp's offset is read against vcm, so vcm_ref's own error is not counted:
 * out - vcm = 9 x offset - 8 x (in - vcm).
 vsource source 0 dc {vdd/2}

@@ -10,7 +10,7 @@ from measure.spectrum import MeasureError  # noqa: E402
 
 # SEQUENCE
 # Two runs go side by side. The start-up run begins with the storage capacitors discharged
-# and the code at 0 dB. The step run begins from the preset storage voltages with the rails
+# and the code at 0 dB. The step run begins from the replica-held start with the rails
 # up, steps the code and then clips the output both ways.
 PERIOD = 8e-6
 QUIET_PHASE = 4.0e-6
@@ -37,7 +37,7 @@ OVERLOAD_START = TONE_START + 100e-6
 OVERLOAD_STOP = OVERLOAD_START + 200e-6
 STEP_STOP = OVERLOAD_STOP + 60e-6
 SKEW = 100e-9
-# The preset is not a state the circuit passes through, and its first refresh edges
+# The held start is not a state the circuit passes through, and its first refresh edges
 # forward-bias the clamps for a moment, so the step run is scanned from here on.
 # The start-up run, scanned whole, covers the way to the settled state.
 STEP_SCAN_START = 8 * PERIOD
@@ -117,7 +117,7 @@ def settle_time(time, wave, tolerance):
 
 
 def simulate(header, cells, folder, name, rails, stimulus):
-    parts = deck.circuit(header, cells, rails=rails, preset=rails) + [("text", stimulus)]
+    parts = deck.circuit(header, cells, rails=rails, start=rails) + [("text", stimulus)]
     text = deck.compose(f"cattail-vga power-up bench, {name} run", parts)
     deck.run(folder, name, text, outputs=[f"{name}.raw"])
     return os.path.join(folder, f"{name}.raw")

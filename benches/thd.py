@@ -11,6 +11,17 @@ from measure import spectrum, wavefile  # noqa: E402
 START, STOP = 160e-6, 360e-6
 POINTS = 8000
 
+# SWING
+# The specification's swing is 0.6 x vdd peak to peak, and a run more than 1% off it is no THD figure.
+SWING_SHARE = 0.6
+SWING_TOLERANCE = 0.01
+
+
+def check_swing(swing, vdd):
+    target = SWING_SHARE * vdd
+    if not abs(swing / target - 1) <= SWING_TOLERANCE:
+        raise spectrum.MeasureError(f"output swing {swing:.4f} V is {100 * (swing / target - 1):+.2f}% off {target:.4f} V")
+
 
 def analyse(path, vdd, vaux, power=True):
     waves = wavefile.read_wrdata(path)
@@ -34,10 +45,12 @@ def main():
     names = sorted(f for f in os.listdir(folder) if f.startswith("thd") and f.endswith(".txt"))
     if not names:
         raise spectrum.MeasureError("the deck wrote no waveform")
-    for name in names:
-        result = analyse(os.path.join(folder, name), vdd, vaux, power=(name == "thd.txt"))
+    results = [analyse(os.path.join(folder, name), vdd, vaux, power=(name == "thd.txt")) for name in names]
+    for result in results:
         for key, value in result.items():
-            print(f"{key} = {value:.3f}")
+            print(f"{key} = {value:.4f}" if key == "swing_v" else f"{key} = {value:.3f}")
+    for result in results:
+        check_swing(result["swing_v"], vdd)
 
 
 if __name__ == "__main__":

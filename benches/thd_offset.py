@@ -18,7 +18,7 @@ SIGNS = {"plus": 1, "minus": -1}
 def stimulus(shift):
     return "\n".join([
         ".param clock_start=0",
-        "vsource tone 0 dc {vdd/2} sin({vdd/2} {0.3*vdd/8} 10k 0 0 0)",
+        "vsource tone 0 dc {vdd/2} sin({vdd/2} {0.3*vdd*101/800} 10k 0 0 0)",
         f"voffset source tone dc {shift:.6g}",
         "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
         "vhold hold_drive 0 dc 0",
@@ -51,10 +51,13 @@ def main():
     with ThreadPoolExecutor(max_workers=len(SIGNS)) as pool:
         waves = {name: pool.submit(simulate, header, cells, folder, name, sign) for name, sign in SIGNS.items()}
         paths = {name: future.result() for name, future in waves.items()}
-    for name, path in paths.items():
-        result = thd.analyse(path, vdd, vaux, power=False)
+    results = {name: thd.analyse(path, vdd, vaux, power=False) for name, path in paths.items()}
+    for name, result in results.items():
         print(f"thd_db_{name} = {result['thd_db']:.3f}")
         print(f"thd_db = {result['thd_db']:.3f}")
+        print(f"swing_v_{name} = {result['swing_v']:.4f}")
+    for result in results.values():
+        thd.check_swing(result['swing_v'], vdd)
 
 
 if __name__ == "__main__":

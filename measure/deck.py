@@ -26,15 +26,15 @@ def environment():
     return header, netlist, folder
 
 
-def circuit(header, cells, rails=True, preset=True):
+def circuit(header, cells, rails=True, start=True):
     """Include parts of the whole circuit under test: the kit header, the cells, the top, the
-    rails, the bench fixture and the preset storage voltages. A deck without rails drives its own."""
+    rails, the bench fixture and the replica-held start of the storage capacitors. A deck without rails drives its own."""
     parts = [("include", header), ("include", cells), ("include", project("cells/vga.spice"))]
     if rails:
         parts.append(("include", project("benches/rails.spice")))
     parts.append(("include", project("benches/fixture.spice")))
-    if preset:
-        parts.append(("include", project("benches/preset.spice")))
+    if start:
+        parts.append(("include", project("benches/start.spice")))
     return parts
 
 

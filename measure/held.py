@@ -180,6 +180,16 @@ def read_state(waves, shifts, index):
     return instant, stored, gates
 
 
+def droop(waves, shifts, first, last):
+    """Change of each stored voltage while the refresh is held, in mV per ms, between the
+    first-th and the last-th code's snapshots."""
+    if last <= first:
+        raise MeasureError("droop needs a later snapshot than its first")
+    start, early, _ = read_state(waves, shifts, first)
+    stop, late, _ = read_state(waves, shifts, last)
+    return {name: (late[name] - early[name]) * 1e3 / ((stop - start) * 1e3) for name in early}
+
+
 def checks(gates):
     """Control lines that print each held gate less its read value and each logic output."""
     lines = []

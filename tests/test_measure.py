@@ -313,3 +313,67 @@ def test_expand_includes(tmp_path):
     assert ".subckt inner a" in text and ".include /abs/kit.spice" in text
     with pytest.raises(MeasureError):
         netlist.expand_includes(".include cells/absent.spice\n", str(tmp_path))
+
+
+# SWING AND START
+
+def _bench(name):
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", f"{name}.py")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_swing_check_known_answer():
+    thd = _bench("thd")
+    thd.check_swing(0.300, 0.5)
+    thd.check_swing(0.3029, 0.5)
+    thd.check_swing(0.2971, 0.5)
+    # the 8/7.92 shortfall of a source sized for a gain of 8 is caught
+    with pytest.raises(MeasureError):
+        thd.check_swing(0.297, 0.5)
+    with pytest.raises(MeasureError):
+        thd.check_swing(0.304, 0.5)
+    # a swing read at the wrong supply, or a peak taken for peak to peak, is caught
+    with pytest.raises(MeasureError):
+        thd.check_swing(0.300, 0.55)
+    with pytest.raises(MeasureError):
+        thd.check_swing(0.150, 0.5)
+    with pytest.raises(MeasureError):
+        thd.check_swing(float("nan"), 0.5)
+
+
+def test_start_holds_each_gate_at_its_pair():
+    start = _bench("start")
+    shift = netlist.Device("xvga.xcore.xls_tail", "level_shift", ["xvga.xcore.d_tail", "xvga.xcore.g_tail", "xvga.rp_hi", "xvga.rp_lo"])
+    text = "\n".join(start.lines([shift]))
+    # V(d) - V(start) = V(hi) - V(lo), and the source pulls g to start
+    assert "estart_xls_tail xvga.xcore.d_tail start_xls_tail xvga.rp_hi xvga.rp_lo 1" in text
+    assert "bstart_xls_tail start_xls_tail xvga.xcore.g_tail i = (v(start_xls_tail) - v(xvga.xcore.g_tail))" in text
+    assert "max(0, 1 - time / 1e-08)" in text
+
+
+def test_start_fails_without_a_level_shift(monkeypatch):
+    start = _bench("start")
+    monkeypatch.setattr(netlist, "instances", lambda text, model: [])
+    with pytest.raises(MeasureError):
+        start.shifts()
+
+
+def test_droop_known_answer_and_sign():
+    shift = netlist.Device("xvga.xcore.xls_tail", "level_shift", ["d", "g", "hi", "lo"])
+    other = netlist.Device("xvga.xcore.xls_op", "level_shift", ["d2", "g2", "hi", "lo"])
+    time = np.linspace(0, 1e-3, 2001)
+    # g falls 2 mV per ms under a still d (stored rises), g2 rises 0.5 mV per ms
+    waves = {"time": time, "v(d)": np.full_like(time, 0.3), "v(g)": -0.5 - 2.0 * time,
+             "v(d2)": np.full_like(time, 0.4), "v(g2)": -0.4 + 0.5 * time}
+    rates = held.droop(waves, {"xls_tail": shift, "xls_op": other}, 0, 3)
+    assert rates["xls_tail"] == pytest.approx(2.0, rel=1e-3)
+    assert rates["xls_op"] == pytest.approx(-0.5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        held.droop(waves, {"xls_tail": shift}, 2, 2)
+    with pytest.raises(KeyError):
+        held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, 0, 3)
