@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main logic logic-commit ladder ladder-commit clock clock-commit start start-commit
+.PHONY: setup tools build test main crossings logic logic-commit ladder ladder-commit clock clock-commit start start-commit
 
 # SET-UP
 setup: tools
@@ -61,6 +61,11 @@ build/benches/start.spice: benches/start.py cells/vga.spice cells/vga_core.spice
 
 start-commit: start
 	cp build/benches/start.spice benches/start.spice
+
+# CROSSINGS
+# Outside CI: gain, THD, AC and iq2 at the specification's crossings, about an hour on 2 workers.
+crossings: setup build
+	$(PYTHON) benches/crossings.py
 
 # MAIN JOB
 # The whole amplifier at typical: gain at each code, then THD at 18 dB.
