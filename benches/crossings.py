@@ -49,7 +49,7 @@ def main():
             print(f"exit {code}\n", flush=True)
             failed += code != 0
     if failed:
-        raise MeasureError(f"{failed} of {len(jobs)} crossing runs failed")
+        raise MeasureError(f"{failed} of {len(jobs)} crossing runs missed a row or gave no figure")
 
 
 if __name__ == "__main__":
