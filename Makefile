@@ -54,7 +54,7 @@ clock-commit: clock
 # START OF EVERY RUN
 start: build/benches/start.spice
 
-build/benches/start.spice: benches/start.py cells/vga.spice cells/vga_core.spice cells/level_shift.spice signoff/vga.toml
+build/benches/start.spice: benches/start.py $(wildcard cells/*.spice) benches/fixture.spice
 	mkdir -p build/benches
 	$(PYTHON) benches/start.py > $@.tmp
 	mv $@.tmp $@

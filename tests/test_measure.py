@@ -348,19 +348,34 @@ def test_swing_check_known_answer():
 
 def test_start_holds_each_gate_at_its_pair():
     start = _bench("start")
+    gates = ["xvga.xcore.g_tail", "xvga.xcore.g_load"]
     shift = netlist.Device("xvga.xcore.xls_tail", "level_shift", ["xvga.xcore.d_tail", "xvga.xcore.g_tail", "xvga.rp_hi", "xvga.rp_lo"])
-    text = "\n".join(start.lines([shift]))
-    # V(d) - V(start) = V(hi) - V(lo), and the source pulls g to start
+    turned = netlist.Device("xvga.xcore.xls_load", "level_shift", ["xvga.xcore.g_load", "xvga.xcore.d_load", "xvga.rn_hi", "xvga.rn_lo"])
+    text = "\n".join(start.lines([turned, shift], gates))
+    # V(d) - V(start) = V(hi) - V(lo), and the source pulls the gate to start
     assert "estart_xls_tail xvga.xcore.d_tail start_xls_tail xvga.rp_hi xvga.rp_lo 1" in text
     assert "bstart_xls_tail start_xls_tail xvga.xcore.g_tail i = (v(start_xls_tail) - v(xvga.xcore.g_tail))" in text
+    # turned round: V(start) - V(drive) = V(hi) - V(lo), and the gate, not the drive node, is held
+    assert "estart_xls_load start_xls_load xvga.xcore.d_load xvga.rn_hi xvga.rn_lo 1" in text
+    assert "bstart_xls_load start_xls_load xvga.xcore.g_load i = (v(start_xls_load) - v(xvga.xcore.g_load))" in text
     assert "max(0, 1 - time / 1e-08)" in text
+
+
+def test_start_fails_on_a_shift_with_no_gate_or_two():
+    start = _bench("start")
+    loose = netlist.Device("xvga.xcore.xls_tail", "level_shift", ["a", "b", "hi", "lo"])
+    with pytest.raises(MeasureError):
+        start.lines([loose], ["g"])
+    both = netlist.Device("xvga.xcore.xls_tail", "level_shift", ["g1", "g2", "hi", "lo"])
+    with pytest.raises(MeasureError):
+        start.lines([both], ["g1", "g2"])
 
 
 def test_start_fails_without_a_level_shift(monkeypatch):
     start = _bench("start")
     monkeypatch.setattr(netlist, "instances", lambda text, model: [])
     with pytest.raises(MeasureError):
-        start.shifts()
+        start.walk()
 
 
 def test_droop_known_answer_and_sign():
