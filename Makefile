@@ -4,7 +4,7 @@ BUILD_RTL := build/rtl
 # The Python that carries KLayout's module, which the layout script needs.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit layout layout-picture
+.PHONY: setup tools build test main crossings logic logic-commit ladder ladder-commit clock clock-commit start start-commit layout layout-picture
 
 # SET-UP
 setup: tools
@@ -18,7 +18,7 @@ tools:
 	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "missing KLayout's Python module in $(LAYOUT_PYTHON)"; exit 1; }
 
 # BUILD
-build: logic ladder clock layout
+build: logic ladder clock start layout
 
 # LOGIC
 # abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
@@ -64,9 +64,21 @@ build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spic
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/vga_core.gds doc/vga_core_layout.png
 
-# PRESET STORAGE VOLTAGES
-preset: setup
-	$(PYTHON) benches/preset.py
+# START OF EVERY RUN
+start: build/benches/start.spice
+
+build/benches/start.spice: benches/start.py $(wildcard cells/*.spice) benches/fixture.spice
+	mkdir -p build/benches
+	$(PYTHON) benches/start.py > $@.tmp
+	mv $@.tmp $@
+
+start-commit: start
+	cp build/benches/start.spice benches/start.spice
+
+# CROSSINGS
+# Outside CI: gain, THD, AC and iq2 at the specification's crossings, about an hour on 2 workers.
+crossings: setup build
+	$(PYTHON) benches/crossings.py
 
 # MAIN JOB
 # The whole amplifier at typical: gain at each code, then THD at 18 dB.
