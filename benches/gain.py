@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure import spectrum, wavefile  # noqa: E402
+from measure import logic, spectrum, wavefile  # noqa: E402
 
 # WINDOWS
 # One tone period per code, in code order 0, 6, 12 and 18 dB.
@@ -17,6 +17,10 @@ POINTS = 4000
 def main():
     waves = wavefile.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "gain.txt"))
     time = waves["time"]
+    # A flip-flop upset in the simulation would pass as a gain figure, so the taps are held to the RTL.
+    wrong = logic.tap_faults(waves, float(os.environ["SIGNOFF_VAUX"]))
+    if wrong > 0:
+        raise spectrum.MeasureError(f"the taps or ref differ from the RTL's for {wrong * 1e6:.3f} us")
     for code, ((start, stop), ratio) in enumerate(zip(WINDOWS, RATIOS)):
         out = spectrum.resample(time, waves["v(out)"], start, stop, POINTS)
         source = spectrum.resample(time, waves["v(source)"], start, stop, POINTS)

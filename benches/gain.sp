@@ -1,5 +1,6 @@
 cattail-vga gain at the four codes
 .include cells/vga.spice
+.include cells/vga_ctrl.spice
 .include benches/rails.spice
 .include benches/fixture.spice
 .include benches/preset.spice
@@ -20,8 +21,9 @@ vg0 g0_drive 0 pwl(0 0 160u 0 160.02u {vaux} 288u {vaux} 288.02u 0 416u 0 416.02
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(source)
+* The logic's clock, inputs and outputs, to check its taps against the RTL's.
+save v(out) v(source) v(phi1) v(rst_n) v(g1) v(g0) v(hold) v(xvga.tap0) v(xvga.tap1) v(xvga.tap2) v(xvga.tap3) v(xvga.ref)
 tran 20n 544u 0 100n
-wrdata gain.txt v(out) v(source)
+wrdata gain.txt v(out) v(source) v(phi1) v(rst_n) v(g1) v(g0) v(hold) v(xvga.tap0) v(xvga.tap1) v(xvga.tap2) v(xvga.tap3) v(xvga.ref)
 .endc
 .end

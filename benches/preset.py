@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -18,15 +17,27 @@ STOP = 100 * PERIOD
 SNAPSHOT = STOP - PERIOD + 4.0e-6
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RESET_DONE = 2e-6
-CELLS = re.compile(r'^cells = \[(.*?)\]', re.M)
+KIT_CELL = "sky130_fd_sc_hd__"
 
 
 def cells():
-    text = open(deck.project("signoff/vga.toml")).read()
-    listed = CELLS.search(text)
+    with open(deck.project("signoff/vga.toml"), "rb") as handle:
+        listed = tomllib.load(handle).get("library", {}).get("cells", [])
     if not listed:
         raise MeasureError("signoff/vga.toml lists no cells")
-    return [name.strip().strip('"') for name in listed.group(1).split(",")]
+    return listed
+
+
+def cell_file(name):
+    """A project cell's schematic, or a kit cell extracted from the kit's layout as the benches simulate it."""
+    if not name.startswith(KIT_CELL):
+        return deck.project(f"cells/{name}.spice")
+    result = subprocess.run(["signoff", "extract", "signoff/vga.toml", name], cwd=deck.ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    path = deck.project(f"build/extracted/{name}.spice")
+    if result.returncode != 0 or not os.path.isfile(path):
+        raise MeasureError(f"extraction of {name} failed: {result.stdout.strip()}")
+    return path
 
 
 def corners():
@@ -58,10 +69,9 @@ def header(corner):
 
 
 def compose(corner, folder):
-    kit = os.environ["PDK_ROOT"]
-    parts = [("text", header(corner)),
-             ("include", f"{kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")]
-    parts += [("include", deck.project(f"cells/{name}.spice")) for name in cells()]
+    parts = [("text", header(corner))]
+    parts += [("include", cell_file(name)) for name in cells()]
+    parts += [("include", deck.project(level)) for level in deck.LEVELS]
     parts += [("include", deck.project("cells/vga.spice")), ("include", deck.project("benches/rails.spice")),
               ("include", deck.project("benches/fixture.spice")),
               ("text", "\n".join([

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 
+from . import netlist
 from .spectrum import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,18 +13,42 @@ def project(path):
     return os.path.join(ROOT, path)
 
 
+# Levels between the leaf cells that signoff supplies and the top, vga.
+# vga_ctrl is one, since its leaves are the kit cells it maps to.
+LEVELS = ["cells/vga_ctrl.spice"]
+
+
 def environment():
-    """Header, netlist and run folder that signoff gives a command bench."""
+    """Header, cells and run folder of a command bench.
+
+    The cells file joins the leaf cells that signoff gives the bench with the levels above them."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
     except KeyError as error:
         raise MeasureError(f"{error.args[0]} is not set: run this bench through signoff") from error
-    for path in (header, netlist):
+    for path in [header, netlist] + [project(level) for level in LEVELS]:
         if not os.path.isfile(path):
             raise MeasureError(f"{path} is missing")
-    return header, netlist, folder
+    cells = os.path.join(folder, "circuit_cells.spice")
+    with open(cells, "w") as handle:
+        handle.write(join_levels(open(netlist).read(), [open(project(level)).read() for level in LEVELS]))
+    return header, cells, folder
+
+
+def join_levels(leaves, levels):
+    """The leaf cells' text followed by each level's, failing where a level uses a cell that is defined nowhere."""
+    text = "\n".join([leaves] + levels) + "\n"
+    subckts, _, _ = netlist.parse(text)
+    for level in levels:
+        for line in netlist.logical_lines(level):
+            tokens = line.lower().split()
+            if tokens[0].startswith("x"):
+                model = [t for t in tokens[1:] if "=" not in t][-1]
+                if model not in subckts:
+                    raise MeasureError(f"{tokens[0]} uses {model}, which the bench's cells do not define")
+    return text
 
 
 def circuit(header, cells, rails=True, preset=True):

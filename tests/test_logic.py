@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from measure import deck, logic
+from measure.spectrum import MeasureError
+
+VAUX = 1.8
+PERIOD = 8e-6
+
+
+# TAP SEQUENCE
+
+def test_rising_edges_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 0.0, 2.0, 2.0, 0.0])
+    assert logic.rising_edges(time, wave, 0.5) == pytest.approx([1.25])
+
+
+def test_expected_taps_take_a_code_after_two_equal_samples():
+    # reset, then code 1 from the first edge on
+    words = logic.expected_taps([0] * 7, [1] * 7, [True] + [False] * 6)
+    assert words == [0b0001, 0b0001, 0b0001, 0b0001, 0b0011, 0b0010, 0b0010]
+
+
+def test_expected_taps_from_code_2_to_code_1():
+    g1 = [1] * 7 + [0] * 7
+    g0 = [0] * 7 + [1] * 7
+    words = logic.expected_taps(g1, g0, [True] + [False] * 13)
+    assert words[4:7] == [0b0101, 0b0100, 0b0100]
+    assert words[9:] == [0b0100, 0b0110, 0b0010, 0b0010, 0b0010]
+
+
+def run(periods=12, step=0.1e-6, swap=False, late=0, ref_low_at=None):
+    """A clock, g0 rising after the second edge, and taps as the RTL gives them."""
+    time = np.arange(0, periods * PERIOD, step)
+    edges = 0.5e-6 + PERIOD * np.arange(periods)
+    phase = (time - 0.5e-6) % PERIOD
+    phi1 = np.where((time >= 0.5e-6) & (phase < 4.5e-6), VAUX, 0.0)
+    rst_n = np.where(time > 1e-6, VAUX, 0.0)
+    g0 = np.where(time > 10e-6, VAUX, 0.0)
+    words = logic.expected_taps([0] * periods, [1 if e > 10e-6 else 0 for e in edges], [e < 1e-6 for e in edges])
+    index = np.clip(np.searchsorted(edges, time - 20e-9) - 1 - late, 0, None)
+    word = np.array(words)[index]
+    waves = {"time": time, "v(phi1)": phi1, "v(rst_n)": rst_n, "v(g1)": np.zeros_like(time), "v(g0)": g0,
+             "v(hold)": np.zeros_like(time), "v(xvga.ref)": np.full_like(time, VAUX)}
+    order = [0, 2, 1, 3] if swap else [0, 1, 2, 3]
+    for k in range(4):
+        waves[f"v(xvga.tap{order[k]})"] = np.where((word >> k) & 1, VAUX, 0.0)
+    if ref_low_at is not None:
+        waves["v(xvga.ref)"][(time > ref_low_at) & (time < ref_low_at + 1e-6)] = 0.0
+    return waves
+
+
+def test_taps_as_the_rtl_give_no_fault():
+    assert logic.tap_faults(run(), VAUX) == 0.0
+
+
+def test_swapped_taps_are_caught():
+    assert logic.tap_faults(run(swap=True), VAUX) > PERIOD
+
+
+def test_taps_a_period_late_are_caught():
+    assert logic.tap_faults(run(late=1), VAUX) >= 2 * PERIOD * 0.9
+
+
+def test_ref_dropping_for_a_microsecond_is_caught():
+    assert logic.tap_faults(run(ref_low_at=50e-6), VAUX) == pytest.approx(1e-6, abs=0.15e-6)
+
+
+def test_missing_or_garbled_waves_fail():
+    waves = run()
+    del waves["v(xvga.tap2)"]
+    with pytest.raises(MeasureError):
+        logic.tap_faults(waves, VAUX)
+    waves = run()
+    waves["v(phi1)"][5] = np.nan
+    with pytest.raises(MeasureError):
+        logic.tap_faults(waves, VAUX)
+    waves = run()
+    waves["v(phi1)"][:] = 0.0
+    with pytest.raises(MeasureError):
+        logic.tap_faults(waves, VAUX)
+
+
+# LEVELS ABOVE THE LEAVES
+
+LEAVES = ".subckt inv a y vdd vss\nxn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+
+
+def test_join_levels_keeps_both_texts():
+    level = ".subckt ctrl a y vdd vss\nx1 a y vdd vss inv\n.ends\n"
+    text = deck.join_levels(LEAVES, [level])
+    assert text.index(".subckt inv") < text.index(".subckt ctrl")
+
+
+def test_join_levels_fails_on_an_undefined_cell():
+    level = ".subckt ctrl a y vdd vss\nx1 a y vdd vss inv\nx2 a y vdd vss nand\n.ends\n"
+    with pytest.raises(MeasureError, match="nand"):
+        deck.join_levels(LEAVES, [level])
