@@ -1,9 +1,7 @@
 * SIMULATOR
-* The kit's flip-flops land in wrong states when the time step is ruled by the analog
-* nodes, so the charge tolerance is cut to where their own nodes' charge counts, with Gear
-* integration, a femtofarad on every node and the stepped clock edges of clock.spice.
-* The femtofarad is far below the wire loads already estimated.
-.option method=gear cshunt=1e-15 chgtol=1e-16
+* With trapezoidal integration the kit's flip-flops take data at the falling clock edge,
+* so Gear integration is kept, with the stepped clock edges of clock.spice.
+.option method=gear
 * KLU takes about 30% less time than the default solver on this netlist.
 .option klu
 

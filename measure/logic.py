@@ -33,10 +33,11 @@ def expected_taps(g1, g0, reset):
     return words
 
 
-def tap_faults(waves, vaux, settle=200e-9):
+def tap_faults(waves, vaux, settle=200e-9, guard=50e-9):
     """Time in seconds that the taps differ from the RTL's word, or ref is not high.
 
-    Each edge's word is judged from `settle` after that edge to the next edge."""
+    Each edge's word is judged from `settle` after that edge to `guard` before the next, since
+    the clock buffer may switch before the clock reaches half of vaux."""
     for name in ["time", "v(phi1)", "v(rst_n)", "v(g1)", "v(g0)", "v(hold)", "v(xvga.ref)"] + \
             [f"v(xvga.tap{k})" for k in range(TAPS)]:
         if name not in waves:
@@ -59,6 +60,6 @@ def tap_faults(waves, vaux, settle=200e-9):
     steps = np.diff(time, append=time[-1])
     wrong = 0.0
     for start, stop, word in zip(edges[:-1], edges[1:], words[:-1]):
-        span = (time >= start + settle) & (time < stop)
+        span = (time >= start + settle) & (time < stop - guard)
         wrong += np.sum(steps[span & ((taps != word) | ~ref)])
     return float(wrong)

@@ -30,7 +30,7 @@ def test_expected_taps_from_code_2_to_code_1():
     assert words[9:] == [0b0100, 0b0110, 0b0010, 0b0010, 0b0010]
 
 
-def run(periods=12, step=0.1e-6, swap=False, late=0, ref_low_at=None):
+def run(periods=12, step=0.1e-6, swap=False, late=0, ref_low_at=None, early=20e-9):
     """A clock, g0 rising after the second edge, and taps as the RTL gives them."""
     time = np.arange(0, periods * PERIOD, step)
     edges = 0.5e-6 + PERIOD * np.arange(periods)
@@ -39,7 +39,7 @@ def run(periods=12, step=0.1e-6, swap=False, late=0, ref_low_at=None):
     rst_n = np.where(time > 1e-6, VAUX, 0.0)
     g0 = np.where(time > 10e-6, VAUX, 0.0)
     words = logic.expected_taps([0] * periods, [1 if e > 10e-6 else 0 for e in edges], [e < 1e-6 for e in edges])
-    index = np.clip(np.searchsorted(edges, time - 20e-9) - 1 - late, 0, None)
+    index = np.clip(np.searchsorted(edges, time + early) - 1 - late, 0, None)
     word = np.array(words)[index]
     waves = {"time": time, "v(phi1)": phi1, "v(rst_n)": rst_n, "v(g1)": np.zeros_like(time), "v(g0)": g0,
              "v(hold)": np.zeros_like(time), "v(xvga.ref)": np.full_like(time, VAUX)}
@@ -53,6 +53,11 @@ def run(periods=12, step=0.1e-6, swap=False, late=0, ref_low_at=None):
 
 def test_taps_as_the_rtl_give_no_fault():
     assert logic.tap_faults(run(), VAUX) == 0.0
+
+
+def test_taps_switching_just_before_the_clock_crossing_are_no_fault():
+    assert logic.tap_faults(run(step=5e-9, early=10e-9), VAUX) == 0.0
+    assert logic.tap_faults(run(step=5e-9, early=100e-9), VAUX) > 0.5 * 100e-9
 
 
 def test_swapped_taps_are_caught():
