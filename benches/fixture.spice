@@ -1,7 +1,9 @@
 * SIMULATOR
 * With trapezoidal integration the kit's flip-flops take data at the falling clock edge,
-* so Gear integration is kept, with the stepped clock edges of clock.spice.
-.option method=gear
+* and without a femtofarad on every node a flip-flop takes its neighbour's new state at
+* the same edge, so both are kept, with the stepped clock edges of clock.spice.
+* The femtofarad is far below the wire loads already estimated.
+.option method=gear cshunt=1e-15
 * KLU takes about 30% less time than the default solver on this netlist.
 .option klu
 

@@ -203,3 +203,81 @@ the operating point at the preset does not leave the clamp nodes where the
 refresh keeps them. From the second edge on it stayed within 25 mV. The preset
 is not a state the circuit passes through, so that run is scanned from its
 eighth period on. The start-up run, from empty capacitors, is scanned whole.
+
+Kit cells simulated without junctions or wiring
+-----------------------------------------------
+
+The kit's SPICE library of standard cells has no junction areas and no wiring,
+so the stack nodes inside ``vga_ctrl``'s cells floated on nothing but their
+gates' coupling. The stress scan found its worst pairs there, and the same
+nodes were a likely cause of the flip-flop upsets above. Listing ``vga_ctrl``
+as a cell made the sign-off tool take its kit cells from that library, even
+with the kit cells themselves set to be extracted. The kit cells are now the
+leaves, each simulated from the kit's own layout extracted with junction
+areas and wiring capacitance, and ``vga_ctrl`` is a level that the benches
+include above them, as they include ``vga``. All 620 transistors of the logic
+carry ``ad as pd ps`` and the cells add 511 wiring capacitors.
+
+With the old simulator options the extracted cells cost 60% more CPU time.
+We then retried the default options one at a time, judged on ``gain`` with
+its taps held to the RTL's sequence (a check the bench now makes) and its
+figures within 0.01 dB, and on the code steps of ``power_up``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Cells
+     - gain at tt
+     - gain at ff_hot
+     - thd at ff_hot
+   * - Gear, 1 fF on every node, charge tolerance 0.1 fC
+     - kit library
+     - 310 s
+     -
+     - 228 s
+   * - Gear, 1 fF on every node, charge tolerance 0.1 fC
+     - extracted
+     - 499 s
+     -
+     - 276 s
+   * - Gear, 1 fF on every node
+     - extracted
+     - 229 s
+     - 175 s
+     - 148 s
+   * - 1 fF on every node (trapezoidal)
+     - extracted
+     - taps wrong
+     - taps wrong
+     -
+   * - Gear
+     - extracted
+     - 160 s
+     - 171 s
+     - 142 s
+
+The times are CPU seconds (user and system) of ``signoff sim signoff/vga.toml
+gain --corner tt`` and its like, run two at a time on the shared machine.
+With trapezoidal integration the flip-flops took data at the falling edge of
+phi1, so each new code reached the taps half a period early, for 14.6 us of
+wrong taps at tt and 56.6 us at ff_hot. With Gear alone ``gain`` held at tt,
+ff_hot and ss_cold, but the code steps of ``power_up`` at ff_hot showed the
+taps at ``0101`` for a period where the RTL gives ``0110``. At that edge the
+code flip-flops and the tap flip-flops change together, and the tap
+flip-flops took the code's new value. A copy of that code-step deck, cut to
+300 us, repeated the fault with Gear alone and followed the RTL with 1 fF on
+every node. The benches now use Gear and the femtofarad, without the tight
+charge tolerance, and keep the stepped clock edges.
+
+With these options the gains at tt moved by at most 0.0017 dB, THD at
+ff_hot by 0.02 dB, and ``gain`` held at ss_cold too. ``power_up`` took
+629 CPU seconds at tt and 537 s at ff_hot (``signoff sim signoff/vga.toml
+power_up``, both of its runs together), and
+its code steps followed the RTL at both corners. Its stress scan still finds
+the worst pairs inside the kit cells, now with their junctions. At tt the
+stack node between the A1 and A2 transistors of an ``a32o_2`` (``x12``) is
+pulled 456 mV below ground, and a pass transistor in the ``dfstp_2`` of tap0
+(``x27``) sees 2.17 V between drain and source, 0.22 V over its rating. The
+coupling of those nodes past the rails is therefore not an effect of the
+missing junctions, and the rating and junction rows stay unmet.
