@@ -270,14 +270,16 @@ flip-flops took the code's new value. A copy of that code-step deck, cut to
 every node. The benches now use Gear and the femtofarad, without the tight
 charge tolerance, and keep the stepped clock edges.
 
-With these options the gains at tt moved by at most 0.0017 dB, THD at
-ff_hot by 0.02 dB, and ``gain`` held at ss_cold too. ``power_up`` took
-629 CPU seconds at tt and 537 s at ff_hot (``signoff sim signoff/vga.toml
-power_up``, both of its runs together), and
-its code steps followed the RTL at both corners. Its stress scan still finds
-the worst pairs inside the kit cells, now with their junctions. At tt the
-stack node between the A1 and A2 transistors of an ``a32o_2`` (``x12``) is
-pulled 456 mV below ground, and a pass transistor in the ``dfstp_2`` of tap0
-(``x27``) sees 2.17 V between drain and source, 0.22 V over its rating. The
-coupling of those nodes past the rails is therefore not an effect of the
-missing junctions, and the rating and junction rows stay unmet.
+With these options the gains at tt moved by at most 0.0017 dB, THD at ff_hot
+by 0.02 dB, and ``gain`` held at ss_cold too. ``power_up`` took 629 CPU
+seconds at tt and 537 s at ff_hot (``signoff sim signoff/vga.toml power_up``,
+both of its runs together), where the kit library with the old options took
+945 s at tt, and its code steps followed the RTL at both corners. Its stress
+scan still finds the worst pairs inside the kit cells, now with their
+junctions. At tt the stack node between the A1 and A2 transistors of an
+``a32o_2`` (``x12``) is pulled 456 mV below ground, and a pass transistor in
+the ``dfstp_2`` of tap0 (``x27``) sees 2.17 V between drain and source, 0.22 V
+over its rating. With the kit library and the old options the same run gave
+492 mV and 0.29 V over the rating, in the same ``a32o_2`` cells. The coupling
+of those nodes past the rails is therefore not an effect of the missing
+junctions, and the rating and junction rows stay unmet.
