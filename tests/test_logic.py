@@ -102,3 +102,22 @@ def test_join_levels_fails_on_an_undefined_cell():
     level = ".subckt ctrl a y vdd vss\nx1 a y vdd vss inv\nx2 a y vdd vss nand\n.ends\n"
     with pytest.raises(MeasureError, match="nand"):
         deck.join_levels(LEAVES, [level])
+
+
+# KIT CELLS OF THE LOGIC
+
+def test_every_kit_cell_of_the_logic_is_an_extracted_leaf():
+    import re
+    import tomllib
+
+    text = open(deck.project("cells/vga_ctrl.spice")).read()
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
+    assert used
+    with open(deck.project("signoff/vga.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    extracted = {c["name"] for c in config.get("cell", []) if c.get("parasitics") == "c"}
+    assert used <= set(config["library"]["cells"])
+    assert used <= extracted
+    for bench in config["bench"]:
+        if "command" in bench:
+            assert used <= set(bench["cell"]), bench["name"]
