@@ -354,11 +354,17 @@ def test_start_holds_each_gate_at_its_pair():
     text = "\n".join(start.lines([turned, shift], gates))
     # V(d) - V(start) = V(hi) - V(lo), and the source pulls the gate to start
     assert "estart_xls_tail xvga.xcore.d_tail start_xls_tail xvga.rp_hi xvga.rp_lo 1" in text
-    assert "bstart_xls_tail start_xls_tail xvga.xcore.g_tail i = (v(start_xls_tail) - v(xvga.xcore.g_tail))" in text
+    assert "rstart_xls_tail start_xls_tail xvga.xcore.g_tail {start_hold}" in text
+    assert ".ic v(xvga.xcore.g_tail)={start_gate_xls_tail}" in text
+    assert "let start_gate_xls_tail = v(xvga.xcore.g_tail)" in text
     # turned round: V(start) - V(drive) = V(hi) - V(lo), and the gate, not the drive node, is held
     assert "estart_xls_load start_xls_load xvga.xcore.d_load xvga.rn_hi xvga.rn_lo 1" in text
-    assert "bstart_xls_load start_xls_load xvga.xcore.g_load i = (v(start_xls_load) - v(xvga.xcore.g_load))" in text
-    assert "max(0, 1 - time / 1e-08)" in text
+    assert "rstart_xls_load start_xls_load xvga.xcore.g_load {start_hold}" in text
+    assert "let start_gate_xls_load = v(xvga.xcore.g_load)" in text
+    # the operating point comes first, then the hold is let go and the circuit reset
+    listed = text.splitlines()
+    order = [listed.index(line) for line in (".control", "op", "alterparam start_hold = 1e15", "reset", ".endc")]
+    assert order == sorted(order)
 
 
 def test_start_fails_on_a_shift_with_no_gate_or_two():
