@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import deck, netlist, wavefile  # noqa: E402
+from measure import deck, held, netlist, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 # SETTLING RUNS
@@ -18,6 +18,7 @@ STOP = 100 * PERIOD
 SNAPSHOT = STOP - PERIOD + 4.0e-6
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RESET_DONE = 2e-6
+WORKERS = 2
 CELLS = re.compile(r'^cells = \[(.*?)\]', re.M)
 
 
@@ -111,6 +112,9 @@ def simulate():
             handle.write(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
                          f"setcs sourcepath = ( $sourcepath '{deck.ROOT}' )\n")
         log = open(os.path.join(folder, "preset.log"), "w")
+        # Two runs at a time, so the preset shares a machine with other benches.
+        if len(runs) >= WORKERS:
+            runs[len(runs) - WORKERS][4].wait()
         runs.append((corner, folder, parts, log,
                      subprocess.Popen(["ngspice", "-b", "preset.sp"], cwd=folder, env=dict(os.environ, HOME=folder),
                                       stdout=log, stderr=subprocess.STDOUT)))
@@ -130,7 +134,7 @@ def simulate():
         if not shifts:
             raise MeasureError("no level shift in the netlist")
         for device in shifts:
-            gate = device.nets[1]
+            gate = held.gate_net(device)
             values.setdefault(gate, {})[corner["name"]] = float(np.interp(SNAPSHOT, waves["time"], waves[f"v({gate})"]))
     return values
 

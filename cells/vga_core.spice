@@ -1,24 +1,25 @@
 .include cells/opamp.spice
 .include cells/level_shift.spice
 
-.subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref rn_load_hi rn_load_lo rn_on_hi rn_on_lo rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo
+.subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref preset rn_load_hi rn_load_lo rn_on_hi rn_on_lo rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo
 
 * OP-AMP
 xop g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss opamp
 
 * INPUT PAIR SHIFTS
-* Both input shifts share one replica pair and are drawn as matched 10 pF arrays.
-xls_inp inp g_inp rp_in_hi rp_in_lo phi1 phi2 ref vaux vss g_inp level_shift cs=10e-12 cf=1.25e-12
-xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref vaux vss g_inn level_shift cs=10e-12 cf=1.25e-12
+* Both input shifts share one replica pair and are drawn as matched 20 pF arrays, whose
+* sampled kT/C is then 23 uVrms at the input.
+xls_inp inp g_inp rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inp level_shift cs=20e-12 cf=2.5e-12
+xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_shift cs=20e-12 cf=2.5e-12
 
 * BIAS AND OUTPUT SHIFTS
-* The NMOS gates sit above their drive nodes, so their replica pairs enter swapped.
-* Their wells sit on the replica's lo, below every node in them, because a well on
-* the gate would forward-bias against the replica's hi whenever the drive node rises above lo.
-xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref vaux vss g_tail level_shift cs=4.5e-12 cf=0.56e-12
-xls_load d_load g_load rn_load_lo rn_load_hi phi1 phi2 ref vaux vss rn_load_lo level_shift cs=4.5e-12 cf=0.56e-12
-xls_on d_out g_on rn_on_lo rn_on_hi phi1 phi2 ref vaux vss rn_on_lo level_shift cs=4.5e-12 cf=0.56e-12
-xls_op d_out g_op rp_op_hi rp_op_lo phi1 phi2 ref vaux vss g_op level_shift cs=4.5e-12 cf=0.56e-12
+* The NMOS gates sit above their drive nodes, so their shifts enter turned round, with
+* the gate on the d side. The well-side switches then meet only the drive node and the
+* replica's lo, both at or above ground, so their wells sit on vss and need no preset.
+xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref preset vaux vss g_tail level_shift cs=4.5e-12 cf=0.56e-12
+xls_load g_load d_load rn_load_hi rn_load_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
+xls_on g_on d_out rn_on_hi rn_on_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
+xls_op d_out g_op rp_op_hi rp_op_lo phi1 phi2 ref preset vaux vss g_op level_shift cs=4.5e-12 cf=0.56e-12
 
 * WIRE LOADS
 cw_inp inp vss 20f

@@ -1,6 +1,7 @@
-.subckt vt_replica_p vaux vss vdd in_hi in_lo tail_hi tail_lo op_hi op_lo
+.subckt vt_replica_p vaux vss vdd in_hi in_lo tail_hi tail_lo op_hi op_lo pbias
 + ratio_in=0.899 ratio_tail=0.841 ratio_op=0.820 density_in=0.03e-6 density=0.1e-6
 * vdd stays open because each replica has its body at its own source, as the served devices do.
+* pbias leaves the cell for current sources on vaux elsewhere.
 * A pair carries ratio times the replica source-gate voltage, 0.912 (in) and 0.951 (tail, op) of the served threshold at tt.
 * density_in (input pair) and density (tail and output) are replica currents per square in A and set the feed widths at tt.
 * core_current is the core branch as the feeds copy it at tt, a little under the 45 nA in the core.

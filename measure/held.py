@@ -176,8 +176,18 @@ def read_state(waves, shifts, index):
     for name, device in shifts.items():
         d, g = device.nets[:2]
         stored[name] = at(d) - at(g)
-        gates[name] = (g, at(g))
+        gate = gate_net(device)
+        gates[name] = (gate, at(gate))
     return instant, stored, gates
+
+
+def gate_net(device):
+    """The op-amp gate that a level shift serves. A shift that enters turned round, as the
+    NMOS ones do, has that gate (a net named g_*) on its d port."""
+    d, g = device.nets[:2]
+    if d.split(".")[-1].startswith("g_") and not g.split(".")[-1].startswith("g_"):
+        return d
+    return g
 
 
 def checks(gates):

@@ -290,6 +290,15 @@ def test_held_core_fails_on_a_missing_read_value():
         held.held_core("* no core\n", {})
 
 
+def test_gate_net_of_a_shift_in_either_orientation():
+    upright = netlist.Device("x.xls_op", "level_shift", ["x.d_out", "x.g_op", "hi", "lo"])
+    turned = netlist.Device("x.xls_on", "level_shift", ["x.g_on", "x.d_out", "hi", "lo"])
+    plain = netlist.Device("x.xls_inp", "level_shift", ["x.inp", "x.g1", "hi", "lo"])
+    assert held.gate_net(upright) == "x.g_op"
+    assert held.gate_net(turned) == "x.g_on"
+    assert held.gate_net(plain) == "x.g1"
+
+
 def test_nodesets_at_an_instant():
     w = {"time": np.array([0.0, 1.0]), "v(a)": np.array([0.0, 2.0]), "i(v1)": np.array([1.0, 1.0])}
     assert held.nodesets(w, 0.25) == ".nodeset v(a)=0.500000"
