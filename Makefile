@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 BUILD_RTL := build/rtl
 
-.PHONY: setup tools build test main preset logic logic-commit ladder ladder-commit clock clock-commit
+.PHONY: setup tools build test main preset spur-split logic logic-commit ladder ladder-commit clock clock-commit
 
 # SET-UP
 setup: tools
@@ -54,6 +54,12 @@ clock-commit: clock
 # PRESET STORAGE VOLTAGES
 preset: setup
 	$(PYTHON) benches/preset.py
+
+# REFRESH SPUR BY SOURCE
+# The THD deck at 18 dB with every shift refreshing, then with each shift refreshing alone
+# and the others held (about half an hour at one corner, two runs at a time).
+spur-split: setup build
+	$(PYTHON) benches/spur_split.py $(CORNERS)
 
 # MAIN JOB
 # The whole amplifier at typical: gain at each code, then THD at 18 dB.

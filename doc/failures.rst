@@ -203,3 +203,63 @@ the operating point at the preset does not leave the clamp nodes where the
 refresh keeps them. From the second edge on it stayed within 25 mV. The preset
 is not a state the circuit passes through, so that run is scanned from its
 eighth period on. The start-up run, from empty capacitors, is scanned whole.
+
+Isolated wells left floating by a well selector
+-----------------------------------------------
+
+A first attempt at the power-up junctions tied each isolated p-well to the
+lower of lo and g through a cross-coupled pair of NMOS devices. Neither device
+conducts while the two nodes lie within a threshold of each other, which is
+the case while vdd is off and both sit near ground. The p-well to deep n-well
+capacitance then lifted every well to 0.40 V during the vaux ramp, and the
+wells stayed there until vdd rose. A ``power_up`` run at tt of that circuit
+read 404.7 mV of forward bias in the analog blocks. We dropped the selector.
+The upright shifts keep their wells on their gates, whose storage capacitors
+hold them still during the ramp, and a preset holds each of those gates on
+its replica's lo until vdd is up, so the well never rises above lo while the
+drive node comes up.
+
+NMOS shifts pushing a plate below ground at power-up
+----------------------------------------------------
+
+With the NMOS shifts upright, the gate-side plate of the flying capacitor
+met the gate first and fell from the replica's hi to the still empty gate,
+which pushed the floating drive-side plate 0.25 V below ground. Holding those
+gates on the replica's hi instead lifted the mirror drain through the empty
+storage capacitor while vdd was off, 0.32 V above the input pair's well, in a
+330 us start-up run at tt outside CI. The NMOS shifts now enter turned round,
+with the gate on the d side, so their well-side switches meet only the drive
+node and the replica's lo. Their wells sit on vss and they need no preset.
+
+Refresh enabled within a phase
+------------------------------
+
+The first vdd detector released the refresh whenever its delay ran out, which
+at tt fell within phi2. The clamped drivers then met their first edge with
+their coupling capacitors at the charge of the idle state, and a stack node
+of ls_on's clamp drive rose 0.25 V above vaux. The least rating headroom of the
+analog blocks fell to -0.096 V in a ``power_up`` run at tt. The enable now
+passes a latch that is open only while both phases are low, and the same run
+reads +0.030 V.
+
+Gates rising above lo after the preset lets go
+----------------------------------------------
+
+In the ``power_up`` run at tt of commit 5cae69b, the largest forward bias in
+the analog blocks is 256 mV, from the gate of ``ls_inn`` to the replica's lo
+in the start-up run. When the preset lets go, the virtual ground is still
+rising with the output, and it carries the gate above lo before the refresh
+has pulled the gate down. This is not fixed yet.
+
+Refresh spur not cut by equal kick impedances
+---------------------------------------------
+
+The refresh spur at 18 dB is -37.4 dBc at tt with 20 pF input storage
+(``thd``, schematic). With each shift refreshing alone (``make spur-split``),
+the two input shifts give -27.9 and -28.5 dBc each and cancel to -39.9 dBc
+together on the 10 pF circuit, against -47 dBc or less for each of the other
+four. We raised the Thevenin resistance of vcm_ref from 50 to 89 kOhm, so that a
+charge kick on the non-inverting input's drive node reaches the output as the
+same kick through Rf does on the inverting one. The spur moved to -37.1 dBc, so
+the residue is not the drive-side plate charge, and the change, which costs
+noise, was dropped.
