@@ -4,7 +4,7 @@ BUILD_RTL := build/rtl
 # The Python that carries KLayout's module, which the layout script needs.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup tools build test main crossings logic logic-commit ladder ladder-commit clock clock-commit start start-commit layout layout-picture
+.PHONY: setup tools build test main crossings spur-split logic logic-commit ladder ladder-commit clock clock-commit start start-commit layout layout-picture
 
 # SET-UP
 setup: tools
@@ -79,6 +79,12 @@ start-commit: start
 # Outside CI: gain, THD, AC and iq2 at the specification's crossings, about an hour on 2 workers.
 crossings: setup build
 	$(PYTHON) benches/crossings.py
+
+# REFRESH SPUR BY SOURCE
+# The THD deck at 18 dB with every shift refreshing, then with each shift refreshing alone
+# and the others held (about half an hour at one corner, two runs at a time).
+spur-split: setup build
+	$(PYTHON) benches/spur_split.py $(CORNERS)
 
 # MAIN JOB
 # The whole amplifier at typical: gain at each code, then THD at 18 dB.
