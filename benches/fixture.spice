@@ -2,8 +2,9 @@
 * With trapezoidal integration the kit's flip-flops take data at the falling clock edge,
 * and without a femtofarad on every node a flip-flop takes its neighbour's new state at
 * the same edge, so both are kept, with the stepped clock edges of clock.spice.
+* Without the charge tolerance the taps ran two periods ahead of the RTL at tt.
 * The femtofarad is far below the wire loads already estimated.
-.option method=gear cshunt=1e-15
+.option method=gear cshunt=1e-15 chgtol=1e-16
 * KLU takes about 30% less time than the default solver on this netlist.
 .option klu
 

@@ -70,9 +70,30 @@ Power-up order
 --------------
 
 vaux and the refresh clock must run for 20 refresh periods (160 us) before
-vdd and the input rise. Start-up is counted from the start of vaux. The
-results table gives the time for the storage voltages and the output to settle
-from empty capacitors.
+vdd and the input rise. Start-up is counted from the start of vaux. Until
+``refresh_gate`` detects vdd on the auxiliary rail, it holds off the refresh of
+the op-amp's shifts and presets each upright gate on its replica's lo, and it
+lets the refresh start in a gap between the phases. The results table gives
+the time for the storage voltages and the output to settle from empty
+capacitors.
+
+We ran the other order once, outside CI, at tt: vdd first and vaux 180 us
+later, over 330 us. The worst junction was forward-biased by 257 mV, the gate
+of ``ls_op`` above its replica's lo while vaux rose, and wells that follow
+their gates forward-biased by 249 mV against the deep n-well while vaux was
+still off. No device went over its rating (0.038 V of margin on the analog
+devices). This order is not supported.
+
+Longest hold
+------------
+
+While ``hold`` is high the stored voltages drift with the leakage of the
+open switches. At tt the bias and output shifts drift by 1.94 mV per ms and
+the input shifts by 0.44 mV per ms, both in the same sign, so the input
+offset moves far less (``signoff sim signoff/vga.toml ac --corner tt``). The
+``ac`` bench prints this droop at every corner as ``droop_mv_per_ms``. Neither
+figure counts the leakage of the isolated wells, which the simulation lacks
+since the wells' diodes left the schematic for LVS.
 
 Results
 -------

@@ -165,3 +165,128 @@ cases through them. Each held for the plan as it then stood.
        vaux.
      - The start-up run of ``power_up`` uses that order and scans every
        junction over the whole run.
+
+Review of the first circuit
+---------------------------
+
+The third review read the landed first circuit, its benches and its recorded
+figures, and ran four single benches at crossings. Its entries C1 to C12 are
+below with what we changed, the test or run that covers each, and whether the
+entry held when we last ran it. A run named here is a single-bench run
+(``signoff sim``) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Held
+   * - C1
+     - The charge that the gate-side switch leaves settles as q/Cf, so its
+       mismatch between the two input shifts becomes offset, and THD had
+       never run with mismatch.
+     - serious
+     - Input storage of 20 pF with Cf of 2.5 pF, which halves q/Cf. The
+       injection mismatch itself is not cut yet.
+     - The project row ``thd_mismatch``, THD at 18 dB on four fixed-seed
+       samples at ss_cold, each judged. The ``offset`` row, 30 samples.
+     - no
+   * - C2
+     - The refresh spur from the flying capacitors' bottom plates.
+     - serious
+     - ``make spur-split`` runs the THD deck with each shift refreshing alone.
+       The input shifts are the largest terms, near -28 dBc each, and they
+       largely cancel. Equal kick impedances moved the spur by 0.3 dB only and
+       were dropped.
+     - ``make spur-split``, and ``thd`` prints ``spur_dbc`` at every corner.
+     - no
+   * - C3
+     - The tail M5 near triode at ss_cold and at the crossing.
+     - serious
+     - None yet.
+     - ``ac`` prints each op-amp device's Vds - Vdsat (24.8 mV for M5 at tt),
+       and ``make crossings`` runs ``ac`` at ss with low resistors and
+       capacitors.
+     - no
+   * - C4
+     - The class-AB current follows vddo.
+     - serious
+     - None in the circuit. The current is printed at both ends of the supply
+       range.
+     - The project row ``iq2_supply`` prints iq2 at 0.45 and 0.55 V at every
+       corner. ``make crossings`` runs PM, bandwidth and THD at ff, 70 C,
+       0.45 V.
+     - printed
+   * - C5
+     - Junctions forward-biased at power-up in either rail order.
+     - serious
+     - ``refresh_gate`` holds the refresh of the op-amp's shifts until vdd is
+       detected, presets the upright gates on their replica's lo, and starts
+       the refresh in a phase gap. The NMOS shifts are turned round with their
+       wells on vss. A well selector was tried and dropped (failure notes).
+     - The start-up run of ``power_up``, scanned whole, in the rows
+       ``junction`` and ``rating``. The other order was run once outside CI.
+     - no (256 mV at tt on the analog devices)
+   * - C6
+     - The logic's kit cells were simulated with no junctions or wiring.
+     - serious
+     - The kit cells are simulated from their own layout, extracted by
+       signoff in every run. The charge tolerance of 1e-16 is dropped, which
+       cut whole-circuit runs by 30 to 35% of their CPU time. Gear and the
+       femtofarad on every node stay, since without either a flip-flop took a
+       wrong state (failure notes).
+     - The rows ``rating`` and ``junction`` over every device, and the gain
+       bench's check of the taps against the RTL's sequence.
+     - yes, though the rows stay unmet inside the kit cells
+   * - C7
+     - Every run started from a table of storage voltages picked by the
+       supply value.
+     - serious
+     - Every run starts from a first operating point in which each gate is
+       held at its drive node less its own replica pair's voltage, in the
+       same run, corner and sample (``benches/start.py``).
+     - The fast, hot, low-supply THD run that sat at the rail now settles
+       (``make crossings``). Doubling the settle at tt moved THD by 0.59 dB
+       and iq2 by 3.5%, so the THD half does not hold yet.
+     - no
+   * - C8
+     - The THD source was sized for a gain of 8, not 800k/101k.
+     - minor
+     - The source is sized for 800k/101k, and ``thd`` and ``thd_offset``
+       fail when the swing is more than 1% off 0.6 x vdd.
+     - ``thd`` prints ``swing_v``, with a test of the check.
+     - yes
+   * - C9
+     - Thin margins in noise, THD at ff_hot and start-up.
+     - minor
+     - 20 pF input storage.
+     - The rows themselves. Noise went from 49.3 to 43.6 uVrms at tt. THD at
+       ff_hot is -51.6 dB and start-up at tt is 900 us, both short of our
+       targets.
+     - in part
+   * - C10
+     - Nothing bounded how long ``hold`` may last.
+     - minor
+     - The droop is measured while held.
+     - ``ac`` prints ``droop_mv_per_ms`` for every shift at every corner.
+     - yes
+   * - C11
+     - THD misses at ff, 70 C, 0.45 V.
+     - serious
+     - None yet.
+     - ``make crossings``: -49.3 dB with the swing 1.61% low. Listed in the
+       pending list.
+     - no
+   * - C12
+     - Phase margin thin at ss, 0 C, 0.45 V with low resistors and
+       capacitors.
+     - serious
+     - None yet. The drawn core adds its own capacitance, and the core's
+       configuration holds the ``pm`` row on the extracted core.
+     - ``make crossings``: 57.7 degrees at the worst code. The ``pm`` row of
+       ``signoff/vga_core.toml``.
+     - above the limit, under our 60 degree target

@@ -365,3 +365,17 @@ charge kick on the non-inverting input's drive node reaches the output as the
 same kick through Rf does on the inverting one. The spur moved to -37.1 dBc, so
 the residue is not the drive-side plate charge, and the change, which costs
 noise, was dropped.
+
+Flip-flop upsets again without the charge tolerance
+---------------------------------------------------
+
+With the core's estimated wire loads gone (the core is drawn) and the runs
+started from their own replica pairs, the gain bench at tt found the taps two
+clock periods ahead of the RTL's sequence for 46 us
+(``signoff sim signoff/vga.toml gain --corner tt`` on the merged tree, Gear
+and the femtofarad on every node, no charge tolerance). The same deck with
+the old table of storage voltages in place of the run's own start failed the
+same way, so the start is not the cause. With ``chgtol=1e-16`` restored the
+taps follow the RTL and the gains are those of the earlier runs (0.1384 dB
+at the 18 dB code). The charge tolerance is back, and every whole-circuit
+run pays the CPU time that its removal had saved.

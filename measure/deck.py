@@ -32,9 +32,38 @@ def environment():
         if not os.path.isfile(path):
             raise MeasureError(f"{path} is missing")
     cells = os.path.join(folder, "circuit_cells.spice")
+    levels = [open(project(level)).read() for level in LEVELS]
+    leaves = open(netlist).read()
     with open(cells, "w") as handle:
-        handle.write(join_levels(open(netlist).read(), [open(project(level)).read() for level in LEVELS]))
+        handle.write(join_levels(leaves + around(leaves, levels), levels))
     return header, cells, folder
+
+
+def around(leaves, levels):
+    """Schematics of the blocks that signoff did not give the bench, and the kit's own netlist
+    of each standard cell it did not give. A configuration that lists the drawn core alone
+    still simulates the whole amplifier around it."""
+    defined, _, _ = netlist.parse(leaves)
+    used = set()
+    for text in [open(project("cells/vga.spice")).read()] + levels:
+        for line in netlist.logical_lines(text):
+            tokens = line.lower().split()
+            if tokens[0].startswith("x"):
+                used.add([t for t in tokens[1:] if "=" not in t][-1])
+    parts = []
+    kit = None
+    for model in sorted(used - set(defined)):
+        if model.startswith(netlist.KIT_CELL_PREFIX):
+            if kit is None:
+                kit = open(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                                        "sky130_fd_sc_hd.spice")).read()
+            match = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b[^\n]*$", kit, re.I | re.M | re.S)
+            if not match:
+                raise MeasureError(f"the kit has no standard cell {model}")
+            parts.append(match.group(0))
+        elif os.path.isfile(project(f"cells/{model}.spice")):
+            parts.append(open(project(f"cells/{model}.spice")).read())
+    return "\n" + "\n".join(parts) + "\n" if parts else ""
 
 
 def join_levels(leaves, levels):

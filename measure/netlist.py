@@ -4,6 +4,7 @@ import re
 from .spectrum import MeasureError
 
 KIT_PREFIX = "sky130_fd_pr__"
+KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 class Device:

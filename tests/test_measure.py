@@ -447,3 +447,18 @@ def test_droop_known_answer_and_sign():
         held.droop(waves, {"xls_tail": shift}, 2, 2)
     with pytest.raises(KeyError):
         held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, 0, 3)
+
+
+def test_around_adds_what_signoff_did_not_give():
+    from measure import deck
+    levels = [".subckt vga_ctrl a b\nx1 a b sky130_fd_sc_hd__inv_2\n.ends vga_ctrl"]
+    leaves = ".subckt vga_core a b\n.ends vga_core\n"
+    text = deck.around(leaves, levels)
+    # the blocks around the core from their schematics, the kit cell from the kit's netlist
+    assert ".subckt ladder" in text and ".subckt vt_replica_n" in text
+    assert ".subckt sky130_fd_sc_hd__inv_2 " in text.lower()
+    assert ".subckt vga_core" not in text
+    # a cell that signoff gave is not added again
+    assert ".subckt ladder" not in deck.around(leaves + text, levels)
+    with pytest.raises(MeasureError):
+        deck.around(leaves, [".subckt vga_ctrl a b\nx1 a b sky130_fd_sc_hd__nokit_9\n.ends vga_ctrl"])

@@ -61,8 +61,8 @@ Rows that are not met, and the parts not built yet, stand in
 ## Using it
 
 The project needs these tools on the machine: ngspice 45, Yosys with
-`read_slang`, Python 3 with NumPy, the SKY130 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. `signoff` judges every figure
+`read_slang`, Magic, a Python with KLayout's module (`$PYTHON_EXE`), Python 3
+with NumPy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure
 against the specification's locked limits. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`.
@@ -72,19 +72,34 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make main` | synthesises the logic, then runs the whole amplifier at typical and prints its gain at each code and its THD at 18 dB |
-| `make test` | the measurement tests, then `signoff run signoff/vga.toml` at every corner; CI runs this through `.ci/run` |
+| `make test` | the measurement tests, then `signoff run` on `signoff/vga.toml` and on `signoff/vga_core.toml`; CI runs this through `.ci/run` |
 
 While designing, one bench at one corner is `signoff sim signoff/vga.toml BENCH --corner tt`.
-After a change to the op-amp or a level shift, `make preset` rewrites the
-storage voltages that the benches start from at tt, ss_cold and ff_hot
-(about ten minutes).
+Every run starts from a first operating point in which each storage gate is
+held at its drive node less its own replica pair's voltage, so a run at any
+corner, supply or mismatch sample starts from its own state and no table needs
+rewriting after a circuit change.
 
-`.ci/run` on a clean clone of commit 1602065 took 40 minutes on 8 cores, of
-which the benches took 34 and the planted fault 6. This is over the 30
-minutes that CI aims at. The simulator settings that keep the kit's
-flip-flops in their right states make every whole-circuit run slow, and the
-start-up run of `power_up` (1008 us from empty capacitors) alone takes about
-19 minutes at each corner while the other benches share the cores.
+| command | what it does |
+|---|---|
+| `make layout` | draws `vga_core` into `build/gds/vga_core.gds` (part of `make build`) |
+| `make layout-picture` | redraws `doc/vga_core_layout.png` from that layout |
+| `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
+| `make spur-split` | the THD deck with each level shift refreshing alone, outside CI |
+
+CI_PARAGRAPH
+
+## Layout
+
+`layout/vga_core.py` draws the core from its schematic's sizes with Magic's
+device generators and KLayout's Python module: the op-amp, its six level
+shifts, each below-ground shift in its own isolated p-well over deep n-well,
+and the two 20 pF input arrays interleaved in columns inside a ring of
+dummies. `signoff/vga_core.toml` checks it with the kit's KLayout deck and
+Magic (DRC), matches it against the schematic (LVS), extracts its
+capacitance and holds the phase margin on the extracted core.
+
+![vga_core layout](doc/vga_core_layout.png)
 
 ## Files
 
@@ -95,4 +110,5 @@ start-up run of `power_up` (1008 us from empty capacitors) alone takes about
 | `benches/` | ngspice decks and the command benches, with their measurement scripts |
 | `measure/` | measurement code (spectra, Tian loop gain, device stress, noise sums), tested in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design failures |
+| `layout/` | the script that draws `vga_core`, and the one that draws its picture |
+| `doc/` | datasheet, design review, design failures and the crossing runs |
