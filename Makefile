@@ -97,5 +97,9 @@ test: setup build
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/vga.toml
-	signoff run signoff/vga_core.toml
+	@# The two configurations run side by side; the drawn core's report follows the amplifier's.
+	signoff run signoff/vga_core.toml > build/vga_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/vga.toml; amplifier=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff run signoff/vga_core.toml"; cat build/vga_core.signoff.log; \
+	test $$amplifier -eq 0 -a $$drawn -eq 0

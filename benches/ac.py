@@ -15,11 +15,22 @@ CVG_FREQUENCY = 100e3
 def main():
     header, cells, folder = deck.environment()
     cells_text = open(cells).read()
-    waves = held.settle(header, cells, folder, CODES)
+    extracted = held.is_extracted(cells_text)
+    settle_cells, inner = cells, set()
+    if extracted:
+        # The extracted core's transient crawls from the run's start, so the storage voltages
+        # are read from a settle of the schematic core at the same corner and sample, and the
+        # held AC runs on the extracted core. Nodes inside the schematic's blocks get no nodeset.
+        settle_cells = os.path.join(folder, "settle_cells.spice")
+        blocks = [held.subckt_block(held.schematic_text(), name) for name in ("opamp", "level_shift", "vga_core")]
+        with open(settle_cells, "w") as handle:
+            handle.write(held.replace_core(cells_text, "\n".join(blocks)))
+    waves = held.settle(header, settle_cells, folder, CODES)
+    if extracted:
+        inner = {key for key in waves if key.startswith("v(xvga.xcore.") and "." in key[len("v(xvga.xcore."):]}
     shifts = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
     # An extracted core has no op-amp or storage instances left to report on.
-    extracted = held.is_extracted(cells_text)
     devices = {} if extracted else held.opamp_devices(cells_text)
     storage = {} if extracted else {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
@@ -38,7 +49,7 @@ def main():
         control = "\n".join([
             held.held_stimulus(code),
             ".param probe_v=0 probe_i=0 couple=1e-18 vg_ac=0 source_ac=0",
-            held.nodesets(waves, instant),
+            held.nodesets(waves, instant, skip=inner),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -203,11 +203,16 @@ Open items
 ----------
 
 The rows that are still missed stand in the pending list with their figures.
-The worst device-rating pair and the largest forward bias both lie inside
-the kit's standard cells of ``vga_ctrl``, whose internal stack nodes are
-coupled past the rails at clock edges. Without those cells the analog blocks
-keep a positive rating margin, but the input pair's n-well is still
-forward-biased while vaux runs before vdd. The clip in ``power_up`` still
-moves the stored voltage of ls_op by more than the 2 mV that the project
-allows. The measured input offset is well inside the specification's 15 mV
-but above the 1.5 mV that THD at ss_cold with the worst offset allows.
+The worst device-rating pair and the largest forward bias both lie inside the
+kit's standard cells of ``vga_ctrl``, now simulated from the kit's own layout
+with junctions and wiring, whose stack nodes are coupled past the rails in the
+code steps. On the analog devices the worst forward bias is the gate of
+``ls_inn`` rising above its replica's lo once the power-up preset lets go.
+Start-up at ss_cold takes 1004 us, 4 us over the limit, since the 20 pF input
+storage fills more slowly. THD on mismatch samples at ss_cold misses by a wide
+margin, because the offset that the refresh builds from its charge-injection
+mismatch is large and has not settled within the window. The clip in
+``power_up`` still moves the stored voltage of ``ls_op`` by more than the 2 mV
+that the project allows at ff_hot. The whole-circuit benches simulate the
+core from its schematic, and only the phase margin is held on the extracted
+core.
