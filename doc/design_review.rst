@@ -288,5 +288,6 @@ entry held when we last ran it. A run named here is a single-bench run
      - None yet. The drawn core adds its own capacitance, and the core's
        configuration holds the ``pm`` row on the extracted core.
      - ``make crossings``: 57.7 degrees at the worst code. The ``pm`` row of
-       ``signoff/vga_core.toml``.
+       ``signoff/vga_core.toml`` on the extracted core: 57.9 degrees at
+       ss_cold in the CI run of commit 34212ad.
      - above the limit, under our 60 degree target

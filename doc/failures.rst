@@ -379,3 +379,22 @@ same way, so the start is not the cause. With ``chgtol=1e-16`` restored the
 taps follow the RTL and the gains are those of the earlier runs (0.1384 dB
 at the 18 dB code). The charge tolerance is back, and every whole-circuit
 run pays the CPU time that its removal had saved.
+
+Extracted core stalls from the run's start
+------------------------------------------
+
+With the drawn core extracted in ``signoff/vga.toml``, the gain and THD decks
+stopped at the first phi1 edge with ngspice's "timestep too small"
+(``signoff sim signoff/vga.toml gain --corner tt``). Copies of the same deck,
+each cut to a few microseconds, told the cause apart. With the old table of
+gate voltages as ``.ic`` lines the run went through, and so it did with the
+run-start's voltage sources alone. With a time-ramped current source holding
+each gate, a fixed 1e15 Ohm resistor from each gate to its start node, or a
+switch, the transient failed or crawled at a few microseconds per CPU minute.
+On the schematic core the same start runs at its usual speed. We did not find
+why the extracted netlist reacts so to an element on its gates. The
+amplifier's benches therefore still simulate the core from its schematic, and
+the core's own configuration reads the held state from a settle of the
+schematic core and runs only the held AC on the extracted core, which gave
+60.0 degrees of phase margin at tt (``signoff sim signoff/vga_core.toml ac
+--corner tt``).

@@ -97,7 +97,12 @@ shifts, each below-ground shift in its own isolated p-well over deep n-well,
 and the two 20 pF input arrays interleaved in columns inside a ring of
 dummies. `signoff/vga_core.toml` checks it with the kit's KLayout deck and
 Magic (DRC), matches it against the schematic (LVS), extracts its
-capacitance and holds the phase margin on the extracted core.
+capacitance and holds the phase margin on the extracted core. In the CI run
+of commit 34212ad it passed DRC in both tools, matched 370 devices and 21
+ports, extracted 10,055 fF of wiring over 329,500 um2, and held the phase
+margin at 60.0 deg (tt), 57.9 deg (ss_cold) and 58.8 deg (ff_hot) at the worst
+code, against the 55 deg limit and our 60 deg target. The core is larger than
+the 260 um a side of the plan, since its blocks are placed sparsely.
 
 ![vga_core layout](doc/vga_core_layout.png)
 
