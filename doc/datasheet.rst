@@ -88,19 +88,24 @@ Longest hold
 ------------
 
 While ``hold`` is high the stored voltages drift with the leakage of the
-open switches. At tt the bias and output shifts drift by 1.94 mV per ms and
-the input shifts by 0.44 mV per ms, both in the same sign, so the input
-offset moves far less (``signoff sim signoff/vga.toml ac --corner tt``). The
-``ac`` bench prints this droop at every corner as ``droop_mv_per_ms``. Neither
-figure counts the leakage of the isolated wells, which the simulation lacks
-since the wells' diodes left the schematic for LVS.
+open switches. The ``ac`` bench prints this droop at every corner. In the CI
+run of commit 34212ad the worst shift drifts by 1.9 mV per ms at tt, 0.8 mV
+per ms at ss_cold and 34.7 mV per ms at ff_hot. At 70 C a bias gate therefore
+moves by 5 mV within about 140 us, so we state 100 us as the longest hold at
+the hot end of the range and 2 ms at 27 C and below. The input shifts drift
+together, so the input offset moves far less. Neither figure counts the
+leakage of the isolated wells, which the simulation lacks since the wells'
+diodes left the schematic for LVS.
 
 Results
 -------
 
-The figures come from a run of ``.ci/run``, which calls ``signoff run
-signoff/vga.toml``, on a clean clone of commit 1602065, all from the schematic. Where a row runs at the three corners
-the worst corner is named.
+The figures come from the run of ``.ci/run`` on a clean clone of commit
+34212ad, which calls ``signoff run`` on ``signoff/vga.toml`` and
+``signoff/vga_core.toml``. The whole-circuit rows simulate the core from its
+schematic, and the phase margin of the core's configuration is on the
+extracted core. Where a row runs at the three corners the worst corner is
+named. The worst rating and junction pairs lie inside the logic's kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -113,28 +118,38 @@ the worst corner is named.
      - Status
    * - Gain error, any code
      - 0.2 dB at tt, 0.5 dB
-     - 0.139 dB
-     - 0.167 dB (ff_hot)
+     - 0.138 dB
+     - 0.166 dB (ff_hot)
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -57.6 dB
-     - -51.0 dB (ff_hot)
-     - met
+     - -57.8 dB
+     - no figure at ff_hot, swing 1.21% low (-50.95 dB from its waveform)
+     - missed
+   * - THD on four mismatch samples
+     - -50 dB
+     - not run
+     - -37.0 to -48.6 dB (ss_cold)
+     - missed
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -52.5 dB (ss_cold)
+     - -54.0 dB (ss_cold)
      - met
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 389 kHz
-     - 272 kHz (ss_cold)
+     - 381 kHz
+     - 267 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 70.8 deg
-     - 68.5 deg (ss_cold)
+     - 76.5 deg
+     - 73.9 deg (ss_cold)
+     - met
+   * - Phase margin, extracted core
+     - 55 deg
+     - 60.0 deg
+     - 57.9 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
@@ -143,61 +158,61 @@ the worst corner is named.
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - 11.0 mV
+     - -4.8 to +6.3 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
      - 50 uVrms
-     - 49.3 uVrms
+     - 43.5 uVrms
      - not run
      - met
    * - Second-stage current at 0.5 V
      - 0.5 to 2 of typical
-     - 10.6 uA
-     - 7.96 to 14.6 uA
+     - 10.4 uA
+     - 8.4 to 13.6 uA
      - met
+   * - Second-stage current at 0.45 and 0.55 V
+     - printed
+     - not run
+     - 5.3 to 19.0 uA
+     - printed
    * - Start-up from empty capacitors
      - 1000 us
-     - 788 us
-     - 892 us (ss_cold)
-     - met
+     - 900 us
+     - 1004 us (ss_cold)
+     - missed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 2.36 mV
-     - 4.11 mV (ff_hot)
+     - 2.30 mV
+     - 3.96 mV (ff_hot)
      - missed
    * - Least headroom to a device rating
      - 0 V
-     - -0.29 V
-     - -0.33 V (ff_hot)
+     - -0.22 V
+     - -0.28 V (ff_hot)
      - missed
    * - Largest junction forward bias
      - 25 mV
-     - 492 mV
-     - 492 mV (tt)
+     - 423 mV
+     - 428 mV (ff_hot)
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -39.9 dBc
-     - -37.8 dBc (ss_cold)
+     - -43.2 dBc
+     - not run
      - missed
 
 Supporting figures
 ------------------
 
-The noise estimate is 37.3 uVrms from ``.noise`` of the held circuit at
-18 dB plus 32.3 uVrms of sampled kT/C from the two 10 pF input storage
-capacitors, summed in power. The virtual-ground capacitance read by ``ac``
-at the 0 dB code, with that code's lead capacitor, is 0.61 to 0.73 pF over
-the corners. At ss_cold the tail device M5 keeps only 6 mV of Vds - Vdsat,
-against 24 mV at tt, and the second-stage current in the held circuit is
-5.5 uA at ss_cold (0.45 V) and 19.3 uA at ff_hot (0.55 V). The 4.5 pF storage
-capacitors read 4.01 pF at ff_hot, where the MIM capacitance is low, and the
-10 pF ones 8.91 pF. Without the kit's standard
-cells, the least rating headroom in ``power_up`` is +0.064 V at tt and
--0.020 V at ff_hot, and the largest forward bias is 413 mV at ss_cold, at a
-switch of ls_load, and 398 mV at tt, at the input pair's n-well, both in the
-start-up run.
+In the same CI run the noise estimate is 37.1 uVrms from ``.noise`` of the
+held circuit at 18 dB plus 22.9 uVrms of sampled kT/C from the two 20 pF input
+storage capacitors, summed in power. The virtual-ground capacitance read by
+``ac`` at the 0 dB code, with that code's lead capacitor, is 0.47 to 0.59 pF
+over the corners on the schematic core. The tail device M5 keeps only 4.2 mV
+of Vds - Vdsat at ss_cold, against 23 mV at tt and 43 mV at ff_hot. The
+20 pF storage capacitors read 17.8 pF at ff_hot and 22.4 pF at ss_cold, where
+the MIM capacitance is low and high.
 
 Open items
 ----------

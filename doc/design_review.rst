@@ -193,7 +193,8 @@ entry held when we last ran it. A run named here is a single-bench run
      - Input storage of 20 pF with Cf of 2.5 pF, which halves q/Cf. The
        injection mismatch itself is not cut yet.
      - The project row ``thd_mismatch``, THD at 18 dB on four fixed-seed
-       samples at ss_cold, each judged. The ``offset`` row, 30 samples.
+       samples at ss_cold, each judged (-37.0 to -48.6 dB). The ``offset``
+       row, 30 samples (-4.8 to +6.3 mV at 3 sigma, 11.0 mV before).
      - no
    * - C2
      - The refresh spur from the flying capacitors' bottom plates.
@@ -208,7 +209,8 @@ entry held when we last ran it. A run named here is a single-bench run
      - The tail M5 near triode at ss_cold and at the crossing.
      - serious
      - None yet.
-     - ``ac`` prints each op-amp device's Vds - Vdsat (24.8 mV for M5 at tt),
+     - ``ac`` prints each op-amp device's Vds - Vdsat (M5 keeps 4.2 mV at
+       ss_cold and 23 mV at tt in the CI run of commit 34212ad),
        and ``make crossings`` runs ``ac`` at ss with low resistors and
        capacitors.
      - no
@@ -264,15 +266,17 @@ entry held when we last ran it. A run named here is a single-bench run
      - Thin margins in noise, THD at ff_hot and start-up.
      - minor
      - 20 pF input storage.
-     - The rows themselves. Noise went from 49.3 to 43.6 uVrms at tt. THD at
-       ff_hot is -51.6 dB and start-up at tt is 900 us, both short of our
-       targets.
+     - The rows themselves. In the CI run of commit 34212ad noise is 43.5
+       uVrms at tt (49.3 before). Start-up is 1004 us at ss_cold, over the
+       limit, and THD at ff_hot has no figure since its swing is 1.21% low.
      - in part
    * - C10
      - Nothing bounded how long ``hold`` may last.
      - minor
      - The droop is measured while held.
-     - ``ac`` prints ``droop_mv_per_ms`` for every shift at every corner.
+     - ``ac`` prints ``droop_mv_per_ms`` for every shift at every corner
+       (1.9, 0.8 and 34.7 mV per ms at tt, ss_cold and ff_hot in the CI run
+       of commit 34212ad). The datasheet states the longest hold.
      - yes
    * - C11
      - THD misses at ff, 70 C, 0.45 V.

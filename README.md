@@ -26,37 +26,46 @@ two-phase non-overlapping refresh clock.
 
 ## Results
 
-Every figure here is from transistor-level simulation of the schematic, with
-junction areas and estimated wire loads, in a run of `.ci/run` (whose `make test`
-calls `signoff run signoff/vga.toml`) on a clean clone of commit 1602065,
-whose circuits and benches are those of this tree. The worst value over the corners tt, ss_cold and ff_hot is given
-where the row runs at more than one. Nothing is drawn or extracted yet, and
-the model does not exist yet.
+The figures come from the run of `.ci/run` on a clean clone of commit 34212ad
+(41 minutes on 8 cores). Its circuits and benches are those of this tree,
+which since then differs only in the planted fault's patch, the pending list
+and the documents. The whole-circuit rows simulate the core from its
+schematic, with junction areas on every device, the logic's kit cells
+extracted from their own layout, and estimated wire loads on the top's nets.
+The phase margin of the core's own configuration is on the extracted core.
+The worst value over tt, ss_cold and ff_hot is given where a row runs at
+more than one corner. The target column is our own design target, set for
+room before extraction, and is no gate.
 
-| row | limit | result | worst corner | status |
-|---|---|---|---|---|
-| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.139 dB | tt, 18 dB code | met |
-| gain error, every corner | at most 0.5 dB | 0.167 dB | ff_hot | met |
-| start-up from empty storage capacitors | at most 1000 us | 892 us | ss_cold | met |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -51.0 dB (-57.6 dB at tt) | ff_hot | met |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -52.5 dB | ss_cold | met |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 272 kHz | ss_cold | met |
-| phase margin, every code, refresh held | at least 55 deg | 68.5 deg | ss_cold, 0 dB code | met |
-| power, typical | at most 30 uW | 12.0 uW | tt | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | 11.0 mV | tt | met |
-| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 49.3 uVrms | tt | met |
-| second-stage current ratio to typical (10.6 uA) | 0.5 to 2 | 0.75 to 1.38 | ss 0 C, ff 70 C | met |
-| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 4.11 mV | ff_hot | missed |
-| least headroom to a device rating | at least 0 V | -0.33 V | ff_hot | missed |
-| largest junction forward bias | at most 25 mV | 492 mV | tt | missed |
-| THD stretch, typical | at most -60 dB | -57.6 dB | tt | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -37.8 dBc | ss_cold | stretch, missed |
-| model THD against transistors | within 3 dB | not built | | pending |
-| logic bench, reset test, flow slack and routing | | not built | | pending |
+| row | limit | result | worst corner | source | margin | target | status |
+|---|---|---|---|---|---|---|---|
+| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.138 dB | tt, 18 dB code | schematic | 0.062 dB | | met |
+| gain error, every corner | at most 0.5 dB | 0.166 dB | ff_hot | schematic | 0.334 dB | | met |
+| start-up from empty storage capacitors | at most 1000 us | 1004 us (852 at ff_hot) | ss_cold | schematic | -4 us | 700 us | missed |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -57.8 dB at tt; no figure at ff_hot (swing 1.21% low, -50.95 dB from its waveform) | ff_hot | schematic | | -54 dB | missed at ff_hot |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -37.0 to -48.6 dB from the waveforms, three without a figure (swing up to 2.3% low) | ss_cold | schematic | | -54 dB | missed |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -54.0 dB | ss_cold | schematic | 4.0 dB | | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 267 kHz | ss_cold | schematic | 67 kHz | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 73.9 deg | ss_cold | schematic | 18.9 deg | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 57.9 deg (60.0 at tt, 58.8 at ff_hot) | ss_cold | extracted | 2.9 deg | 60 deg | met |
+| power, typical | at most 30 uW | 12.0 uW | tt | schematic | 18.0 uW | | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | -4.8 to +6.3 mV | tt | schematic | 8.7 mV | | met |
+| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 43.5 uVrms | tt | schematic | 6.5 uVrms | 45 uVrms | met |
+| second-stage current ratio to typical (10.4 uA) | 0.5 to 2 | 0.81 to 1.30 | ss 0 C, ff 70 C | schematic | 0.31 | | met |
+| second-stage current at 0.45 and 0.55 V (project row, printed) | | 5.3 to 19.0 uA | ss_cold 0.45 V, ff_hot 0.55 V | schematic | | | printed |
+| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | schematic | | | met |
+| stored-voltage change across a clip (project row) | at most 2 mV | 3.96 mV | ff_hot | schematic | -1.96 mV | | missed |
+| least headroom to a device rating | at least 0 V | -0.276 V (kit cells; +0.030 V on the analog devices at tt) | ff_hot | schematic | | 50 mV | missed |
+| largest junction forward bias | at most 25 mV | 428 mV (kit cells; 256 mV on the analog devices at tt) | ff_hot | schematic | | 25 mV | missed |
+| THD stretch, typical | at most -60 dB | -57.8 dB | tt | schematic | | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -43.2 dBc at tt | | schematic | | | stretch, missed |
+| model THD against transistors | within 3 dB | not built | | | | | pending |
+| logic bench, reset test, flow slack and routing | | not built | | | | | pending |
 
 Rows that are not met, and the parts not built yet, stand in
-`signoff/pending` with their figures, so the verdict is `SIGNOFF OPEN`.
+`signoff/pending` with their figures, so the verdict of `signoff/vga.toml` is
+`SIGNOFF OPEN`. The drawn core's configuration, `signoff/vga_core.toml`, gave
+`SIGNOFF PASS` in the same run.
 
 ## Using it
 
@@ -87,7 +96,14 @@ rewriting after a circuit change.
 | `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
 | `make spur-split` | the THD deck with each level shift refreshing alone, outside CI |
 
-CI_PARAGRAPH
+`.ci/run` on a clean clone of commit 34212ad took 41 minutes on 8 cores and
+319 CPU-minutes (316.6 user and 2.7 system, from `time bash .ci/run`). This is
+over the 30 minutes that CI aims at and over the budget of 200 CPU-minutes,
+so on a machine of 2 cores it would not finish within CI's limit of 120
+minutes. The kit cells extracted from their layout and the charge tolerance
+that the flip-flops still need make every whole-circuit run slower, and the
+30 offset samples, the 13 iq2 runs and the start-up runs of 1008 us take most
+of the time.
 
 ## Layout
 
