@@ -2,16 +2,17 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import preset, thd  # noqa: E402
-from measure import deck, wavefile  # noqa: E402
+from benches import thd  # noqa: E402
+from measure import deck, netlist  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 # CASES
 # The THD deck at 18 dB, once with every shift refreshing and once for each shift
-# refreshing alone, the others held at their preset storage voltages with ref low.
+# refreshing alone, the others held at their start voltages with ref low.
 SHIFTS = ["xls_inp", "xls_inn", "xls_tail", "xls_load", "xls_on", "xls_op"]
 REF_PORT = 7
 WORKERS = 2
@@ -44,17 +45,41 @@ def stimulus():
                      if not re.match(r"^\s*\.(include|end)\b", line, re.I))
 
 
+def corners():
+    with open(deck.project("signoff/vga.limits.toml"), "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
+
+
+def header(corner):
+    """Kit models of one corner, as the continuous model set gives them."""
+    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/{name}.spice" for name in
+              (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
+               "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines)
+
+
 def compose(corner, folder, alone):
-    core = os.path.join(folder, "vga_core.spice")
-    with open(core, "w") as handle:
-        handle.write(core_text(alone))
-    kit = os.environ["PDK_ROOT"]
-    parts = [("text", preset.header(corner)),
-             ("include", f"{kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")]
-    parts += [("include", core if name == "vga_core" else deck.project(f"cells/{name}.spice"))
-              for name in preset.cells()]
+    """The THD deck with the changed core; the blocks around it and the logic's kit cells
+    come as the command benches take them."""
+    leaves = netlist.expand_includes(core_text(alone), deck.ROOT)
+    levels = [open(deck.project(level)).read() for level in deck.LEVELS]
+    cells = os.path.join(folder, "cells.spice")
+    with open(cells, "w") as handle:
+        handle.write(deck.join_levels(leaves + deck.around(leaves, levels), levels))
+    parts = [("text", header(corner)), ("include", cells)]
     parts += [("include", deck.project(path)) for path in
-              ("cells/vga.spice", "benches/rails.spice", "benches/fixture.spice", "benches/preset.spice")]
+              ("cells/vga.spice", "benches/rails.spice", "benches/fixture.spice", "benches/start.spice")]
     parts.append(("text", stimulus()))
     return deck.compose(f"cattail-vga refresh spur, {alone or 'every shift'} refreshing", parts)
 
@@ -80,13 +105,13 @@ def simulate(corner, alone):
 
 
 def main(names):
-    corners = {c["name"]: c for c in preset.corners()}
-    unknown = [name for name in names if name not in corners]
+    found = corners()
+    unknown = [name for name in names if name not in found]
     if unknown:
         raise MeasureError(f"no corner {', '.join(unknown)}")
     for name in names:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = list(pool.map(lambda alone: simulate(corners[name], alone), [None] + SHIFTS))
+            results = list(pool.map(lambda alone: simulate(found[name], alone), [None] + SHIFTS))
         for case, result in results:
             print(f"{name} {case}: spur_dbc = {result['spur_dbc']:.2f}, thd_db = {result['thd_db']:.2f}")
 
