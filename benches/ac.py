@@ -22,9 +22,8 @@ def main():
         # are read from a settle of the schematic core at the same corner and sample, and the
         # held AC runs on the extracted core. Nodes inside the schematic's blocks get no nodeset.
         settle_cells = os.path.join(folder, "settle_cells.spice")
-        blocks = [held.subckt_block(held.schematic_text(), name) for name in ("opamp", "level_shift", "vga_core")]
         with open(settle_cells, "w") as handle:
-            handle.write(held.replace_core(cells_text, "\n".join(blocks)))
+            handle.write(held.schematic_core(cells_text))
     waves = held.settle(header, settle_cells, folder, CODES)
     if extracted:
         inner = {key for key in waves if key.startswith("v(xvga.xcore.") and "." in key[len("v(xvga.xcore."):]}

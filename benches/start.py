@@ -22,8 +22,7 @@ def walk():
     """Level shifts and the op-amp of the whole circuit, with nets as ngspice names them."""
     paths = sorted(glob.glob(deck.project("cells/*.spice"))) + [deck.project("benches/fixture.spice")]
     # vga_ctrl's standard cells are walked too, so their kit netlist comes first.
-    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-    text = "\n".join(open(path).read() for path in [kit] + paths)
+    text = "\n".join(open(path).read() for path in [deck.kit_cells()] + paths)
     text = netlist.expand_includes(text, deck.ROOT)
     shifts = netlist.instances(text, "level_shift")
     opamps = netlist.instances(text, "opamp")

@@ -18,6 +18,11 @@ def project(path):
 LEVELS = ["cells/vga_ctrl.spice"]
 
 
+def kit_cells():
+    """The kit's SPICE netlist of its standard cells."""
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
 def environment():
     """Header, cells and run folder of a command bench.
 
@@ -44,19 +49,14 @@ def around(leaves, levels):
     of each standard cell it did not give. A configuration that lists the drawn core alone
     still simulates the whole amplifier around it."""
     defined, _, _ = netlist.parse(leaves)
-    used = set()
-    for text in [open(project("cells/vga.spice")).read()] + levels:
-        for line in netlist.logical_lines(text):
-            tokens = line.lower().split()
-            if tokens[0].startswith("x"):
-                used.add([t for t in tokens[1:] if "=" not in t][-1])
+    used = {model for text in [open(project("cells/vga.spice")).read()] + levels
+            for _, model in netlist.instance_models(text)}
     parts = []
     kit = None
     for model in sorted(used - set(defined)):
         if model.startswith(netlist.KIT_CELL_PREFIX):
             if kit is None:
-                kit = open(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                                        "sky130_fd_sc_hd.spice")).read()
+                kit = open(kit_cells()).read()
             match = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\b[^\n]*$", kit, re.I | re.M | re.S)
             if not match:
                 raise MeasureError(f"the kit has no standard cell {model}")
@@ -71,12 +71,9 @@ def join_levels(leaves, levels):
     text = "\n".join([leaves] + levels) + "\n"
     subckts, _, _ = netlist.parse(text)
     for level in levels:
-        for line in netlist.logical_lines(level):
-            tokens = line.lower().split()
-            if tokens[0].startswith("x"):
-                model = [t for t in tokens[1:] if "=" not in t][-1]
-                if model not in subckts:
-                    raise MeasureError(f"{tokens[0]} uses {model}, which the bench's cells do not define")
+        for name, model in netlist.instance_models(level):
+            if model not in subckts:
+                raise MeasureError(f"{name} uses {model}, which the bench's cells do not define")
     return text
 
 

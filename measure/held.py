@@ -212,13 +212,17 @@ def settle(header, cells, folder, codes):
     return wavefile.read_raw(os.path.join(folder, "settle.raw"))
 
 
+def schematic_core(cells_text):
+    """The cells with vga_core's block replaced by its schematic's blocks."""
+    schematic = schematic_text()
+    return replace_core(cells_text, "\n".join(subckt_block(schematic, name) for name in ("opamp", "level_shift", "vga_core")))
+
+
 def shifts_of(cells_text):
     """Each level shift of the bench's circuit, keyed by its name inside vga_core."""
     if is_extracted(cells_text):
         # The extracted core keeps the schematic's net names, so its shifts are the schematic's.
-        schematic = schematic_text()
-        blocks = [subckt_block(schematic, name) for name in ("opamp", "level_shift", "vga_core")]
-        cells_text = replace_core(cells_text, "\n".join(blocks))
+        cells_text = schematic_core(cells_text)
     flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
                       open(deck.project("benches/fixture.spice")).read()])
     found = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}

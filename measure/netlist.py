@@ -128,6 +128,16 @@ def _instance(tokens, subckts):
     return name, positional[-1], positional[:-1]
 
 
+def instance_models(text):
+    """Name and subcircuit of each x instance in the text, lower case, in order."""
+    found = []
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0].startswith("x"):
+            found.append((tokens[0], [t for t in tokens[1:] if "=" not in t][-1]))
+    return found
+
+
 def flatten(text):
     """Every kit device of the deck, with its nets named as ngspice names them."""
     return _walk(text)[0]
