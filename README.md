@@ -103,7 +103,10 @@ so on a machine of 2 cores it would not finish within CI's limit of 120
 minutes. The kit cells extracted from their layout and the charge tolerance
 that the flip-flops still need make every whole-circuit run slower, and the
 30 offset samples, the 13 iq2 runs and the start-up runs of 1008 us take most
-of the time.
+of the time. The run of commit 87df166, with the same circuits and benches,
+was green (`signoff/vga.toml` SIGNOFF OPEN, `signoff/vga_core.toml` SIGNOFF
+PASS, exit 0) in 50 minutes and 344 CPU-minutes (341.0 user and 2.6 system),
+while other simulations shared the machine.
 
 ## Layout
 
