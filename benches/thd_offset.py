@@ -16,23 +16,15 @@ SIGNS = {"plus": 1, "minus": -1}
 
 
 def stimulus(shift):
-    return "\n".join([
-        ".param clock_start=0",
-        "vsource tone 0 dc {vdd/2} sin({vdd/2} {0.3*vdd*101/800} 10k 0 0 0)",
-        f"voffset source tone dc {shift:.6g}",
-        "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
-        "vhold hold_drive 0 dc 0",
-        "vg1 g1_drive 0 dc {vaux}",
-        "vg0 g0_drive 0 dc {vaux}",
-        ".option num_threads=1",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(out)",
-        f"tran 20n {thd.STOP:.9g} 0 50n",
-        "wrdata thd.txt v(out)",
-        ".endc",
-    ])
+    """The THD deck's stimulus and control, with the offset source between the tone and the input."""
+    text = open(deck.project("benches/thd.sp")).read()
+    body = text[text.index("* STIMULUS"):text.rindex(".end")]
+    tone = "vsource source 0 "
+    if body.count(tone) != 1:
+        raise spectrum.MeasureError("the THD deck has no single tone source")
+    body = body.replace(tone, "vsource tone 0 ").replace(
+        "vsource tone 0 ", f"voffset source tone dc {shift:.6g}\nvsource tone 0 ", 1)
+    return "\n".join([".param clock_start=0", ".option num_threads=1", body])
 
 
 def simulate(header, cells, folder, name, sign):
