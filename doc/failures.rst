@@ -398,3 +398,18 @@ the core's own configuration reads the held state from a settle of the
 schematic core and runs only the held AC on the extracted core, which gave
 60.0 degrees of phase margin at tt (``signoff sim signoff/vga_core.toml ac
 --corner tt``).
+
+THD swing short at the fast, hot corner
+---------------------------------------
+
+The THD bench drove the source at 0.3 x vdd x 101/800, which gives 0.6 x vdd
+peak to peak at the output only if the closed-loop gain is exactly 800k/101k.
+At ff_hot the gain at 10 kHz is about 1% short, so the swing came out 1.21%
+under 0.6 x vdd in the CI run of commit 34212ad, and the swing check refused
+the figure. The deck now stops after its first tone period, reads the gain
+from the fundamentals of the source and the output over 50 to 150 us, and
+sets the tone for 0.6 x vdd at the zero crossing at 150 us, so the source
+takes no step. The THD window starts at 160 us as before. At ff_hot the run
+then reads a swing of 0.3292 V for 0.3300 V and -50.58 dB
+(``signoff sim signoff/vga.toml thd --corner ff_hot``). A stand-in of known
+gain in the tests holds the level to 0.2% at gains of 7.5 to 8.3.
