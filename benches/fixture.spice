@@ -2,9 +2,10 @@
 * With trapezoidal integration the kit's flip-flops take data at the falling clock edge,
 * and without a femtofarad on every node a flip-flop takes its neighbour's new state at
 * the same edge, so both are kept, with the stepped clock edges of clock.spice.
-* Without the charge tolerance the taps ran two periods ahead of the RTL at tt.
+* Without a charge tolerance the taps ran two periods ahead of the RTL at tt. 1 fC held
+* them too at a third less CPU time than the 0.1 fC used before.
 * The femtofarad is far below the wire loads already estimated.
-.option method=gear cshunt=1e-15 chgtol=1e-16
+.option method=gear cshunt=1e-15 chgtol=1e-15
 * KLU takes about 30% less time than the default solver on this netlist.
 .option klu
 

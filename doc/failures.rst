@@ -413,3 +413,21 @@ takes no step. The THD window starts at 160 us as before. At ff_hot the run
 then reads a swing of 0.3292 V for 0.3300 V and -50.58 dB
 (``signoff sim signoff/vga.toml thd --corner ff_hot``). A stand-in of known
 gain in the tests holds the level to 0.2% at gains of 7.5 to 8.3.
+
+Charge tolerance tighter than the flip-flops need
+-------------------------------------------------
+
+The charge tolerance of 0.1 fC that brought the taps back in line with the
+RTL made every whole-circuit run pay for steps that the flip-flops do not
+need. With 1 fC the gain bench's taps followed the RTL at tt, ss_cold and
+ff_hot, its gains matched those of the CI run of commit 34212ad to 0.0002 dB,
+and it took 360, 307 and 293 CPU seconds, against about 500 s at tt before
+(``signoff sim signoff/vga.toml gain --corner tt`` and its like, two or three
+runs side by side on the shared machine). The code steps of ``power_up`` at
+ff_hot gave the CI run's figures again (852 us, 3.965 mV, no tap glitch). On
+64 us cuts of the gain deck run side by side, 0.1 fC took 58.6 CPU seconds,
+1 fC 48.6 s and none 41.2 s. We also tried a logic in which every
+flip-flop takes its data from latches open only in phi2, so that no data path
+runs between flip-flops at one edge. It held the taps with no charge
+tolerance at all, but its nine latches switch at every phi2 edge, and the cut
+took 53.6 s, so we kept the single-phase logic.
