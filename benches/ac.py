@@ -16,31 +16,21 @@ def main():
     header, cells, folder = deck.environment()
     cells_text = open(cells).read()
     extracted = held.is_extracted(cells_text)
-    settle_cells, inner = cells, set()
-    if extracted:
-        # The extracted core's transient crawls from the run's start, so the storage voltages
-        # are read from a settle of the schematic core at the same corner and sample, and the
-        # held AC runs on the extracted core. Nodes inside the schematic's blocks get no nodeset.
-        settle_cells = os.path.join(folder, "settle_cells.spice")
-        with open(settle_cells, "w") as handle:
-            handle.write(held.schematic_core(cells_text))
-    waves = held.settle(header, settle_cells, folder, CODES)
-    if extracted:
-        inner = {key for key in waves if key.startswith("v(xvga.xcore.") and "." in key[len("v(xvga.xcore."):]}
-    shifts = held.shifts_of(cells_text)
+    waves = held.settle(header, cells, folder, CODES)
+    shifts, opamp = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
     # An extracted core has no op-amp or storage instances left to report on.
     devices = {} if extracted else held.opamp_devices(cells_text)
     storage = {} if extracted else {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
     # DROOP WHILE HELD
-    droop = held.droop(waves, shifts, 0, len(CODES) - 1)
+    droop = held.droop(waves, shifts, opamp, 0, len(CODES) - 1)
     for name, rate in droop.items():
         print(f"droop_mv_per_ms_{name} = {rate:.4f}")
     print(f"droop_mv_per_ms = {max(abs(rate) for rate in droop.values()):.4f}")
 
     for index, code in enumerate(CODES):
-        instant, stored, gates = held.read_state(waves, shifts, index)
+        instant, stored, gates = held.read_state(waves, shifts, opamp, index)
         held_cells = os.path.join(folder, f"held_{code}.spice")
         with open(held_cells, "w") as handle:
             core = held.replace_core(cells_text, held.held_core(cells_text, stored))
@@ -48,7 +38,7 @@ def main():
         control = "\n".join([
             held.held_stimulus(code),
             ".param probe_v=0 probe_i=0 couple=1e-18 vg_ac=0 source_ac=0",
-            held.nodesets(waves, instant, skip=inner),
+            held.nodesets(waves, instant),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

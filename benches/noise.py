@@ -11,18 +11,18 @@ BAND = (20.0, 20e3)
 INPUT_SHIFTS = ["xls_inp", "xls_inn"]
 
 
-def storage_capacitors(cells_text):
-    """ngspice names of the MIM capacitors inside each input-pair level shift."""
+def storage_capacitors(cells_text, shifts):
+    """ngspice names of the MIM capacitors that join each input shift's drive and gate nets.
+    The drawn core splits each storage capacitor into an array of units."""
     flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
                       open(deck.project("benches/fixture.spice")).read()])
-    found = {name: [] for name in INPUT_SHIFTS}
-    for device in netlist.flatten(flat):
-        parts = device.name.split(".")
-        if "cap_mim" in device.model and len(parts) > 3 and parts[2] in found:
-            found[parts[2]].append(f"@c.{device.name}.c1[capacitance]")
-    for name, caps in found.items():
-        if not caps:
-            raise MeasureError(f"{name} holds no MIM capacitor")
+    devices = [d for d in netlist.flatten(flat) if "cap_mim" in d.model]
+    found = {}
+    for name in INPUT_SHIFTS:
+        ends = set(shifts[name].nets[:2])
+        found[name] = [f"@c.{d.name}.c1[capacitance]" for d in devices if set(d.nets[:2]) == ends]
+        if not found[name]:
+            raise MeasureError(f"no MIM capacitor joins the drive and gate of {name}")
     return found
 
 
@@ -30,12 +30,12 @@ def main():
     header, cells, folder = deck.environment()
     cells_text = open(cells).read()
     waves = held.settle(header, cells, folder, [CODE])
-    shifts = held.shifts_of(cells_text)
+    shifts, opamp = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    capacitors = storage_capacitors(cells_text)
+    capacitors = storage_capacitors(cells_text, shifts)
 
-    instant, stored, gates = held.read_state(waves, shifts, 0)
+    instant, stored, gates = held.read_state(waves, shifts, opamp, 0)
     held_cells = os.path.join(folder, "held_noise.spice")
     with open(held_cells, "w") as handle:
         core = held.replace_core(cells_text, held.held_core(cells_text, stored, probe=False))
@@ -68,7 +68,7 @@ def main():
 
     spectrum = wavefile.read_wrdata(os.path.join(folder, "noise.txt"))
     amplifier = noise.integrate(spectrum["frequency"], spectrum["inoise_spectrum"], *BAND)
-    storage = [max(read[f"cap_{n}_{k}"] for k in range(len(capacitors[n]))) for n in INPUT_SHIFTS]
+    storage = [sum(read[f"cap_{n}_{k}"] for k in range(len(capacitors[n]))) for n in INPUT_SHIFTS]
     sampled = noise.sampled(storage, temperature, INPUT_GAIN)
     for name, value in zip(INPUT_SHIFTS, storage):
         print(f"storage_pf_{name} = {value * 1e12:.3f}")

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import deck, netlist, stress, wavefile  # noqa: E402
+from measure import deck, held, netlist, stress, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 # SEQUENCE
@@ -139,7 +139,7 @@ def main():
     flat = "\n".join(open(path).read() for path in (cells, deck.project("cells/vga.spice"),
                                                      deck.project("benches/fixture.spice")))
     devices = netlist.flatten(flat)
-    shifts = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}
+    shifts, _ = held.shifts_of(open(cells).read())
     missing = [name for name in SHIFTS if f"x{name}" not in shifts]
     if missing:
         raise MeasureError(f"vga_core has no level shift {', '.join(missing)}")

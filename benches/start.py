@@ -3,7 +3,7 @@ import glob
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import deck, netlist  # noqa: E402
+from measure import deck, held, netlist  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
 # START OF EVERY RUN
@@ -15,7 +15,6 @@ from measure.spectrum import MeasureError  # noqa: E402
 # across alterparam and reset.
 HOLD = "1k"
 RELEASED = "1e15"
-OPAMP_GATES = 6
 
 
 def walk():
@@ -25,23 +24,9 @@ def walk():
     text = "\n".join(open(path).read() for path in [deck.kit_cells()] + paths)
     text = netlist.expand_includes(text, deck.ROOT)
     shifts = netlist.instances(text, "level_shift")
-    opamps = netlist.instances(text, "opamp")
     if not shifts:
         raise MeasureError("the circuit holds no level shift")
-    if len(opamps) != 1:
-        raise MeasureError(f"the circuit holds {len(opamps)} op-amps, not one")
-    return shifts, opamps[0].nets[:OPAMP_GATES]
-
-
-def held_ends(device, gates):
-    """Gate and drive net of one shift. A shift may enter turned round, with the op-amp's
-    gate on its d port, and then V(gate) - V(drive) is the pair's voltage."""
-    d, g = device.nets[:2]
-    if g in gates and d not in gates:
-        return g, d, False
-    if d in gates and g not in gates:
-        return d, g, True
-    raise MeasureError(f"{device.name} does not join one op-amp gate to a drive node")
+    return shifts, held.opamp_gates(text)
 
 
 def lines(shifts, gates):
@@ -49,10 +34,13 @@ def lines(shifts, gates):
            "* START",
            "* Each gate is held at its drive node less its replica pair's voltage for a first",
            "* operating point, whose gate voltages the transient then starts from.",
-           f".param start_hold={HOLD}"]
+           f".param start_hold={HOLD}",
+           "* KLU returned wrong solutions once these holds joined the extracted core's gates,",
+           "* and the transient stalled at a clock edge. Sparse solves the same deck.",
+           ".option sparse"]
     control = [".control", "op"]
     for device in sorted(shifts, key=lambda d: d.name):
-        gate, drive, turned = held_ends(device, gates)
+        gate, drive, turned = held.held_ends(device, gates)
         hi, lo = device.nets[2:4]
         name = device.name.split(".")[-1]
         if turned:

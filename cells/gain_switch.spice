@@ -1,8 +1,8 @@
-.subckt gain_switch t18 t12 t6 t0 vg out tap3 tap2 tap1 tap0 vaux vss cvg=0.34p
-* cvg is the capacitance at vg that the lead capacitors cancel. The plan put it at
-* 0.12 pF, but with lead capacitors sized for that the ac bench at tt read 0.46 pF
-* at the 0 dB code, that code's own 0.12 pF lead included, so vg itself carries
-* about 0.34 pF in the schematic. Raise it to the extracted value once the core is drawn.
+.subckt gain_switch t18 t12 t6 t0 vg out tap3 tap2 tap1 tap0 vaux vss cvg=0.57p
+* cvg is the capacitance at vg that the lead capacitors cancel. With the core
+* extracted, the ac bench at tt read 615 fF at vg at the 18 dB code, that code's
+* own 43 fF lead included (signoff sim signoff/vga_core.toml ac --corner tt, leads
+* sized for 0.34 pF), so vg carries 0.57 pF. The schematic core gave 0.34 pF.
 .param mim_density=2e-15
 .param mim_edge=0.15
 .param side3={sqrt(cvg/8/mim_density)-mim_edge}

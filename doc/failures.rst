@@ -398,3 +398,22 @@ the core's own configuration reads the held state from a settle of the
 schematic core and runs only the held AC on the extracted core, which gave
 60.0 degrees of phase margin at tt (``signoff sim signoff/vga_core.toml ac
 --corner tt``).
+
+KLU on the extracted core
+-------------------------
+
+The stall in the note above came from the solver. Copies of the gain deck of
+``signoff sim signoff/vga.toml gain`` with the core extracted, cut to 6 us,
+stopped at a phi1 edge with KLU at tt, ss_cold and ff_hot. Before the stall at
+tt, KLU put rst_n 24 mV above the vaux source that drives it through 1 kOhm,
+where Sparse keeps it at 1.8000 V, so the solutions themselves were wrong. The
+same copies ran through with Sparse at all three corners, and with KLU once
+the start's elements were left out. Which elements tripped KLU was erratic.
+Each hold resistor alone ran at ss_cold, while all six together failed with
+the holds released to 1 kOhm, 1 GOhm and 1e15 Ohm, and ran at 1 TOhm at tt.
+A gmin of 1e-10 S, 1e15 Ohm from every node to ground, and leaving out the
+reset after the operating point changed nothing. The extracted core keeps the
+schematic's gate nets on the transistors' gates, and none of its nets is
+touched by capacitors alone, so neither names nor floating nets were the cause.
+The start now selects Sparse. On a 100 us copy at tt it took 121 CPU seconds,
+against 131 s for KLU without the start's elements.

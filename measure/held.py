@@ -7,6 +7,7 @@ from . import deck, netlist, wavefile
 from .spectrum import MeasureError
 
 HOLD_RESISTANCE = "10meg"
+OPAMP_GATES = 6
 OPAMP_OUT = 9
 
 
@@ -132,14 +133,14 @@ def replace_core(text, core):
     return text.replace(block, core.rstrip("\n"))
 
 
-def nodesets(waves, time, skip=()):
+def nodesets(waves, time):
     """.nodeset lines for every node of a transient at one instant."""
     t = waves["time"]
     if time < t[0] or time > t[-1]:
         raise MeasureError(f"snapshot at {time:g} s is outside the run")
     lines = []
     for key, wave in waves.items():
-        if not key.startswith("v(") or key in skip:
+        if not key.startswith("v("):
             continue
         lines.append(f".nodeset {key}={np.interp(time, t, wave):.6f}")
     if not lines:
@@ -219,7 +220,8 @@ def schematic_core(cells_text):
 
 
 def shifts_of(cells_text):
-    """Each level shift of the bench's circuit, keyed by its name inside vga_core."""
+    """Each level shift of the bench's circuit, keyed by its name inside vga_core, and the
+    op-amp's gate nets."""
     if is_extracted(cells_text):
         # The extracted core keeps the schematic's net names, so its shifts are the schematic's.
         cells_text = schematic_core(cells_text)
@@ -228,10 +230,29 @@ def shifts_of(cells_text):
     found = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}
     if not found:
         raise MeasureError("vga_core holds no level shift")
-    return found
+    return found, opamp_gates(flat)
 
 
-def read_state(waves, shifts, index):
+def opamp_gates(text):
+    """Nets on the op-amp's gate ports, which come first in its port list."""
+    opamps = netlist.instances(text, "opamp")
+    if len(opamps) != 1:
+        raise MeasureError(f"the circuit holds {len(opamps)} op-amps, not one")
+    return opamps[0].nets[:OPAMP_GATES]
+
+
+def held_ends(device, gates):
+    """Gate and drive net of one shift, and whether it enters turned round, with the
+    op-amp's gate on its d port (then V(gate) - V(drive) is the replica pair's voltage)."""
+    d, g = device.nets[:2]
+    if g in gates and d not in gates:
+        return g, d, False
+    if d in gates and g not in gates:
+        return d, g, True
+    raise MeasureError(f"{device.name} does not join one op-amp gate to a drive node")
+
+
+def read_state(waves, shifts, gates, index):
     """Stored voltages and gate voltages of every level shift at the index-th code's snapshot."""
     instant = snapshot_time(index)
     time = waves["time"]
@@ -239,32 +260,23 @@ def read_state(waves, shifts, index):
     def at(net):
         return 0.0 if net == "0" else float(np.interp(instant, time, waves[f"v({net})"]))
 
-    stored, gates = {}, {}
+    stored, held = {}, {}
     for name, device in shifts.items():
         d, g = device.nets[:2]
         stored[name] = at(d) - at(g)
-        gate = gate_net(device)
-        gates[name] = (gate, at(gate))
-    return instant, stored, gates
+        gate = held_ends(device, gates)[0]
+        held[name] = (gate, at(gate))
+    return instant, stored, held
 
 
-def droop(waves, shifts, first, last):
+def droop(waves, shifts, gates, first, last):
     """Change of each stored voltage while the refresh is held, in mV per ms, between the
     first-th and the last-th code's snapshots."""
     if last <= first:
         raise MeasureError("droop needs a later snapshot than its first")
-    start, early, _ = read_state(waves, shifts, first)
-    stop, late, _ = read_state(waves, shifts, last)
+    start, early, _ = read_state(waves, shifts, gates, first)
+    stop, late, _ = read_state(waves, shifts, gates, last)
     return {name: (late[name] - early[name]) * 1e3 / ((stop - start) * 1e3) for name in early}
-
-
-def gate_net(device):
-    """The op-amp gate that a level shift serves. A shift that enters turned round, as the
-    NMOS ones do, has that gate (a net named g_*) on its d port."""
-    d, g = device.nets[:2]
-    if d.split(".")[-1].startswith("g_") and not g.split(".")[-1].startswith("g_"):
-        return d
-    return g
 
 
 def checks(gates):

@@ -290,13 +290,35 @@ def test_held_core_fails_on_a_missing_read_value():
         held.held_core("* no core\n", {})
 
 
-def test_gate_net_of_a_shift_in_either_orientation():
+def test_held_ends_of_a_shift_in_either_orientation():
+    gates = ["x.g_op", "x.g_on", "x.g1"]
     upright = netlist.Device("x.xls_op", "level_shift", ["x.d_out", "x.g_op", "hi", "lo"])
     turned = netlist.Device("x.xls_on", "level_shift", ["x.g_on", "x.d_out", "hi", "lo"])
     plain = netlist.Device("x.xls_inp", "level_shift", ["x.inp", "x.g1", "hi", "lo"])
-    assert held.gate_net(upright) == "x.g_op"
-    assert held.gate_net(turned) == "x.g_on"
-    assert held.gate_net(plain) == "x.g1"
+    assert held.held_ends(upright, gates) == ("x.g_op", "x.d_out", False)
+    assert held.held_ends(turned, gates) == ("x.g_on", "x.d_out", True)
+    assert held.held_ends(plain, gates) == ("x.g1", "x.inp", False)
+    # the op-amp's ports decide, not the net's name
+    assert held.held_ends(turned, ["x.d_out"]) == ("x.d_out", "x.g_on", False)
+    with pytest.raises(MeasureError):
+        held.held_ends(plain, ["x.g_op"])
+    with pytest.raises(MeasureError):
+        held.held_ends(turned, ["x.g_on", "x.d_out"])
+
+
+def test_opamp_gates_are_its_first_six_ports():
+    text = """.subckt opamp a b c d e f g h i j k l m
+.ends opamp
+.subckt core n1 n2
+xop g1 g2 g3 g4 g5 g6 d1 d2 d3 out vdd vddo vss opamp
+.ends core
+xc n1 n2 core
+"""
+    assert held.opamp_gates(text) == ["xc.g1", "xc.g2", "xc.g3", "xc.g4", "xc.g5", "xc.g6"]
+    with pytest.raises(MeasureError):
+        held.opamp_gates(text + "xc2 n1 n2 core\n")
+    with pytest.raises(MeasureError):
+        held.opamp_gates(".subckt core n1\n.ends core\nxc n1 core\n")
 
 
 def test_nodesets_at_an_instant():
@@ -440,13 +462,13 @@ def test_droop_known_answer_and_sign():
     # g falls 2 mV per ms under a still d (stored rises), g2 rises 0.5 mV per ms
     waves = {"time": time, "v(d)": np.full_like(time, 0.3), "v(g)": -0.5 - 2.0 * time,
              "v(d2)": np.full_like(time, 0.4), "v(g2)": -0.4 + 0.5 * time}
-    rates = held.droop(waves, {"xls_tail": shift, "xls_op": other}, 0, 3)
+    rates = held.droop(waves, {"xls_tail": shift, "xls_op": other}, ["g", "g2"], 0, 3)
     assert rates["xls_tail"] == pytest.approx(2.0, rel=1e-3)
     assert rates["xls_op"] == pytest.approx(-0.5, rel=1e-3)
     with pytest.raises(MeasureError):
-        held.droop(waves, {"xls_tail": shift}, 2, 2)
+        held.droop(waves, {"xls_tail": shift}, ["g"], 2, 2)
     with pytest.raises(KeyError):
-        held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, 0, 3)
+        held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, ["g"], 0, 3)
 
 
 def test_around_adds_what_signoff_did_not_give():
