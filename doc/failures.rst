@@ -409,10 +409,11 @@ tt, KLU put rst_n 24 mV above the vaux source that drives it through 1 kOhm,
 where Sparse keeps it at 1.8000 V, so the solutions themselves were wrong. The
 same copies ran through with Sparse at all three corners, and with KLU once
 the start's elements were left out. Which elements tripped KLU was erratic.
-Each hold resistor alone ran at ss_cold, while all six together failed with
-the holds released to 1 kOhm, 1 GOhm and 1e15 Ohm, and ran at 1 TOhm at tt.
-A gmin of 1e-10 S, 1e15 Ohm from every node to ground, and leaving out the
-reset after the operating point changed nothing. The extracted core keeps the
+Each hold resistor alone ran at ss_cold, and all six together failed there
+even when left at 1 kOhm. At tt the six failed when released to 1 GOhm or
+1e15 Ohm and ran when released to 1 TOhm. At ss_cold a gmin of 1e-10 S,
+1e15 Ohm from every node to ground, and leaving out the reset after the
+operating point changed nothing. The extracted core keeps the
 schematic's gate nets on the transistors' gates, and none of its nets is
 touched by capacitors alone, so neither names nor floating nets were the cause.
 The start now selects Sparse. On a 100 us copy at tt it took 121 CPU seconds,
