@@ -451,3 +451,17 @@ schematic's gate nets on the transistors' gates, and none of its nets is
 touched by capacitors alone, so neither names nor floating nets were the cause.
 The start now selects Sparse. On a 100 us copy at tt it took 121 CPU seconds,
 against 131 s for KLU without the start's elements.
+
+A start from a geometric series
+-------------------------------
+
+We tried to start each run nearer its settled state. A first run of five
+periods read each stored voltage three times a period apart, took the end of
+the geometric series through them, and held the gates there for a second
+operating point. On a 160 us copy of the offset deck at tt it made the
+settle worse. The stored voltages of the input shifts jump by 26 mV in the
+first refresh and are then within 0.1 mV of their end, while those of the
+tail and output shifts still drift by 0.16 mV a period after 150 us, in a
+nearly straight line. That drift follows the slow settling of their replicas'
+hold capacitors, which no series of three early reads can see, so the three
+reads overshot. The runs keep the start from the replica pairs.
