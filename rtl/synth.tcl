@@ -18,6 +18,21 @@ foreach cell [split [read $listing] "\n"] {
 }
 close $listing
 
+# CELL TYPES
+# Only cells with at most two devices in series and one input pair are mapped.
+# In a deeper stack whose lowest input sits off (the a32o_2 gated by the accept
+# term), the falling edges of its upper inputs, one period apart, pumped the
+# floating stack nodes 0.42 V below ground.
+set kinds {inv buf nand2 nor2 and2 or2 xor2 xnor2 mux2 a21o o21a a21oi o21ai dfrtp dfstp}
+set handle [open $liberty]
+set cells [regexp -all -inline {cell\s*\(\s*"?sky130_fd_sc_hd__(\w+)_\d+"?\s*\)} [read $handle]]
+close $handle
+foreach {match kind} $cells {
+    if {[lsearch -exact $kinds $kind] < 0} {
+        lappend dont_use -dont_use [lindex [regexp -inline {sky130_fd_sc_hd__\w+} $match] 0]
+    }
+}
+
 # READ AND SYNTHESISE
 read_liberty -lib $liberty
 read_slang -D SYNTHESIS $root/rtl/vga_ctrl.sv
