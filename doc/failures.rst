@@ -509,3 +509,24 @@ extracted flip-flop of each kit kind (``dfrtp`` in three drives, ``dfrbp_2``,
 and clocked through a ``clkbuf_1`` with D toggling, gave 205 to 256 mV of
 forward bias. No mapping to the kit's flip-flops can meet the junction row's
 25 mV, nor the rating row at ff_hot.
+
+Refresh glitch four times larger on the extracted core
+------------------------------------------------------
+
+With the core extracted, ``thd`` at tt read -54.6 dB and a spur of -24.2 dBc,
+against -57.7 dB and -43.5 dBc on the schematic core (``signoff sim
+signoff/vga.toml thd --corner tt --samples 0``). Folded over the refresh
+period, the output steps by -53 mV after each phi2 rise and +38 mV after each
+fall, where the schematic core gives about -6 and +4 mV. On 56 us copies of
+the deck without a tone, we left groups of the extracted capacitors out. With
+no extracted capacitor the glitch is 13.7 mV peak to peak, with all of them
+96 mV, with only those on nets outside the level shifts 15.7 mV, and with only
+those on the shifts' inner nets 106 mV. Of the shifts, the two input shifts
+(85 mV) and the output PMOS shift (50 mV) carry it. Each input shift's flying
+capacitor has about 150 fF on each plate, and each clamped switch gate about
+55 fF against its 72 fF coupling capacitor, so the thick-oxide switches swing
+1.23 V where the schematic gives 1.8 V. Coupling capacitors of 288 fF
+restored a 1.65 V swing but made the glitch 121 mV, so the weak switches are
+not its main cause, and that change was not kept. The plate charges of the
+flying capacitors, which the kit's capacitor model leaves out of the
+schematic, are the likely cause. The cure is open.
