@@ -418,3 +418,20 @@ schematic's gate nets on the transistors' gates, and none of its nets is
 touched by capacitors alone, so neither names nor floating nets were the cause.
 The start now selects Sparse. On a 100 us copy at tt it took 121 CPU seconds,
 against 131 s for KLU without the start's elements.
+
+Refresh spur from the drawn core's coupling into d_out
+------------------------------------------------------
+
+With every row on the extracted core, the refresh spur at 18 dB rose from
+-43.2 dBc (schematic, CI run of commit 34212ad) to -24.1 dBc at tt and
+-24.4 dBc at ss_cold (``signoff sim signoff/vga.toml thd --corner tt
+--samples 0`` and its like). The products are spread over the harmonics of
+125 kHz up to 1.4 MHz, with the largest at 250 and 625 kHz, so the output
+carries a short kick at each clock edge. The extracted netlist joins d_out,
+the op-amp's Miller node, to the bottom plate of the flying capacitor of
+``ls_on`` (6.7 fF), to ``rn_on_hi`` (5.9 fF), to the gate-side switch node of
+``ls_on`` (2.2 fF) and to a gate node of ``ls_op``'s clock drivers (1.6 fF),
+which swings the whole of vaux. A few femtocoulombs into d_out move the output
+by about the charge over Cc (1.47 pF), a few millivolts an edge, which fits
+the spur. This is not fixed yet. THD fell by 2.8 dB at tt and 5.5 dB at
+ss_cold in the same runs.
