@@ -432,6 +432,7 @@ the op-amp's Miller node, to the bottom plate of the flying capacitor of
 ``ls_on`` (6.7 fF), to ``rn_on_hi`` (5.9 fF), to the gate-side switch node of
 ``ls_on`` (2.2 fF) and to a gate node of ``ls_op``'s clock drivers (1.6 fF),
 which swings the whole of vaux. A few femtocoulombs into d_out move the output
-by about the charge over Cc (1.47 pF), a few millivolts an edge, which fits
-the spur. This is not fixed yet. THD fell by 2.8 dB at tt and 5.5 dB at
-ss_cold in the same runs.
+by about the charge over Cc (1.47 pF), a few millivolts an edge, which is of
+the order of the products found (9.4 mV at 250 kHz at tt). This is computed,
+not yet shown by a run, and not fixed yet. THD in the same runs is 2.8 dB
+worse at tt and 5.5 dB worse at ss_cold than the schematic's.
