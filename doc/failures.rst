@@ -530,3 +530,21 @@ restored a 1.65 V swing but made the glitch 121 mV, so the weak switches are
 not its main cause, and that change was not kept. The plate charges of the
 flying capacitors, which the kit's capacitor model leaves out of the
 schematic, are the likely cause. The cure is open.
+
+Refresh spur from the drawn core's coupling into d_out
+------------------------------------------------------
+
+With every row on the extracted core, the refresh spur at 18 dB rose from
+-43.2 dBc (schematic, CI run of commit 34212ad) to -24.1 dBc at tt and
+-24.4 dBc at ss_cold (``signoff sim signoff/vga.toml thd --corner tt
+--samples 0`` and its like). The products are spread over the harmonics of
+125 kHz up to 1.4 MHz, with the largest at 250 and 625 kHz, so the output
+carries a short kick at each clock edge. The extracted netlist joins d_out,
+the op-amp's Miller node, to the bottom plate of the flying capacitor of
+``ls_on`` (6.7 fF), to ``rn_on_hi`` (5.9 fF), to the gate-side switch node of
+``ls_on`` (2.2 fF) and to a gate node of ``ls_op``'s clock drivers (1.6 fF),
+which swings the whole of vaux. A few femtocoulombs into d_out move the output
+by about the charge over Cc (1.47 pF), a few millivolts an edge, which is of
+the order of the products found (9.4 mV at 250 kHz at tt). This is computed,
+not yet shown by a run, and not fixed yet. THD in the same runs is 2.8 dB
+worse at tt and 5.5 dB worse at ss_cold than the schematic's.
