@@ -515,7 +515,12 @@ Refresh glitch four times larger on the extracted core
 
 With the core extracted, ``thd`` at tt read -54.6 dB and a spur of -24.2 dBc,
 against -57.7 dB and -43.5 dBc on the schematic core (``signoff sim
-signoff/vga.toml thd --corner tt --samples 0``). Folded over the refresh
+signoff/vga.toml thd --corner tt --samples 0``), and at ss_cold -52.5 dB and
+-24.4 dBc. The products spread over the harmonics of 125 kHz up to 1.4 MHz,
+largest at 250 and 625 kHz. The extracted netlist couples d_out, the Miller
+node, to ``ls_on``'s flying capacitor (6.7 fF) and to ``rn_on_hi`` (5.9 fF),
+which we first took for the cause, but the runs below do not bear it out.
+Folded over the refresh
 period, the output steps by -53 mV after each phi2 rise and +38 mV after each
 fall, where the schematic core gives about -6 and +4 mV. On 56 us copies of
 the deck without a tone, we left groups of the extracted capacitors out. With
@@ -531,20 +536,3 @@ not its main cause, and that change was not kept. The plate charges of the
 flying capacitors, which the kit's capacitor model leaves out of the
 schematic, are the likely cause. The cure is open.
 
-Refresh spur from the drawn core's coupling into d_out
-------------------------------------------------------
-
-With every row on the extracted core, the refresh spur at 18 dB rose from
--43.2 dBc (schematic, CI run of commit 34212ad) to -24.1 dBc at tt and
--24.4 dBc at ss_cold (``signoff sim signoff/vga.toml thd --corner tt
---samples 0`` and its like). The products are spread over the harmonics of
-125 kHz up to 1.4 MHz, with the largest at 250 and 625 kHz, so the output
-carries a short kick at each clock edge. The extracted netlist joins d_out,
-the op-amp's Miller node, to the bottom plate of the flying capacitor of
-``ls_on`` (6.7 fF), to ``rn_on_hi`` (5.9 fF), to the gate-side switch node of
-``ls_on`` (2.2 fF) and to a gate node of ``ls_op``'s clock drivers (1.6 fF),
-which swings the whole of vaux. A few femtocoulombs into d_out move the output
-by about the charge over Cc (1.47 pF), a few millivolts an edge, which is of
-the order of the products found (9.4 mV at 250 kHz at tt). This is computed,
-not yet shown by a run, and not fixed yet. THD in the same runs is 2.8 dB
-worse at tt and 5.5 dB worse at ss_cold than the schematic's.
