@@ -520,10 +520,10 @@ signoff/vga.toml thd --corner tt --samples 0``), and at ss_cold -52.5 dB and
 largest at 250 and 625 kHz. The extracted netlist couples d_out, the Miller
 node, to ``ls_on``'s flying capacitor (6.7 fF) and to ``rn_on_hi`` (5.9 fF),
 which we first took for the cause, but the runs below do not bear it out.
-Folded over the refresh
-period, the output steps by -53 mV after each phi2 rise and +38 mV after each
-fall, where the schematic core gives about -6 and +4 mV. On 56 us copies of
-the deck without a tone, we left groups of the extracted capacitors out. With
+On 56 us copies of the deck without a tone, folded over the refresh period,
+the output steps by -53 mV after each phi2 rise and +38 mV after each fall,
+and by about -6 and +4 mV with the extracted capacitors left out. We then
+left groups of the extracted capacitors out. With
 no extracted capacitor the glitch is 13.7 mV peak to peak, with all of them
 96 mV, with only those on nets outside the level shifts 15.7 mV, and with only
 those on the shifts' inner nets 106 mV. Of the shifts, the two input shifts
