@@ -19,6 +19,11 @@ xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_sh
 xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref preset vaux vss g_tail level_shift cs=4.5e-12 cf=0.56e-12
 xls_load g_load d_load rn_load_hi rn_load_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
 xls_on g_on d_out rn_on_hi rn_on_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
-xls_op d_out g_op rp_op_hi rp_op_lo phi1 phi2 ref preset vaux vss g_op level_shift cs=4.5e-12 cf=0.56e-12
+* The output PMOS gate carries about 0.6 pF to the rails (M7 and the clamp couplers), which
+* divides the d_out swing across the storage. A clip holds d_out away from its mean, so
+* the refresh restores a different charge, and at 4.5 pF the stored voltage moved 4 mV
+* across an overload at ff_hot. At 15 pF the division is a third as large. The flying
+* capacitor is a quarter of it, so the larger storage converges per period no slower than the others.
+xls_op d_out g_op rp_op_hi rp_op_lo phi1 phi2 ref preset vaux vss g_op level_shift cs=15e-12 cf=3.75e-12
 
 .ends vga_core
