@@ -398,3 +398,59 @@ the core's own configuration reads the held state from a settle of the
 schematic core and runs only the held AC on the extracted core, which gave
 60.0 degrees of phase margin at tt (``signoff sim signoff/vga_core.toml ac
 --corner tt``).
+
+THD at ff_hot from the first stage's low gain
+---------------------------------------------
+
+At ff_hot the output sat 14 mV above mid-supply, its crest 90 mV from the
+rail, and THD read -50.95 dB from the waveform of ``signoff sim
+signoff/vga.toml thd --corner ff_hot`` (swing 1.21% low). Copies of that deck
+outside the repository, with the source raised 1.22% to give 0.6 x vdd and
+the op-amp's nodes saved, showed the cause. The mirror drain ``d_load`` sat
+at 0.187 V while the output stage needed ``d_out`` at 0.246 V, and the first
+stage, whose gain is only about 30 at 70 C, turned the gap into 1.6 mV of
+offset. The third harmonic at the virtual ground stayed at 45 to 47 uV
+whether the Miller capacitor was cut by 27% (-51.09 dB) or the output devices
+widened by half (-50.58 dB), so the loop gain at 10 kHz is not what sets it.
+It is the third harmonic that the output stage needs on ``d_out`` near its
+crests (1.3 mV), divided by the first stage's gain. Halving the width of M3
+and M4 put ``d_load`` at 0.222 V, centred the output (mean 0.281 V) and gave
+-51.93 dB. A 15 pF storage on the output PMOS shift, which follows ``d_out``
+more closely, added about 0.35 dB. A longer input pair helped (-53.1 dB at
+L of 1.5 um, -53.5 dB at 2 um) only because it raised the tail node by 15 to
+22 mV, which the tail device at ss_cold cannot spare, and with the replica
+lengthened to match it gave nothing. Lowering ``d_out`` by 22 mV through the
+output replicas' widths gave 0.1 dB. The bench now reads -51.98 dB at ff_hot
+with the swing still 1.20% low, short of our -54 dB target.
+
+Stored voltage moved by a clip
+------------------------------
+
+The ls_op stored voltage, read as ``d_out`` less ``g_op``, moved 4.08 mV
+across the overload of ``power_up`` at ff_hot. In a copy of the overload run
+with the shift's nodes saved, ``g_op`` followed a 168 mV step of ``d_out``
+by only 146 mV. The gate carries about 0.6 pF to the rails (M7 and the
+clamps' coupling capacitors), which divides the drive node's swing across the
+4.5 pF storage. The refresh restores the stored charge at the instants of
+phi2, so while a clip holds ``d_out`` away from its mean the restored charge
+moves, and the stored voltage drifted on for several periods after the
+overload. The storage of that shift is now 15 pF, with a 3.75 pF flying
+capacitor. ``signoff sim signoff/vga.toml power_up --corner ss_cold`` then
+read 0.45 mV for ls_op and 0.67 mV for the largest move of any shift (ls_tail).
+
+Start-up limited by the input replica
+-------------------------------------
+
+A copy of the start-up run at ss_cold with the stored voltages saved showed
+the input pair's replica hold at 0.53 V of its 0.86 V when the refresh
+began, and still rising at 1000 us. Its feed of about 0.2 uA has to fill the
+24 pF hold and the two 20 pF input storages. With every string of the PMOS
+replica at 0.4 uA instead of 0.1 uA and the feeds widened to match, the
+start-up at ss_cold fell from 1004 us to 908 us, but the string then takes
+most of each feed, so the low resistors at ff_hot left the replicas a smaller
+current and smaller shifts. THD at ff_hot fell to -49.02 dB with the swing
+1.66% low, and the change was dropped. A larger input flying capacitor
+(5 pF) gained only 24 us on top of it, since the replica and not the
+refresh ratio limits the fill. Without them the start-up at ss_cold is
+1004 us (``signoff sim signoff/vga.toml power_up --corner ss_cold``), so a
+faster first fill that leaves the replica currents alone is still needed.
