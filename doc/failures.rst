@@ -162,6 +162,12 @@ rose from 7.3 mV to 10.9 mV, so the shorter run is not fully settled from
 the preset. Both are inside the specification's 15 mV. The row now reports
 the shorter run's figure, which errs high.
 
+Those runs started from a table of storage voltages. Each run now starts from
+its own replica pairs, and in a 160 us copy of the deck at tt on the
+extracted core the average over periods 9 to 12 (0.256 mV) differs from that
+over periods 17 to 20 (0.282 mV) by 0.025 mV. The offset run is now 96 us,
+averaged over its last four periods.
+
 power_up failing in CI
 ----------------------
 
