@@ -404,37 +404,43 @@ Logic stack nodes pumped below ground
 
 With the kit cells extracted, the stress scan of ``power_up`` still found its
 worst pairs in ``vga_ctrl``'s ``a32o_2`` cells: 423 mV of forward bias and
-0.223 V over the rating at tt. A cut of the step run to 300 us, with the logic
-and its loads alone (``gain_switch`` on the taps, the refresh NAND on ref),
-gave the same figures within 1 mV. The same cut with a 1 ns step limit and
-``reltol=1e-4`` gave 423.08 mV, and one ``a32o_2`` driven through ``inv_2``
-cells gave the same dip with a 1 ps step limit. The dip is therefore the
-circuit's and not the integrator's.
+0.223 V over the rating at tt in the CI run of commit 87df166. A cut of the
+step run to 300 us, with the logic and its loads alone (``gain_switch`` on the
+taps, the refresh NAND on ref), gave the same figures within 1 mV. The same
+cut with a 1 ns step limit and ``reltol=1e-4`` gave 423.08 mV, and one
+``a32o_2`` driven through ``inv_2`` cells gave the same dip with a 1 ps step
+limit. The dip is therefore the circuit's and not the integrator's.
 
 Synthesis had put the accept term on A3, the device next to ground, and that
-term is low in every period but the one in which a code is taken. At the
-code step from 1 to 2 the rising g1 turned A1 off, which left the two stack
-nodes floating at -0.10 V. One period later the falling g0 turned A2 off, and
-its channel charge went into the same floating nodes, which fell to -0.42 V
-and stayed there until the next code was taken. The edges that pump the
-nodes come from the synchroniser flip-flops, not from phi1. The cut with plain
-20 ns clock ramps in place of the stepped ones tells nothing more, because the
+term is low in every period but the one in which a code is taken. At the code
+step from 1 to 2 the rising g1 turned A1 off, which left the two stack nodes
+floating at -0.10 V. One period later the falling g0 turned A2 off, and its
+channel charge went into the same floating nodes, which fell to -0.42 V and
+stayed there until the next code was taken. The edges that pump the nodes come
+from the synchroniser flip-flops, not from phi1. The cut with plain 20 ns
+clock ramps in place of the stepped ones tells nothing more, because the
 flip-flops again took data at the falling edge there (88 us of taps off the
 RTL's sequence).
 
-Synthesis now maps only cells with at most two devices in series and one
-input pair, plus the two flip-flop kinds. The logic has 40 cells and 628
+Synthesis now maps only cells with at most two devices in series and one input
+pair, plus the two flip-flop kinds. The logic has 40 cells and 628
 transistors, against 31 cells and 620 transistors before, and its taps follow
 the RTL in ``gain`` at tt (``signoff sim signoff/vga.toml gain --corner tt``,
-0.1384 dB at the 18 dB code as before). In ``signoff sim signoff/vga.toml
-power_up --corner tt`` the least rating headroom rose from -0.223 V to
--0.049 V, at a PMOS stack node of an ``o21ai_0``, and the largest forward bias
-fell from 423 mV to 257 mV, which is now the analog devices' own figure. The
-cut of the step run puts the logic's own worst at 199 mV.
+0.1384 dB at the 18 dB code as before), and at ff_hot and ss_cold. In
+``signoff sim signoff/vga.toml power_up --corner tt`` the least rating
+headroom rose from -0.223 V to -0.049 V, at a PMOS stack node of an
+``o21ai_0``, and the largest forward bias fell from 423 mV to 257 mV, which is
+now the analog devices' own figure. The cut of the step run puts the logic's
+own worst at 199 mV. At ff_hot (the same command with ``--corner ff_hot``) the
+headroom rose from -0.269 V to -0.158 V and the forward bias fell from 432 mV
+to 276 mV, again the analog devices' figure. At ss_cold the run gave -0.062 V
+and 312 mV, both in a ``nand2_2`` whose two inputs fall at the same clock edge
+in the code step from 1 to 2. The cut of the step run at ss_cold gave 381 mV
+for the old mapping and 317 mV for the new one.
 
-The rows stay unmet, because every stacked node of the kit cells takes a
-single edge's charge. Each ``dfrtp_2`` whose D is high lifts the node between
-its master's feedback PMOS devices (``a_651_413``) 165 mV above vaux at the
+The rows stay unmet, because every stacked node of the kit cells takes an
+edge's charge. Each ``dfrtp_2`` whose D is high lifts the node between its
+master's feedback PMOS devices (``a_651_413``) 165 mV above vaux at the
 falling clock edge, which puts 1.965 V across the clocked device beside it at
 tt, and 177 mV and 2.077 V at ff_hot (the cut above). A test deck of one
 extracted flip-flop of each kit kind (``dfrtp`` in three drives, ``dfrbp_2``,
