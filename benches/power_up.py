@@ -76,8 +76,10 @@ def startup_stimulus():
 
 def step_stimulus():
     edges = [phi1_edge_after(t, STEP_CLOCK_START) for t in CODE_STEPS]
-    # code 0 to 1, then 1 to 2 and 2 to 3 with the bits skewed across a phi1 edge
-    g0 = f"pwl(0 0 {edges[0]:.9g} 0 {edges[0] + 20e-9:.9g} {{vaux}} {edges[1] + SKEW:.9g} {{vaux}} {edges[1] + SKEW + 20e-9:.9g} 0 {edges[2] - SKEW:.9g} 0 {edges[2] - SKEW + 20e-9:.9g} {{vaux}})"
+    # code 0 to 1 half a period before a phi1 edge, then 1 to 2 and 2 to 3 with the bits
+    # skewed across a phi1 edge
+    first = edges[0] - PERIOD / 2
+    g0 = f"pwl(0 0 {first:.9g} 0 {first + 20e-9:.9g} {{vaux}} {edges[1] + SKEW:.9g} {{vaux}} {edges[1] + SKEW + 20e-9:.9g} 0 {edges[2] - SKEW:.9g} 0 {edges[2] - SKEW + 20e-9:.9g} {{vaux}})"
     g1 = f"pwl(0 0 {edges[1] - SKEW:.9g} 0 {edges[1] - SKEW + 20e-9:.9g} {{vaux}})"
     full = "{0.3*vdd/8}"
     return "\n".join([
