@@ -16,10 +16,11 @@ xm5 tail g_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=7 as=7 pd=3.48 
 xm1 d_load g_inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.32 $ 40 um2 for offset
 xm2 d_out g_inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=2.32 ps=22.32 $ 40 um2 for offset
 * The load runs dense enough that d_load sits at the level the output stage needs on
-* d_out. At 25 um wide it sat 58 mV lower at ff_hot, which the first stage's low gain
-* there turned into 1.6 mV of offset and an output 14 mV off centre.
-xm3 d_load g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66 $ d_load near d_out
-xm4 d_out g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66 $ d_load near d_out
+* d_out. At 25 um by 1 um it sat 58 mV lower at ff_hot, which the first stage's low gain
+* there turned into 1.6 mV of offset and an output 14 mV off centre. The area stays at
+* 25 um2, since at 12.5 um2 its flicker took the noise estimate over 50 uVrms.
+xm3 d_load g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66 $ d_load near d_out
+xm4 d_out g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66 $ d_load near d_out
 
 * OUTPUT STAGE
 xm6 out g_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 10 uA near IC of 2
