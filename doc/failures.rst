@@ -415,13 +415,17 @@ widened by half (-50.58 dB), so the loop gain at 10 kHz is not what sets it.
 It is the third harmonic that the output stage needs on ``d_out`` near its
 crests (1.3 mV), divided by the first stage's gain. Halving the width of M3
 and M4 put ``d_load`` at 0.222 V, centred the output (mean 0.281 V) and gave
--51.93 dB. A 15 pF storage on the output PMOS shift, which follows ``d_out``
+-51.93 dB, but their flicker then took the noise estimate to 52.75 uVrms
+(``signoff sim signoff/vga.toml noise --corner tt``). At 12.5 um by 2 um they
+keep their 25 um2, the estimate is 40.75 uVrms in the same bench, and
+``d_load`` still sits near ``d_out``. A 15 pF storage on the output PMOS shift, which follows ``d_out``
 more closely, added about 0.35 dB. A longer input pair helped (-53.1 dB at
 L of 1.5 um, -53.5 dB at 2 um) only because it raised the tail node by 15 to
 22 mV, which the tail device at ss_cold cannot spare, and with the replica
 lengthened to match it gave nothing. Lowering ``d_out`` by 22 mV through the
-output replicas' widths gave 0.1 dB. The bench now reads -51.98 dB at ff_hot
-with the swing still 1.20% low, short of our -54 dB target.
+output replicas' widths gave 0.1 dB. The bench now reads -52.36 dB at ff_hot
+from its waveform, with the swing still 1.15% low, short of our -54 dB
+target.
 
 Stored voltage moved by a clip
 ------------------------------
