@@ -10,9 +10,10 @@ auxiliary rail. The shift is therefore a set fraction of the real threshold,
 and the bias currents follow process and temperature with only the residue of
 the threshold spread.
 
-Every figure below comes from transistor-level simulation of the schematic
-with junction areas and estimated wire loads. Nothing has been drawn or
-extracted yet, and the Python model does not exist yet.
+Every figure below comes from transistor-level simulation in which the drawn
+op-amp core is extracted from its layout, the logic's kit cells from the kit's
+layout, and the other blocks are schematics with junction areas and estimated
+wire loads. The Python model does not exist yet.
 
 Ports
 -----
@@ -89,9 +90,10 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit 34212ad the worst shift drifts by 1.9 mV per ms at tt, 0.8 mV
-per ms at ss_cold and 34.7 mV per ms at ff_hot. At 70 C a bias gate therefore
-moves by 5 mV within about 140 us, so we state 100 us as the longest hold at
+run of commit 3a62de9, on the extracted core, the worst shift drifts by
+1.5 mV per ms at tt, 0.7 mV per ms at ss_cold and 26.7 mV per ms at ff_hot
+(34.7 mV per ms on the schematic core). At 70 C a bias gate therefore moves
+by 5 mV within about 190 us, so we state 100 us as the longest hold at
 the hot end of the range and 2 ms at 27 C and below. The input shifts drift
 together, so the input offset moves far less. Neither figure counts the
 leakage of the isolated wells, which the simulation lacks since the wells'
@@ -101,11 +103,9 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-34212ad, which calls ``signoff run`` on ``signoff/vga.toml`` and
-``signoff/vga_core.toml``. The whole-circuit rows simulate the core from its
-schematic, and the phase margin of the core's configuration is on the
-extracted core. Where a row runs at the three corners the worst corner is
-named. The worst rating and junction pairs lie inside the logic's kit cells.
+3a62de9, which calls ``signoff run`` on ``signoff/vga.toml`` and
+``signoff/vga_core.toml``. Every whole-circuit row runs with the core
+extracted. Where a row runs at the three corners the worst corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -118,116 +118,108 @@ named. The worst rating and junction pairs lie inside the logic's kit cells.
      - Status
    * - Gain error, any code
      - 0.2 dB at tt, 0.5 dB
-     - 0.138 dB
-     - 0.166 dB (ff_hot)
+     - 0.133 dB
+     - 0.153 dB (ff_hot)
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -57.8 dB
-     - no figure at ff_hot, swing 1.21% low (-50.95 dB from its waveform)
-     - missed
+     - -56.1 dB
+     - -52.3 dB (ff_hot)
+     - met
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -37.0 to -48.6 dB (ss_cold)
+     - -45.9 to -53.4 dB (ss_cold)
      - missed
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -54.0 dB (ss_cold)
-     - met
+     - -49.5 dB (ss_cold)
+     - missed
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 381 kHz
-     - 267 kHz (ss_cold)
+     - 388 kHz
+     - 271 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 76.5 deg
-     - 73.9 deg (ss_cold)
-     - met
-   * - Phase margin, extracted core
-     - 55 deg
-     - 60.0 deg
-     - 57.9 deg (ss_cold)
+     - 60.4 deg
+     - 57.4 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
-     - 12.0 uW
+     - 10.9 uW
      - not run
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - -4.8 to +6.3 mV
+     - -10.0 to +6.5 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
      - 50 uVrms
-     - 43.5 uVrms
+     - 40.9 uVrms
      - not run
      - met
    * - Second-stage current at 0.5 V
      - 0.5 to 2 of typical
-     - 10.4 uA
-     - 8.4 to 13.6 uA
+     - 7.70 uA
+     - 6.18 to 11.35 uA
      - met
    * - Second-stage current at 0.45 and 0.55 V
      - printed
-     - not run
-     - 5.3 to 19.0 uA
+     - 5.2 to 11.1 uA
+     - 4.0 to 15.9 uA
      - printed
    * - Start-up from empty capacitors
      - 1000 us
-     - 900 us
-     - 1004 us (ss_cold)
+     - 1004 us
+     - 1004 us (every corner)
      - missed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 2.30 mV
-     - 3.96 mV (ff_hot)
+     - 3.20 mV
+     - 2.08 mV (ss_cold)
      - missed
    * - Least headroom to a device rating
      - 0 V
-     - -0.22 V
-     - -0.28 V (ff_hot)
+     - -0.062 V
+     - -0.175 V (ff_hot)
      - missed
    * - Largest junction forward bias
      - 25 mV
-     - 423 mV
-     - 428 mV (ff_hot)
+     - 299 mV
+     - 314 mV (ss_cold)
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -43.2 dBc
-     - not run
+     - -22.8 dBc
+     - -21.6 dBc (ss_cold)
      - missed
 
 Supporting figures
 ------------------
 
-In the same CI run the noise estimate is 37.1 uVrms from ``.noise`` of the
-held circuit at 18 dB plus 22.9 uVrms of sampled kT/C from the two 20 pF input
+In the same CI run the noise estimate is 33.9 uVrms from ``.noise`` of the
+held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two 20 pF input
 storage capacitors, summed in power. The virtual-ground capacitance read by
-``ac`` at the 0 dB code, with that code's lead capacitor, is 0.47 to 0.59 pF
-over the corners on the schematic core. The tail device M5 keeps only 4.2 mV
-of Vds - Vdsat at ss_cold, against 23 mV at tt and 43 mV at ff_hot. The
-20 pF storage capacitors read 17.8 pF at ff_hot and 22.4 pF at ss_cold, where
-the MIM capacitance is low and high.
+``ac`` at the 0 dB code, with that code's lead capacitor, is 1.24 pF at
+ss_cold on the extracted core. The drawn core measures 420,150 um2 and
+carries 10,922 fF of extracted wiring. While held, the stored voltages droop
+by at most 1.5, 0.7 and 26.7 mV per ms at tt, ss_cold and ff_hot.
 
 Open items
 ----------
 
 The rows that are still missed stand in the pending list with their figures.
-The worst device-rating pair and the largest forward bias both lie inside the
-kit's standard cells of ``vga_ctrl``, now simulated from the kit's own layout
-with junctions and wiring, whose stack nodes are coupled past the rails in the
-code steps. On the analog devices the worst forward bias is the gate of
-``ls_inn`` rising above its replica's lo once the power-up preset lets go.
-Start-up at ss_cold takes 1004 us, 4 us over the limit, since the 20 pF input
-storage fills more slowly. THD on mismatch samples at ss_cold misses by a wide
-margin, because the offset that the refresh builds from its charge-injection
-mismatch is large and has not settled within the window. The clip in
-``power_up`` still moves the stored voltage of ``ls_op`` by more than the 2 mV
-that the project allows at ff_hot. The whole-circuit benches simulate the
-core from its schematic, and only the phase margin is held on the extracted
-core.
+The refresh glitch grew about fourfold with extraction, and the plate charges
+of the level shifts' flying capacitors are its likely cause. It takes the
+margin of THD with offset and on the mismatch samples. The worst junction
+lies in a stacked node of the kit's standard cells, and every kit flip-flop
+alone forward-biases a junction by 205 to 256 mV at its clock edge, so the
+junction row cannot be met with the kit's cells. On the analog devices the
+worst forward bias is the gate of ``ls_op`` above its replica's lo in the
+start-up run, and the worst rating headroom is the drive-side switch gate of
+``ls_op`` at ff_hot. Start-up takes 1004 us, since the input replica fills
+its hold and the two 20 pF input storages slowly. The clip in ``power_up``
+still moves a stored voltage by 3.2 mV at tt.

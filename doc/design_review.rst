@@ -193,8 +193,9 @@ entry held when we last ran it. A run named here is a single-bench run
      - Input storage of 20 pF with Cf of 2.5 pF, which halves q/Cf. The
        injection mismatch itself is not cut yet.
      - The project row ``thd_mismatch``, THD at 18 dB on four fixed-seed
-       samples at ss_cold, each judged (-37.0 to -48.6 dB). The ``offset``
-       row, 30 samples (-4.8 to +6.3 mV at 3 sigma, 11.0 mV before).
+       samples at ss_cold, each judged (-52.3, -45.9, -53.4 and -50.05 dB on
+       the extracted core in the CI run of commit 3a62de9). The ``offset``
+       row, 30 samples (-10.0 to +6.5 mV at 3 sigma in the same run).
      - no
    * - C2
      - The refresh spur from the flying capacitors' bottom plates.
@@ -202,15 +203,18 @@ entry held when we last ran it. A run named here is a single-bench run
      - ``make spur-split`` runs the THD deck with each shift refreshing alone.
        The input shifts are the largest terms, near -28 dBc each, and they
        largely cancel. Equal kick impedances moved the spur by 0.3 dB only and
-       were dropped.
+       were dropped. On the extracted core the spur rose to -21.6 dBc, and
+       leaving groups of extracted capacitors out put it on the plate and
+       switch-gate nets of the input shifts and the output PMOS shift
+       (failure notes).
      - ``make spur-split``, and ``thd`` prints ``spur_dbc`` at every corner.
      - no
    * - C3
      - The tail M5 near triode at ss_cold and at the crossing.
      - serious
      - None yet.
-     - ``ac`` prints each op-amp device's Vds - Vdsat (M5 keeps 4.2 mV at
-       ss_cold and 23 mV at tt in the CI run of commit 34212ad),
+     - ``ac`` prints each op-amp device's Vds - Vdsat (M5 keeps 4.45 mV at
+       ss_cold in a single ``ac`` run on the schematic core),
        and ``make crossings`` runs ``ac`` at ss with low resistors and
        capacitors.
      - no
@@ -232,15 +236,17 @@ entry held when we last ran it. A run named here is a single-bench run
        wells on vss. A well selector was tried and dropped (failure notes).
      - The start-up run of ``power_up``, scanned whole, in the rows
        ``junction`` and ``rating``. The other order was run once outside CI.
-     - no (256 mV at tt on the analog devices)
+     - no (299 to 310 mV on the analog devices, extracted core)
    * - C6
      - The logic's kit cells were simulated with no junctions or wiring.
      - serious
      - The kit cells are simulated from their own layout, extracted by
-       signoff in every run. The charge tolerance of 1e-16 is dropped, which
-       cut whole-circuit runs by 30 to 35% of their CPU time. Gear and the
-       femtofarad on every node stay, since without either a flip-flop took a
-       wrong state (failure notes).
+       signoff in every run. Synthesis maps only cells with at most two
+       devices in series, since an ``a32o_2`` stack was pumped 0.42 V below
+       ground. Gear, the femtofarad on every node and a charge tolerance of
+       1 fC stay, since without them a flip-flop took a wrong state (failure
+       notes). The tolerance was 0.1 fC before, at about a third more CPU
+       time.
      - The rows ``rating`` and ``junction`` over every device, and the gain
        bench's check of the taps against the RTL's sequence.
      - yes, though the rows stay unmet inside the kit cells
@@ -250,7 +256,10 @@ entry held when we last ran it. A run named here is a single-bench run
      - serious
      - Every run starts from a first operating point in which each gate is
        held at its drive node less its own replica pair's voltage, in the
-       same run, corner and sample (``benches/start.py``).
+       same run, corner and sample (``benches/start.py``). A start from a
+       geometric series through three early reads was tried and dropped,
+       since the tail and output shifts drift with their replicas' slow
+       settling (failure notes).
      - The fast, hot, low-supply THD run that sat at the rail now settles
        (``make crossings``). Doubling the settle at tt moved THD by 0.59 dB
        and iq2 by 3.5%, so the THD half does not hold yet.
@@ -258,40 +267,45 @@ entry held when we last ran it. A run named here is a single-bench run
    * - C8
      - The THD source was sized for a gain of 8, not 800k/101k.
      - minor
-     - The source is sized for 800k/101k, and ``thd`` and ``thd_offset``
-       fail when the swing is more than 1% off 0.6 x vdd.
-     - ``thd`` prints ``swing_v``, with a test of the check.
+     - ``thd`` and ``thd_offset`` read the gain over the first tone period
+       and set the tone for 0.6 x vdd at a zero crossing, and fail when the
+       swing is more than 1% off 0.6 x vdd.
+     - ``thd`` prints ``swing_v``, with tests of the check and of the tone
+       level on a stand-in of known gain.
      - yes
    * - C9
      - Thin margins in noise, THD at ff_hot and start-up.
      - minor
      - 20 pF input storage.
-     - The rows themselves. In the CI run of commit 34212ad noise is 43.5
-       uVrms at tt (49.3 before). Start-up is 1004 us at ss_cold, over the
-       limit, and THD at ff_hot has no figure since its swing is 1.21% low.
+     - The rows themselves. In the CI run of commit 3a62de9, extracted,
+       noise is 40.9 uVrms at tt (49.3 before the 20 pF storage), THD is
+       -52.3 dB at ff_hot after the first stage's load was recentred, and
+       start-up is 1004 us at every corner, over the limit.
      - in part
    * - C10
      - Nothing bounded how long ``hold`` may last.
      - minor
      - The droop is measured while held.
      - ``ac`` prints ``droop_mv_per_ms`` for every shift at every corner
-       (1.9, 0.8 and 34.7 mV per ms at tt, ss_cold and ff_hot in the CI run
-       of commit 34212ad). The datasheet states the longest hold.
+       (1.5, 0.7 and 26.7 mV per ms at tt, ss_cold and ff_hot in the CI run
+       of commit 3a62de9). The datasheet states the longest hold.
      - yes
    * - C11
      - THD misses at ff, 70 C, 0.45 V.
      - serious
      - None yet.
-     - ``make crossings``: -49.3 dB with the swing 1.61% low. Listed in the
-       pending list.
+     - ``make crossings``: -49.3 dB with the swing 1.61% low, on the first
+       circuit. Not run again on the extracted core. Listed in the pending
+       list.
      - no
    * - C12
      - Phase margin thin at ss, 0 C, 0.45 V with low resistors and
        capacitors.
      - serious
      - None yet. The drawn core adds its own capacitance, and the core's
-       configuration holds the ``pm`` row on the extracted core.
+       configuration holds the ``pm`` row on the extracted core, and so does
+       every row of the amplifier's.
      - ``make crossings``: 57.7 degrees at the worst code. The ``pm`` row of
-       ``signoff/vga_core.toml`` on the extracted core: 57.9 degrees at
-       ss_cold in the CI run of commit 34212ad.
+       ``signoff/vga_core.toml`` on the extracted core: 57.4 degrees at
+       ss_cold in the CI run of commit 3a62de9.
      - above the limit, under our 60 degree target

@@ -26,46 +26,50 @@ two-phase non-overlapping refresh clock.
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 34212ad
-(41 minutes on 8 cores). Its circuits and benches are those of this tree,
-which since then differs only in the planted fault's patch, the pending list
-and the documents. The whole-circuit rows simulate the core from its
-schematic, with junction areas on every device, the logic's kit cells
-extracted from their own layout, and estimated wire loads on the top's nets.
-The phase margin of the core's own configuration is on the extracted core.
-The worst value over tt, ss_cold and ff_hot is given where a row runs at
-more than one corner. The target column is our own design target, set for
-room before extraction, and is no gate.
+The figures come from the run of `.ci/run` on a clean clone of commit 3a62de9
+(57 minutes on 8 cores). That run failed only because the pending list still
+held the THD row, which it met, and lacked the THD row with offset, which it
+missed; the next commit mends the list and changes no circuit or bench. Every
+whole-circuit row simulates `vga_core` extracted from its layout (wiring
+capacitance), the logic's kit cells extracted from their own layout, and the
+other blocks from their schematics with junction areas and estimated wire
+loads on the top's nets. The worst value over tt, ss_cold and ff_hot is given
+where a row runs at more than one corner. The target column is our own design
+target and is no gate.
 
 | row | limit | result | worst corner | source | margin | target | status |
 |---|---|---|---|---|---|---|---|
-| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.138 dB | tt, 18 dB code | schematic | 0.062 dB | | met |
-| gain error, every corner | at most 0.5 dB | 0.166 dB | ff_hot | schematic | 0.334 dB | | met |
-| start-up from empty storage capacitors | at most 1000 us | 1004 us (852 at ff_hot) | ss_cold | schematic | -4 us | 700 us | missed |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -57.8 dB at tt; no figure at ff_hot (swing 1.21% low, -50.95 dB from its waveform) | ff_hot | schematic | | -54 dB | missed at ff_hot |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -37.0 to -48.6 dB from the waveforms, three without a figure (swing up to 2.3% low) | ss_cold | schematic | | -54 dB | missed |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -54.0 dB | ss_cold | schematic | 4.0 dB | | met |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 267 kHz | ss_cold | schematic | 67 kHz | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 73.9 deg | ss_cold | schematic | 18.9 deg | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 57.9 deg (60.0 at tt, 58.8 at ff_hot) | ss_cold | extracted | 2.9 deg | 60 deg | met |
-| power, typical | at most 30 uW | 12.0 uW | tt | schematic | 18.0 uW | | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | -4.8 to +6.3 mV | tt | schematic | 8.7 mV | | met |
-| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 43.5 uVrms | tt | schematic | 6.5 uVrms | 45 uVrms | met |
-| second-stage current ratio to typical (10.4 uA) | 0.5 to 2 | 0.81 to 1.30 | ss 0 C, ff 70 C | schematic | 0.31 | | met |
-| second-stage current at 0.45 and 0.55 V (project row, printed) | | 5.3 to 19.0 uA | ss_cold 0.45 V, ff_hot 0.55 V | schematic | | | printed |
-| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | schematic | | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 3.96 mV | ff_hot | schematic | -1.96 mV | | missed |
-| least headroom to a device rating | at least 0 V | -0.276 V (kit cells; +0.030 V on the analog devices at tt) | ff_hot | schematic | | 50 mV | missed |
-| largest junction forward bias | at most 25 mV | 428 mV (kit cells; 256 mV on the analog devices at tt) | ff_hot | schematic | | 25 mV | missed |
-| THD stretch, typical | at most -60 dB | -57.8 dB | tt | schematic | | | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -43.2 dBc at tt | | schematic | | | stretch, missed |
+| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.133 dB | tt, 18 dB code | extracted core | 0.067 dB | | met |
+| gain error, every corner | at most 0.5 dB | 0.153 dB | ff_hot | extracted core | 0.347 dB | | met |
+| start-up from empty storage capacitors | at most 1000 us | 1004 us at every corner | all | extracted core | -4 us | 700 us | missed |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -56.1 dB at tt, -52.6 at ss_cold, -52.3 at ff_hot | ff_hot | extracted core | 2.3 dB | -54 dB | met |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -52.3, -45.9, -53.4 and -50.05 dB | ss_cold, sample 2 | extracted core | -4.1 dB | -54 dB | missed |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -49.5 dB (plus), -53.5 dB (minus) | ss_cold | extracted core | -0.5 dB | | missed |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 271 kHz | ss_cold | extracted core | 71 kHz | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 57.4 deg (60.4 at tt, 63.5 at ff_hot) | ss_cold, 0 dB code | extracted core | 2.4 deg | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 57.4 deg (60.4 at tt, 63.5 at ff_hot) | ss_cold | extracted core | 2.4 deg | 60 deg | met |
+| power, typical | at most 30 uW | 10.9 uW | tt | extracted core | 19.1 uW | | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | -10.0 to +6.5 mV | tt | extracted core | 5.0 mV | | met |
+| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 9.1 uVrms | 45 uVrms | met |
+| second-stage current ratio to typical (7.70 uA) | 0.5 to 2 | 0.80 to 1.47 | ss 0 C, ff 70 C | extracted core | 0.30 | | met |
+| second-stage current at 0.45 and 0.55 V (project row, printed) | | 4.0 to 15.9 uA | ss_cold 0.45 V, ff_hot 0.55 V | extracted core | | | printed |
+| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | | met |
+| stored-voltage change across a clip (project row) | at most 2 mV | 3.20 mV (2.08 at ss_cold, 1.38 at ff_hot) | tt | extracted core | -1.20 mV | | missed |
+| least headroom to a device rating | at least 0 V | -0.175 V (ls_op's drive-side switch gate) | ff_hot | extracted core | | 50 mV | missed |
+| largest junction forward bias | at most 25 mV | 314 mV (a kit nand2_2; 299 to 310 mV on the analog devices) | ss_cold | extracted core | | 25 mV | missed |
+| THD stretch, typical | at most -60 dB | -56.1 dB | tt | extracted core | | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -21.6 dBc (-43.2 on the schematic core) | ss_cold | extracted core | | | stretch, missed |
 | model THD against transistors | within 3 dB | not built | | | | | pending |
 | logic bench, reset test, flow slack and routing | | not built | | | | | pending |
 
 Rows that are not met, and the parts not built yet, stand in
 `signoff/pending` with their figures, so the verdict of `signoff/vga.toml` is
 `SIGNOFF OPEN`. The drawn core's configuration, `signoff/vga_core.toml`, gave
-`SIGNOFF PASS` in the same run.
+`SIGNOFF PASS` in the same run. Extraction cost the most in the refresh spur,
+which rose from -43 to -22 dBc. The plate charges of the level shifts' flying
+capacitors, which the kit's capacitor model leaves out of the schematic, are
+the likely cause (`doc/failures.rst`), and the cure is open. It also took the
+margin of THD with offset and of THD on the mismatch samples.
 
 ## Using it
 
@@ -96,17 +100,17 @@ rewriting after a circuit change.
 | `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
 | `make spur-split` | the THD deck with each level shift refreshing alone, outside CI |
 
-`.ci/run` on a clean clone of commit 34212ad took 41 minutes on 8 cores and
-319 CPU-minutes (316.6 user and 2.7 system, from `time bash .ci/run`). This is
-over the 30 minutes that CI aims at and over the budget of 200 CPU-minutes,
-so on a machine of 2 cores it would not finish within CI's limit of 120
-minutes. The kit cells extracted from their layout and the charge tolerance
-that the flip-flops still need make every whole-circuit run slower, and the
-30 offset samples, the 13 iq2 runs and the start-up runs of 1008 us take most
-of the time. The run of commit 87df166, with the same circuits and benches,
-was green (`signoff/vga.toml` SIGNOFF OPEN, `signoff/vga_core.toml` SIGNOFF
-PASS, exit 0) in 50 minutes and 344 CPU-minutes (341.0 user and 2.6 system),
-while other simulations shared the machine.
+`.ci/run` on a clean clone of commit 3a62de9, with every row on the extracted
+core, took 57 minutes on 8 cores and 385 CPU-minutes (383.0 user and 2.4
+system, from `time bash .ci/run`). This is over the 30 minutes that CI aims
+at and over the budget of 200 CPU-minutes, so on a machine of 2 cores it
+would not finish within CI's limit of 120 minutes. The extracted core costs
+about 1.6 times the CPU time of the schematic core in every whole-circuit run.
+A charge tolerance of 1 fC in place of 0.1 fC and a 96 us offset run took
+about a third off each run before that. The three start-up runs of 1008 us,
+the code steps, the 13 iq2 runs and the 30 offset samples take most of the
+time. The CI run of the commit after it, with the mended pending list, is
+stated in the pending list's CI row.
 
 ## Layout
 
@@ -117,10 +121,11 @@ and the two 20 pF input arrays interleaved in columns inside a ring of
 dummies. `signoff/vga_core.toml` checks it with the kit's KLayout deck and
 Magic (DRC), matches it against the schematic (LVS), extracts its
 capacitance and holds the phase margin on the extracted core. In the CI run
-of commit 34212ad it passed DRC in both tools, matched 370 devices and 21
-ports, extracted 10,055 fF of wiring over 329,500 um2, and held the phase
-margin at 60.0 deg (tt), 57.9 deg (ss_cold) and 58.8 deg (ff_hot) at the worst
-code, against the 55 deg limit and our 60 deg target. The core is larger than
+of commit 3a62de9 it passed DRC in both tools, matched 370 devices and 21
+ports, extracted 10,922 fF of wiring over 420,150 um2, and held the phase
+margin at 60.4 deg (tt), 57.4 deg (ss_cold) and 63.5 deg (ff_hot) at the worst
+code, against the 55 deg limit and our 60 deg target. The same extracted core
+stands in every row of `signoff/vga.toml`. The core is larger than
 the 260 um a side of the plan, since its blocks are placed sparsely.
 
 ![vga_core layout](doc/vga_core_layout.png)
