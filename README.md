@@ -109,8 +109,10 @@ about 1.6 times the CPU time of the schematic core in every whole-circuit run.
 A charge tolerance of 1 fC in place of 0.1 fC and a 96 us offset run took
 about a third off each run before that. The three start-up runs of 1008 us,
 the code steps, the 13 iq2 runs and the 30 offset samples take most of the
-time. The CI run of the commit after it, with the mended pending list, is
-stated in the pending list's CI row.
+time. The clean-clone run of commit 6ee0185, the same circuits and benches
+with the mended pending list, was green (`signoff/vga.toml` SIGNOFF OPEN,
+`signoff/vga_core.toml` SIGNOFF PASS, exit 0) in 63 minutes and 407
+CPU-minutes (404.2 user and 2.7 system). Later commits change documents only.
 
 ## Layout
 
