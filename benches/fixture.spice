@@ -6,8 +6,9 @@
 * them too at a third less CPU time than the 0.1 fC used before.
 * The femtofarad is far below the wire loads already estimated.
 .option method=gear cshunt=1e-15 chgtol=1e-15
-* KLU takes about 30% less time than the default solver on this netlist.
-.option klu
+* Sparse, not KLU: KLU returned wrong solutions once the start's holds joined the
+* extracted core's gates, and the transient stalled at a clock edge.
+.option sparse
 
 * REFRESH CLOCK
 * 8 us period, phi1 high 4.5 us, phi2 high 2.5 us, 0.5 us gaps, 20 ns edges, 1 kOhm source.

@@ -34,10 +34,7 @@ def lines(shifts, gates):
            "* START",
            "* Each gate is held at its drive node less its replica pair's voltage for a first",
            "* operating point, whose gate voltages the transient then starts from.",
-           f".param start_hold={HOLD}",
-           "* KLU returned wrong solutions once these holds joined the extracted core's gates,",
-           "* and the transient stalled at a clock edge. Sparse solves the same deck.",
-           ".option sparse"]
+           f".param start_hold={HOLD}"]
     control = [".control", "op"]
     for device in sorted(shifts, key=lambda d: d.name):
         gate, drive, turned = held.held_ends(device, gates)
