@@ -17,7 +17,8 @@ vg0 g0_drive 0 dc 0
 
 .control
 save i(vvddo)
-tran 20n 240u 0 100n
+* No tone. The clock edges carry breakpoints, so the step limit only spans the quiet phases.
+tran 20n 240u 0 1u
 * An aborted transient leaves a short time vector, and then no figure is printed.
 let last = time[length(time) - 1]
 if last > 239.9u
