@@ -186,7 +186,8 @@ def stimulus(codes):
         ".control",
         "set filetype=binary",
         "save all",
-        f"tran 20n {stop:.9g} 0 100n",
+        # No tone. The clock edges carry breakpoints, so the step limit only spans the quiet phases.
+        f"tran 20n {stop:.9g} 0 1u",
         "write settle.raw",
         ".endc",
     ])
