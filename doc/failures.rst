@@ -607,3 +607,44 @@ current and smaller shifts. THD at ff_hot fell to -49.02 dB with the swing
 refresh ratio limits the fill. Without them the start-up at ss_cold is
 1004 us (``signoff sim signoff/vga.toml power_up --corner ss_cold``), so a
 faster first fill that leaves the replica currents alone is still needed.
+
+Device bypass in the whole-circuit runs
+---------------------------------------
+
+To cut CI time we tried ngspice's device bypass (``bypass=1``), which keeps a
+transistor's last currents while its terminal voltages move less than the
+tolerances. On a 96 us copy of the offset deck at tt it took a fifth less CPU
+time and moved the offset by 0.03 mV, but a 64 us cut of the gain deck left
+the output near 7 mV, against 0.256 V without it, and a 240 us copy of the
+iq2 deck with bypass and a 1 us step limit read 0.0001 uA, against 7.704 uA
+with the step limit alone. The benches keep bypass off, as ngspice does by
+default.
+
+CI time spent at the clock edges
+--------------------------------
+
+The clean-clone CI run of commit 6ee0185 took 407 CPU-minutes against a budget
+of 200. In a 32 us copy of the offset deck at tt, 500 of the about 560 time
+points of each refresh period fell within 1 us of its four clock edges, with a
+median step of 0.37 ns, and loading the devices took two thirds of the CPU
+time. The points gather where the flip-flops and the refresh switches change
+state, not at the breakpoints. Writing each edge as one 20 ns ramp in place of
+five breakpointed steps saved 7% of the points, and a step limit of 1 us in
+place of 100 ns saved 3% of the iterations in the decks without a tone. The
+time of a run therefore follows the number of refresh periods that it
+simulates. In the THD deck at tt a step limit of 100 ns in place of 50 ns
+saved 6% of the iterations but moved THD from -56.14 to -55.98 dB. That is
+7% of the 2.3 dB margin of the THD row, and the rows with offset and
+mismatch stand within 0.5 dB of their limit, so that deck keeps 50 ns.
+
+The iq2 deck now runs 160 us and the offset deck 80 us. In copies built
+from the deck that ``signoff sim signoff/vga.toml iq2 --corner tt`` writes
+(at ss_cold with that corner's models, supply and temperature), twice the
+settle moved iq2 by 0.27% at tt and 0.78% at ss_cold, and the offset by
+1.4% at tt. The settle before the held AC and noise runs is now 10 refresh
+periods, and ``signoff sim signoff/vga.toml ac --corner tt`` read a phase
+margin of 60.30 deg against 60.40 deg with 20 periods, and the same command
+for noise 40.85 against 40.86 uVrms. Together these take about a third of
+the iterations from iq2, a fifth from offset and a fifth to two fifths from
+ac and noise, so CI stays well over its budget, since most of its time is in
+gain, THD and power_up, whose runs are set by their windows and limits.
