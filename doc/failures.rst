@@ -642,9 +642,10 @@ from the deck that ``signoff sim signoff/vga.toml iq2 --corner tt`` writes
 (at ss_cold with that corner's models, supply and temperature), twice the
 settle moved iq2 by 0.27% at tt and 0.78% at ss_cold, and the offset by
 1.4% at tt. The settle before the held AC and noise runs is now 10 refresh
-periods, and ``signoff sim signoff/vga.toml ac --corner tt`` read a phase
-margin of 60.30 deg against 60.40 deg with 20 periods, and the same command
-for noise 40.85 against 40.86 uVrms. Together these take about a third of
+periods. ``signoff sim signoff/vga.toml ac --corner tt`` read a phase
+margin of 60.30 deg against 60.40 deg with 20 periods, the same at ss_cold
+57.24 against 57.37 deg and 270.1 against 270.7 kHz, and the same command
+for noise at tt 40.85 against 40.86 uVrms. Together these take about a third of
 the iterations from iq2, a fifth from offset and a fifth to two fifths from
 ac and noise, so CI stays well over its budget, since most of its time is in
 gain, THD and power_up, whose runs are set by their windows and limits.
