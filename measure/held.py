@@ -151,7 +151,8 @@ def nodesets(waves, time):
 # SETTLED STATE
 
 PERIOD = 8e-6
-# With twice the settle the phase margin at tt was 0.1 deg higher and the noise 0.01 uVrms higher.
+# With twice the settle the phase margin was 0.1 deg higher at tt and 0.13 deg at ss_cold,
+# and the noise 0.01 uVrms higher.
 SETTLE_PERIODS = 10
 HOLD_AT = SETTLE_PERIODS * PERIOD
 CODE_SPACING = 6 * PERIOD
