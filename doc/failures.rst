@@ -639,9 +639,9 @@ mismatch stand within 0.5 dB of their limit, so that deck keeps 50 ns.
 
 The iq2 deck now runs 160 us and the offset deck 80 us. In copies built
 from the deck that ``signoff sim signoff/vga.toml iq2 --corner tt`` writes
-(at ss_cold with that corner's models, supply and temperature), twice the
-settle moved iq2 by 0.27% at tt and 0.78% at ss_cold, and the offset by
-1.4% at tt. The settle before the held AC and noise runs is now 10 refresh
+(at the other corners with their models, supply and temperature), twice the
+settle moved iq2 by 0.27% at tt, 0.44% at tt and 0.45 V, 0.78% at ss_cold
+and 0.38% at ff_hot, and the offset by 1.4% at tt. The settle before the held AC and noise runs is now 10 refresh
 periods. ``signoff sim signoff/vga.toml ac --corner tt`` read a phase
 margin of 60.30 deg against 60.40 deg with 20 periods, the same at ss_cold
 57.24 against 57.37 deg and 270.1 against 270.7 kHz, and the same command
