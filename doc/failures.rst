@@ -637,15 +637,16 @@ saved 6% of the iterations but moved THD from -56.14 to -55.98 dB. That is
 7% of the 2.3 dB margin of the THD row, and the rows with offset and
 mismatch stand within 0.5 dB of their limit, so that deck keeps 50 ns.
 
-The iq2 deck now runs 160 us and the offset deck 80 us. In copies built
-from the deck that ``signoff sim signoff/vga.toml iq2 --corner tt`` writes
-(at the other corners with their models, supply and temperature), twice the
-settle moved iq2 by 0.27% at tt, 0.44% at tt and 0.45 V, 0.78% at ss_cold
-and 0.38% at ff_hot, and the offset by 1.4% at tt. The settle before the held AC and noise runs is now 10 refresh
-periods. ``signoff sim signoff/vga.toml ac --corner tt`` read a phase
-margin of 60.30 deg against 60.40 deg with 20 periods, the same at ss_cold
-57.24 against 57.37 deg and 270.1 against 270.7 kHz, and the same command
-for noise at tt 40.85 against 40.86 uVrms. Together these take about a third of
-the iterations from iq2, a fifth from offset and a fifth to two fifths from
-ac and noise, so CI stays well over its budget, since most of its time is in
-gain, THD and power_up, whose runs are set by their windows and limits.
+The iq2 deck now runs 160 us and the offset deck 80 us. In copies built from
+the deck that ``signoff sim signoff/vga.toml iq2 --corner tt`` writes (at the
+other corners with their models, supply and temperature), twice the settle
+moved iq2 by 0.27% at tt, 0.44% at tt and 0.45 V, 0.78% at ss_cold and 0.38%
+at ff_hot, and the offset by 1.4% at tt. The settle before the held AC and
+noise runs is now 10 refresh periods. ``signoff sim signoff/vga.toml ac
+--corner tt`` read a phase margin of 60.30 deg against 60.40 deg with 20
+periods, the same at ss_cold 57.24 against 57.37 deg and 270.1 against 270.7
+kHz, and the same command for noise at tt 40.85 against 40.86 uVrms. Together
+these take about a third of the iterations from iq2, a fifth from offset and a
+fifth to two fifths from ac and noise, so CI stays well over its budget, since
+most of its time is in gain, THD and power_up, whose runs are set by their
+windows and limits.
