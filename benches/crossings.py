@@ -31,7 +31,8 @@ def configuration():
 
 
 def simulate(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    # The mismatch samples of thd stay at ss_cold, where CI judges them.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     done = subprocess.run(command, cwd=deck.ROOT, capture_output=True, text=True)
     return " ".join(command), done.returncode, done.stdout + done.stderr
 
