@@ -1,4 +1,4 @@
-.subckt refresh_gate ref vdd bias enable preset boost phi1 phi2 vaux vss
+.subckt refresh_gate ref vdd bias enable preset phi1 phi2 vaux vss
 * bias is the gate line of the P replica's bias core, so the pull-up and the delay copy its current.
 
 * SUPPLY DETECTOR
@@ -51,18 +51,4 @@ xnandna enable_b ref stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xnandnb stack good_latch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenablep enable enable_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenablen enable enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* REPLICA BOOST
-* boost holds the P replica's start-up copies on from the vaux ramp until about 190 us
-* after preset falls (140 to 260 us over the corners), so the first refresh periods
-* fill the storage capacitors from a stiff pair. Ended earlier, with the holds alone
-* filled, it gained under 20 us, because the storages then drain the holds again.
-xboostclear boost_wait preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xboostcharge boost_wait bias vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 7 nA
-xboostdelay boost_wait vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, about 2.2 mV/us
-xboostmidp boost_mid boost_wait vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, trips near 0.65 V
-xboostmidn boost_mid boost_wait vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xboostbp boost_bar boost_mid vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xboostbn boost_bar boost_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xboostp boost boost_bar vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xboostn boost boost_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends refresh_gate

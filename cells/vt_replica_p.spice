@@ -1,8 +1,7 @@
-.subckt vt_replica_p vaux vss vdd in_hi in_lo tail_hi tail_lo op_hi op_lo pbias boost
-+ ratio_in=0.899 ratio_tail=0.841 ratio_op=0.820 density_in=0.03e-6 density=0.1e-6 boost_in=8 boost_tail=4 boost_op=8
+.subckt vt_replica_p vaux vss vdd in_hi in_lo tail_hi tail_lo op_hi op_lo pbias
++ ratio_in=0.899 ratio_tail=0.841 ratio_op=0.820 density_in=0.03e-6 density=0.1e-6
 * vdd stays open because each replica has its body at its own source, as the served devices do.
 * pbias leaves the cell for current sources on vaux elsewhere.
-* boost is high through power-up and the first refresh periods.
 * A pair carries ratio times the replica source-gate voltage, 0.912 (in) and 0.951 (tail, op) of the served threshold at tt.
 * density_in (input pair) and density (tail and output) are replica currents per square in A and set the feed widths at tt.
 * core_current is the core branch as the feeds copy it at tt, a little under the 45 nA in the core.
@@ -55,40 +54,4 @@ xtapop1 op_lo op_hi vss sky130_fd_pr__res_high_po w=0.35 l={ratio_op*10000}
 xtapop2 op_hi op_source vss sky130_fd_pr__res_high_po w=0.35 l={(1-ratio_op)*10000}
 xlevelop op_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xholdop op_hi op_lo sky130_fd_pr__cap_mim_m3_1 w=110 l=110
-
-* START-UP BOOST
-* A copy of each pair at several times its current and a fraction of its string resistance
-* fills the hold and, through the flying capacitors, the storage capacitors. The pair's own
-* feed of 0.2 to 0.3 uA would take most of a millisecond. The copy's feed comes from a resistor,
-* since more feed devices on pbias would slow the bias core's own start, so its pair voltage
-* lies within about 12 mV of the pair's at the corners, and the pair takes over once boost falls.
-xboostinvp boost_b boost vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xboostinvn boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-xboostinfeed boost_in_feed boost_b vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboostinres boost_in_feed boost_in_source vss sky130_fd_pr__res_high_po w=0.35 l=570 $ density near the pair's at tt
-xboostinreplica boost_in_lo boost_in_lo boost_in_source boost_in_source sky130_fd_pr__pfet_01v8 w={boost_in*4} l=1 ad={0.29*boost_in*4} as={0.29*boost_in*4} pd={boost_in*4+0.58} ps={boost_in*4+0.58}
-xboostintap1 boost_in_lo boost_in_hi vss sky130_fd_pr__res_high_po w=0.35 l={ratio_in*10000/boost_in}
-xboostintap2 boost_in_hi boost_in_source vss sky130_fd_pr__res_high_po w=0.35 l={(1-ratio_in)*10000/boost_in}
-xboostinlevel boost_in_lo vss vss sky130_fd_pr__res_high_po w=0.35 l={100/boost_in}
-xboostinhi in_hi boost boost_in_hi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ low threshold, hi sits near 0.9 V
-xboostinlo in_lo boost boost_in_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-xboosttailfeed boost_tail_feed boost_b vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboosttailres boost_tail_feed boost_tail_source vss sky130_fd_pr__res_high_po w=0.35 l=960 $ density near the pair's at tt
-xboosttailreplica boost_tail_lo boost_tail_lo boost_tail_source boost_tail_source sky130_fd_pr__pfet_01v8 w={boost_tail*2} l=1 ad={0.29*boost_tail*2} as={0.29*boost_tail*2} pd={boost_tail*2+0.58} ps={boost_tail*2+0.58}
-xboosttailtap1 boost_tail_lo boost_tail_hi vss sky130_fd_pr__res_high_po w=0.35 l={ratio_tail*10000/boost_tail}
-xboosttailtap2 boost_tail_hi boost_tail_source vss sky130_fd_pr__res_high_po w=0.35 l={(1-ratio_tail)*10000/boost_tail}
-xboosttaillevel boost_tail_lo vss vss sky130_fd_pr__res_high_po w=0.35 l={100/boost_tail}
-xboosttailhi tail_hi boost boost_tail_hi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ low threshold, hi sits near 0.9 V
-xboosttaillo tail_lo boost boost_tail_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-xboostopfeed boost_op_feed boost_b vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboostopres boost_op_feed boost_op_source vss sky130_fd_pr__res_high_po w=0.35 l=500 $ density near the pair's at tt
-xboostopreplica boost_op_lo boost_op_lo boost_op_source boost_op_source sky130_fd_pr__pfet_01v8 w={boost_op*2} l=1 ad={0.29*boost_op*2} as={0.29*boost_op*2} pd={boost_op*2+0.58} ps={boost_op*2+0.58}
-xboostoptap1 boost_op_lo boost_op_hi vss sky130_fd_pr__res_high_po w=0.35 l={ratio_op*10000/boost_op}
-xboostoptap2 boost_op_hi boost_op_source vss sky130_fd_pr__res_high_po w=0.35 l={(1-ratio_op)*10000/boost_op}
-xboostoplevel boost_op_lo vss vss sky130_fd_pr__res_high_po w=0.35 l={100/boost_op}
-xboostophi op_hi boost boost_op_hi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ low threshold, hi sits near 0.9 V
-xboostoplo op_lo boost boost_op_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vt_replica_p
