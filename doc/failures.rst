@@ -607,3 +607,85 @@ current and smaller shifts. THD at ff_hot fell to -49.02 dB with the swing
 refresh ratio limits the fill. Without them the start-up at ss_cold is
 1004 us (``signoff sim signoff/vga.toml power_up --corner ss_cold``), so a
 faster first fill that leaves the replica currents alone is still needed.
+
+Start-up stalled by the level shifts' switches
+----------------------------------------------
+
+A copy of the start-up run of ``power_up`` at ss_cold on the extracted core of
+commit 756c03e, with the stored voltages saved, showed that the stored
+voltages do not settle slowly but stall. At 1000 us ls_inp held 0.562 V,
+ls_inn 0.460 V and ls_tail 0.375 V, against 0.843 V and 0.855 V on their
+replica pairs, and the output still sat at 0.7 mV. The replica holds had
+filled, so the replica was not what held the start-up back on the extracted
+core.
+
+The cause is the drive of the thick-oxide switches on the gate side (xs2 and
+xs4 of the level shift). In the same run at 290 us the clamped gate of
+ls_inp's xs2, which joins the flying capacitor's top plate to lo, swung from
+-0.33 to 0.92 V with g_inp at -0.18 V. The extracted gate nets carry 49 to 54
+fF against their 72 fF coupling capacitors. The pair's lo sits (hi - d) above
+the well, 0.66 V for the input shifts, so the overdrive of xs2 falls as the
+storage fills and the fill stops. A reduced deck (both replicas, the refresh
+gate and the six level shifts from their schematics, the drive nodes held by
+sources) gave the same picture with 55 fF from each clamped gate to ground. At
+1000 us the input shifts held 0.51 of 0.85 V at ss_cold, 0.62 of 0.82 V at tt
+and 0.72 of 0.75 V at ff_hot. Without the 55 fF the same deck brought the
+input shifts to 0.848 V by 1000 us, still rising, and even with ideal sources
+for the input pair the input shifts took 812 us at ss_cold. Between 600 and
+700 us of that fill each refresh closed 6.4% of the remaining error, against
+the 11% that the ratio of the flying to the storage capacitor gives, so the
+switch is marginal at ss_cold even on the schematic. Coupling capacitors of
+288 fF took the input shifts to 0.805 of 0.85 V at 1000 us, and with both
+gate-side switches also 4 um wide to 0.829 of 0.857 V, still moving.
+Thin-oxide gate-side switches in the same wells did worse (0.64 V). The cure
+lies in the drawn core, in a gate swing of xs2 that exceeds (hi - d) plus its
+threshold at ss_cold, and is open.
+
+We tried two changes of the drawn core in copies only. In a copy of the whole
+start-up run at ss_cold with the 24 coupling capacitors of the extracted
+netlist at 288 fF (its wiring left as extracted), the amplifier started, with
+the output settled at 540 us, but ls_inp reached only 0.808 V and ls_tail
+0.815 V by 1000 us, still moving, so the start-up stays at 1004 us. A separate
+p-well for xs2, tied by two thick-oxide devices to the lower of its two
+terminals and with its clamp referenced to that well, together with the 288 fF
+couplings, took the reduced deck to ls_inp at 0.834 V at 1000 us at ss_cold
+(1004 us) and to 900 us at tt. Neither reaches our 700 us target on its own.
+
+Start-up boost of the P replica
+-------------------------------
+
+The reduced deck also showed that the replica adds its own delay once the
+switches pass the charge. Its bias core reaches its current only about 100 us
+after vaux rises, and the input pair's feed of about 0.2 uA then meets the 24
+pF hold and, through the flying capacitors, 40 pF of storage. Its own source
+resistance of about 1.25 MOhm against that storage gives a slow mode of 130 to
+160 us. The same slow mode is a likely cause of the drift of the tail and
+output shifts after a preset start, which we did not check. We gave each pair
+of the P replica a copy at four to eight times its current and a fraction of
+its string resistance, fed from a resistor and switched onto hi and lo by a
+signal from the refresh gate. Its pair voltages lay 9 to 12 mV under the
+pair's at ss_cold, within 3 mV at tt and 2 to 5 mV over it at ff_hot
+(operating points of the replica alone). Ended when the refresh starts, with
+the holds alone filled, it gained under 20 us in the reduced deck, because the
+first refresh periods drain the holds again. Held on for 210 us (ss_cold) to
+330 us (ff_hot) into the refresh, it took the latest settle of the reduced
+deck at ss_cold from 1004 to 884 us (ls_op from 820 to 676 us, ls_tail from
+748 to 724 us), and the latest at ff_hot was 644 us.
+
+On the extracted core the boost could not show, since the switches stall the
+fill. ``signoff sim signoff/vga.toml power_up --corner ss_cold`` on commit
+89034ca read 1004 us, ls_inp at 0.569 V, and a forward bias of 338.9 mV
+between ls_op's flying capacitor top plate and its well in the start-up run,
+against 314 mV (in the logic) in the CI run of commit 3a62de9. The likely
+cause, which we did not check, is that a full hold meets an empty storage at
+the first refresh, so the top plate falls further below the well before the
+weak xs4 catches it. At tt the same command read 1004 us, ls_inp at 0.688 V
+and 283.4 mV at the same junction, against 299 to 310 mV on the analog devices
+at tt and ff_hot in the CI run, with the rating and overload figures
+unchanged. ``signoff sim signoff/vga.toml thd --corner ff_hot --samples 0`` on
+the same commit read -52.34 dB, the figure of the CI run. With the 288 fF
+couplings in the whole start-up copy at ss_cold, the boost brought ls_inp to
+908 us while ls_tail still moved at 1000 us. In the reduced deck with the
+separate well of xs2 and the 288 fF couplings, the latest settle with the
+boost was 884 us at ss_cold and 772 us at tt, against 1004 and 900 us without
+it. The boost was taken out again and waits for the switch drive.
