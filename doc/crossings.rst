@@ -85,3 +85,36 @@ crossing at ss keeps 57.7 degrees of phase margin, above the 55 degree limit
 and under our 60 degree target. Started from its own replica pairs, the fast,
 hot, low-supply run no longer sits at the rail, as it did when it started from
 the slow corner's table of storage voltages.
+
+Second run, extracted core
+--------------------------
+
+We started ``make crossings`` again on commit 756c03e, with every row on the
+extracted core, and stopped it after the fast, hot, low-supply crossing to
+leave the machine to other runs. The other two crossings were not run again.
+That run still took the four mismatch samples of ``thd`` at the crossing, which
+``make crossings`` now leaves to CI's ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+   * - worst gain error
+     - 0.209 dB
+   * - THD at 18 dB
+     - -47.4 dB, swing 0.2705 V for 0.2700 V
+   * - refresh spur
+     - -23.2 dBc
+   * - least phase margin
+     - 57.3 deg
+   * - bandwidth at 18 dB
+     - 381 kHz
+   * - iq2 at 0.45 V and 0.55 V
+     - 8.2 and 15.9 uA
+
+THD still misses at this crossing, now with the swing right. The third
+harmonic sets it (-49.2 dB, the second -52.9 dB). The output's mean sits 10
+mV under mid-supply and its lower crest comes within 43 mV of ground, so the
+output stage compresses there. The glitch of the extracted core's refresh
+adds to it, as at the three corners.
