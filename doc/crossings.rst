@@ -116,5 +116,4 @@ That run still took the four mismatch samples of ``thd`` at the crossing, which
 THD still misses at this crossing, now with the swing right. The third
 harmonic sets it (-49.2 dB, the second -52.9 dB). The output's mean sits 10
 mV under mid-supply and its lower crest comes within 43 mV of ground, so the
-output stage compresses there. The glitch of the extracted core's refresh
-adds to it, as at the three corners.
+output stage compresses there.
