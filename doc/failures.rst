@@ -732,3 +732,139 @@ couplings in the whole start-up copy at ss_cold, the boost brought ls_inp to
 separate well of xs2 and the 288 fF couplings, the latest settle with the
 boost was 884 us at ss_cold and 772 us at tt, against 1004 and 900 us without
 it. The boost was taken out again and waits for the switch drive.
+
+Refresh glitch from the flying plates and the clamped switch gates
+------------------------------------------------------------------
+
+We folded 56 us copies of the THD deck at tt, without the tone, over the
+refresh period and saved the core's nets (copies outside the repository, on
+the extracted core of commit 756c03e). The output swung 95 mV peak to peak,
+with 7.4 mV at 125 kHz, and stepped by -64 mV after each phi2 rise, +30 mV
+after each phi2 fall and -24 mV after each phi1 rise. The earlier figure of
+150 fF on each flying plate was mostly the 124.5 fF that Magic finds between
+the plates, in parallel with the capacitor and harmless. Each input shift's
+plates carry 32 fF (bottom) and 18 fF (top) to the substrate. An ideal switch
+that took the drive-side plates of both input shifts and of ls_op to their
+drive nodes' levels between 5.1 and 5.4 us, just before phi2, cut the step
+after phi2 from -64 to -31 mV and the 125 kHz part to 1.9 mV, and left the
+other edges alone. So the plate charge was one cause, but it enters through
+the gate side, since s4 closes before s3, and the storage capacitor carries it
+on to the virtual ground, which has only about 1 pF to the rails.
+
+The other cause was the four clamped switch gates of each shift (``gate_s2``,
+``gate_s4``, ``clamp_s2``, ``clamp_s4``). Their spine columns and tracks ran
+side by side and next to ``gate_s3``, with 7 to 14 fF between them. A clamped
+gate passes whatever charge reaches it through its clamp into the well, and
+the well is the gate node itself in every shift that serves a PMOS gate. At
+phi2's fall, for example, ``gate_s4`` dropped 1 V into the clamped ``gate_s2``
+and the virtual ground fell 26 mV.
+
+A pre-charge in both gaps first moved the stored voltages, by 25 mV on the
+input shifts and 44 mV on ls_op, in the folded copies. The clamped gates swing only about 1.05 V above the well, so s2 is
+nearly off in phi1 (its source at ``lo`` sits 0.57 V above its body), and the
+top plate reaches ``lo`` only because the bottom plate carries it there. A
+plate moved in the gap after phi2 therefore stays moved.
+
+The fix has three parts. Each shift that serves a PMOS gate takes its
+drive-side plate to ``near`` in the gap after phi1 only. ``near`` is a
+divider of fully-on devices from vdd (0.24 V at tt, 0.74 uA), and a latch set
+by en1 and reset by en2 marks the gap, so the gap after phi2 is left alone.
+The stored voltages then sit within 2 mV of those without the pre-charge. In
+the layout the clamped gates' columns, tracks and staircase levels now each
+lie between vss shields, and the gate node's tracks lie between ``lo`` and a
+shield. In the same folded copies the output swings 36 mV peak to peak, with
+2.6 mV at 125 kHz. The shields alone left 91 mV, and a pre-charge to vdd
+instead of ``near`` left 62 mV. A first divider of thirteen 10 um devices
+made each shift 300 um wide, which lengthened every wire of the core. It cost
+4 degrees of phase margin at ss_cold (53.1 degrees in ``signoff run
+signoff/vga_core.toml``) and raised the power to 17.1 uW against 10.9 uW
+(``signoff sim signoff/vga.toml thd --corner tt --samples 0``), so it now
+has six. The shields still cost the
+Miller node about 60 fF more to ground than before, and the phase margin at
+ss_cold fell to 54.2 degrees, so the zero resistor went from 10 to 15 kOhm,
+which moves the left half-plane zero below 10 MHz at ss_cold. ``signoff run
+signoff/vga_core.toml`` then gave ``SIGNOFF PASS`` with 56.6 degrees at
+ss_cold, 60.7 at tt and 64.6 at ff_hot. Before that last change the THD
+deck read -57.8 dB and -31.0 dBc at tt and -56.9 dB and -32.2 dBc at
+ss_cold, with 14.8 uW at tt (``signoff sim signoff/vga.toml thd --corner tt
+--samples 0`` and ``--corner ss_cold``). The four dividers take 1.5 uW of
+that rise. The rest is drawn from vaux (1.7 uA more in the folded copies of
+the wide layout) and we have not traced it yet. With the 15 kOhm resistor
+THD with 1.5 mV of offset at ss_cold reads -52.27 dB (plus) and -59.39 dB
+(minus), against -49.48 and -53.47 dB before (``signoff sim
+signoff/vga.toml thd_offset --corner ss_cold``).
+
+Gate swing of the gate-side switches after the shields
+------------------------------------------------------
+
+The start-up fill stalled because xs2 of each level shift, which joins the
+flying capacitor's top plate to ``lo`` in phi1, sees its source (hi - d) above
+its body. With the vss shields the extracted clamped gates carry more than
+before, 62 to 85 fF on ``gate_s2`` and ``gate_s4`` and 56 fF on the clamp
+nodes of ls_inp (extraction of ``signoff run signoff/vga_core.toml`` at tt),
+against couplings of 72 fF.
+
+A kit-only operating point of a 2 um by 0.5 um thick-oxide switch at ss and
+0 degrees, with its source 0.6 V over its body and 10 mV across it, needs its
+gate 1.51 V over the body for 10 nA (1 MOhm) and 1.63 V for 100 nA. With the
+source on the body it needs 0.76 V. At tt and 27 degrees the figures are 1.41
+and 0.65 V. The gate's reach over the well is at most vaux times the ratio of
+the coupling to the coupling and the gate net's load, so at ss_cold, with
+vaux at 1.7 V, no coupling capacitor gives xs2 much margin.
+
+We raised xca2 and xca4 from 72 to 288 fF (12 um by 12 um) and widened xs2
+from 1 to 2 um. The clamp couplings stay at 72 fF, since the clamp's source is
+the well. In the step run of ``signoff sim signoff/vga.toml power_up --corner
+ss_cold`` (raw file read before the bench removed it) the switch gates then
+swing 1.45 to 1.49 V over the well and the clamps 1.16 to 1.21 V, while ``lo``
+sits 0.625 to 0.643 V over the well of the PMOS shifts, so xs2 gets 0.83 to
+0.85 V between gate and source. That is still about 80 mV short of 1 MOhm for
+the 2.5 pF flying capacitor of the input shifts. The same command read ls_inp
+at 0.8155 V, ls_inn 0.8158 V, ls_tail 0.8175 V and ls_op 0.760 V at 1000 us,
+against 0.562, 0.460 and 0.375 V before, but startup_us stays at 1004. It also
+read overload_shift 3.92 mV (ls_op), rating_margin -0.06 V (-0.030 V on the
+analog blocks) and a forward bias of 501 mV on the analog blocks, against 339
+mV on commit 89034ca with the same command. The bench's line that names that
+junction was lost with the run folder, so its place is open.
+``signoff sim signoff/vga.toml thd --corner tt --samples 0`` read -56.23 dB,
+-30.85 dBc and 15.35 uW. ``signoff run signoff/vga_core.toml`` passed DRC, LVS
+and extraction, with 60.6 degrees of phase margin at ss_cold.
+
+At tt ``signoff sim signoff/vga.toml power_up --corner tt`` read startup_us
+900, overload_shift 1.34 mV, rating_margin -0.139 V (between ``top2_b`` of
+ls_op and preset) and a forward bias of 450 mV between ls_tail's top plate and
+its well ``g_tail`` in the start-up run. The likely cause, which we did not
+check, is that the stronger xs2 now takes the top
+plate all the way to ``lo`` in phi1 while the storage is empty, so in phi2 it
+falls below the well by the storage's deficit.
+
+The larger couplings fill the shifts but do not give xs2 its margin. A gate
+swing referenced to ``lo`` rather than the well, such as a bootstrapped gate
+that holds vaux across gate and source, is the cure we expect, and it is open
+together with the new forward bias.
+
+Pre-charge, shields and switch drive not kept
+---------------------------------------------
+
+The pre-charge, the shields and the 15 kOhm zero resistor of the two notes
+above are commit 0d9a6ae, and the larger couplings and wider xs2 are commit
+dd81a07 on top of it. Neither is in the circuit. On the first, merged with
+the shorter bench runs (commit 644f58f), ``signoff sim signoff/vga.toml thd
+--corner ss_cold`` read -56.94 dB and -32.4 dBc at the nominal sample, but two
+of the four fixed-seed mismatch samples held the output at ground from 20 us
+on and read -7.1 dB, with the swing 3.4% and 6.1% over its mark. The same
+samples read -52.3 and -53.4 dB in the CI run of commit 3a62de9. The start-up
+run of ``signoff sim signoff/vga.toml power_up --corner ss_cold`` on commit
+1ab7988 (the same circuit) found ls_tail's top plate 510 mV below its well
+``g_tail``, against 299 to 310 mV for the analog devices before. In the gap
+after phi1 the pre-charge carries the floating top plate down with the bottom
+plate, by hi less near, and while the storage is still empty the well sits on
+lo. With commit dd81a07 added, the same THD command read -54.98 dB at the
+nominal sample and all four samples missed (-11.4, -18.6, -12.5 and
+-31.3 dB, three of them with the swing 13 to 23% over). We did not find why
+the samples rail. A likely cause, not checked, is that with xs2 nearly off in
+phi1 each stored voltage rests on a balance of small charges, which the
+mismatch of the added devices and of the switches tips. The glitch figures
+of the extracted core therefore stand as in the CI run of commit 3a62de9,
+and the cure has to hold each stored voltage to its replica first, through a
+gate drive of xs2 referenced to lo.
