@@ -206,7 +206,12 @@ entry held when we last ran it. A run named here is a single-bench run
        were dropped. On the extracted core the spur rose to -21.6 dBc, and
        leaving groups of extracted capacitors out put it on the plate and
        switch-gate nets of the input shifts and the output PMOS shift
-       (failure notes).
+       (failure notes). Folded copies then showed two causes, the flying
+       plates' charge to the substrate entering through the gate side and the
+       coupling between the clamped switch gates. A pre-charge of the
+       drive-side plates with vss shields took the spur to -31 dBc at tt and
+       THD with offset to -52.3 dB, but two of the four mismatch samples
+       railed, so it is not in the circuit.
      - ``make spur-split``, and ``thd`` prints ``spur_dbc`` at every corner.
      - no
    * - C3
@@ -262,7 +267,11 @@ entry held when we last ran it. A run named here is a single-bench run
        settling (failure notes).
      - The fast, hot, low-supply THD run that sat at the rail now settles
        (``make crossings``). Doubling the settle at tt moved THD by 0.59 dB
-       and iq2 by 3.5%, so the THD half does not hold yet.
+       and iq2 by 3.5% on the first circuit, so the THD half does not hold
+       yet. On the extracted core twice the settle moves iq2 by 0.27 to
+       0.78% (160 us runs), the offset by 1.4% (80 us) and the phase margin
+       at ss_cold by 0.13 degrees (10-period settle), in copies of the decks
+       (failure notes). THD was not rerun with twice its settle.
      - no
    * - C8
      - The THD source was sized for a gain of 8, not 800k/101k.
@@ -280,7 +289,10 @@ entry held when we last ran it. A run named here is a single-bench run
      - The rows themselves. In the CI run of commit 3a62de9, extracted,
        noise is 40.9 uVrms at tt (49.3 before the 20 pF storage), THD is
        -52.3 dB at ff_hot after the first stage's load was recentred, and
-       start-up is 1004 us at every corner, over the limit.
+       start-up is 1004 us at every corner, over the limit. At ss_cold the
+       start-up from empty capacitors stalls, since the gate-side switch of
+       each level shift loses its drive as the storage fills (failure
+       notes).
      - in part
    * - C10
      - Nothing bounded how long ``hold`` may last.
@@ -295,8 +307,9 @@ entry held when we last ran it. A run named here is a single-bench run
      - serious
      - None yet.
      - ``make crossings``: -49.3 dB with the swing 1.61% low, on the first
-       circuit. Not run again on the extracted core. Listed in the pending
-       list.
+       circuit, and -47.4 dB with the swing right on the extracted core of
+       commit 756c03e, set by the third harmonic at the lower crest. Listed
+       in the pending list.
      - no
    * - C12
      - Phase margin thin at ss, 0 C, 0.45 V with low resistors and
