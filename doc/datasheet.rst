@@ -212,14 +212,19 @@ Open items
 ----------
 
 The rows that are still missed stand in the pending list with their figures.
-The refresh glitch grew about fourfold with extraction, and the plate charges
-of the level shifts' flying capacitors are its likely cause. It takes the
-margin of THD with offset and on the mismatch samples. The worst junction
+The refresh glitch grew about fourfold with extraction. Its causes are the
+charge of the flying capacitors' plates to the substrate and the coupling
+between the clamped switch gates, and a cure that pre-charged the plates cut
+the spur to -31 dBc but railed two of four mismatch samples, so it is not in
+the circuit. The glitch takes the margin of THD with offset and on the
+mismatch samples. The worst junction
 lies in a stacked node of the kit's standard cells, and every kit flip-flop
 alone forward-biases a junction by 205 to 256 mV at its clock edge, so the
 junction row cannot be met with the kit's cells. On the analog devices the
 worst forward bias is the gate of ``ls_op`` above its replica's lo in the
 start-up run, and the worst rating headroom is the drive-side switch gate of
-``ls_op`` at ff_hot. Start-up takes 1004 us, since the input replica fills
-its hold and the two 20 pF input storages slowly. The clip in ``power_up``
+``ls_op`` at ff_hot. Start-up takes 1004 us. At ss_cold the fill of the
+stored voltages stalls, since the gate-side switch of each level shift sees
+its source well above its body and loses its drive as the storage fills, and
+the output still sits at ground at 1000 us. The clip in ``power_up``
 still moves a stored voltage by 3.2 mV at tt.
