@@ -90,8 +90,8 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit 3a62de9, on the extracted core, the worst shift drifts by
-1.5 mV per ms at tt, 0.7 mV per ms at ss_cold and 26.7 mV per ms at ff_hot
+run of commit 71869fc, on the extracted core, the worst shift drifts by
+1.5 mV per ms at tt, 0.7 mV per ms at ss_cold and 26.6 mV per ms at ff_hot
 (34.7 mV per ms on the schematic core). At 70 C a bias gate therefore moves
 by 5 mV within about 190 us, so we state 100 us as the longest hold at
 the hot end of the range and 2 ms at 27 C and below. The input shifts drift
@@ -102,8 +102,8 @@ diodes left the schematic for LVS.
 Results
 -------
 
-The figures come from the run of ``.ci/run`` on a clean clone of commit
-3a62de9, which calls ``signoff run`` on ``signoff/vga.toml`` and
+The figures come from the green run of ``.ci/run`` on a clean clone of
+commit 71869fc, with the circuits of commit 3a62de9, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted. Where a row runs at the three corners the worst corner is named.
 
@@ -138,13 +138,13 @@ extracted. Where a row runs at the three corners the worst corner is named.
      - missed
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 388 kHz
-     - 271 kHz (ss_cold)
+     - 390 kHz
+     - 270 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 60.4 deg
-     - 57.4 deg (ss_cold)
+     - 60.3 deg
+     - 57.2 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
@@ -158,18 +158,18 @@ extracted. Where a row runs at the three corners the worst corner is named.
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
      - 50 uVrms
-     - 40.9 uVrms
+     - 40.85 uVrms
      - not run
      - met
    * - Second-stage current at 0.5 V
      - 0.5 to 2 of typical
-     - 7.70 uA
-     - 6.18 to 11.35 uA
+     - 7.68 uA
+     - 6.15 to 11.35 uA
      - met
    * - Second-stage current at 0.45 and 0.55 V
      - printed
      - 5.2 to 11.1 uA
-     - 4.0 to 15.9 uA
+     - 4.0 to 15.8 uA
      - printed
    * - Start-up from empty capacitors
      - 1000 us
@@ -206,7 +206,7 @@ storage capacitors, summed in power. The virtual-ground capacitance read by
 ``ac`` at the 0 dB code, with that code's lead capacitor, is 1.24 pF at
 ss_cold on the extracted core. The drawn core measures 420,150 um2 and
 carries 10,922 fF of extracted wiring. While held, the stored voltages droop
-by at most 1.5, 0.7 and 26.7 mV per ms at tt, ss_cold and ff_hot.
+by at most 1.5, 0.7 and 26.6 mV per ms at tt, ss_cold and ff_hot.
 
 Open items
 ----------

@@ -26,10 +26,11 @@ two-phase non-overlapping refresh clock.
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 3a62de9
-(57 minutes on 8 cores). That run failed only because the pending list still
-held the THD row, which it met, and lacked the THD row with offset, which it
-missed; the next commit mends the list and changes no circuit or bench. Every
+The figures come from the green run of `.ci/run` on a clean clone of commit
+71869fc (65 minutes on 8 cores). Its circuits are those of commit 3a62de9,
+and its benches run iq2, offset and the settles before the held AC and noise
+runs for fewer refresh periods, so the rows that those benches set moved by
+a few hundredths. Every
 whole-circuit row simulates `vga_core` extracted from its layout (wiring
 capacitance), the logic's kit cells extracted from their own layout, and the
 other blocks from their schematics with junction areas and estimated wire
@@ -41,18 +42,18 @@ target and is no gate.
 |---|---|---|---|---|---|---|---|
 | gain error, typical (`gain_tt`) | at most 0.2 dB | 0.133 dB | tt, 18 dB code | extracted core | 0.067 dB | | met |
 | gain error, every corner | at most 0.5 dB | 0.153 dB | ff_hot | extracted core | 0.347 dB | | met |
-| start-up from empty storage capacitors | at most 1000 us | 1004 us at every corner | all | extracted core | -4 us | 700 us | missed |
+| start-up from empty storage capacitors | at most 1000 us | 1004 us at every corner, and at ss_cold the fill stalls | all | extracted core | -4 us | 700 us | missed |
 | THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -56.1 dB at tt, -52.6 at ss_cold, -52.3 at ff_hot | ff_hot | extracted core | 2.3 dB | -54 dB | met |
 | THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -52.3, -45.9, -53.4 and -50.05 dB | ss_cold, sample 2 | extracted core | -4.1 dB | -54 dB | missed |
 | THD with 1.5 mV of input offset (project row) | at most -50 dB | -49.5 dB (plus), -53.5 dB (minus) | ss_cold | extracted core | -0.5 dB | | missed |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 271 kHz | ss_cold | extracted core | 71 kHz | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 57.4 deg (60.4 at tt, 63.5 at ff_hot) | ss_cold, 0 dB code | extracted core | 2.4 deg | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 57.4 deg (60.4 at tt, 63.5 at ff_hot) | ss_cold | extracted core | 2.4 deg | 60 deg | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 270 kHz | ss_cold | extracted core | 70 kHz | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 57.2 deg (60.3 at tt, 63.0 at ff_hot) | ss_cold, 0 dB code | extracted core | 2.2 deg | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 57.2 deg (60.3 at tt, 63.0 at ff_hot) | ss_cold | extracted core | 2.2 deg | 60 deg | met |
 | power, typical | at most 30 uW | 10.9 uW | tt | extracted core | 19.1 uW | | met |
 | input offset, 3 sigma of 30 samples | within 15 mV | -10.0 to +6.5 mV | tt | extracted core | 5.0 mV | | met |
-| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 9.1 uVrms | 45 uVrms | met |
-| second-stage current ratio to typical (7.70 uA) | 0.5 to 2 | 0.80 to 1.47 | ss 0 C, ff 70 C | extracted core | 0.30 | | met |
-| second-stage current at 0.45 and 0.55 V (project row, printed) | | 4.0 to 15.9 uA | ss_cold 0.45 V, ff_hot 0.55 V | extracted core | | | printed |
+| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.85 uVrms | tt | extracted core | 9.15 uVrms | 45 uVrms | met |
+| second-stage current ratio to typical (7.68 uA) | 0.5 to 2 | 0.80 to 1.48 | ss 0 C, ff 70 C | extracted core | 0.30 | | met |
+| second-stage current at 0.45 and 0.55 V (project row, printed) | | 4.0 to 15.8 uA | ss_cold 0.45 V, ff_hot 0.55 V | extracted core | | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | | met |
 | stored-voltage change across a clip (project row) | at most 2 mV | 3.20 mV (2.08 at ss_cold, 1.38 at ff_hot) | tt | extracted core | -1.20 mV | | missed |
 | least headroom to a device rating | at least 0 V | -0.175 V (ls_op's drive-side switch gate) | ff_hot | extracted core | | 50 mV | missed |
@@ -66,10 +67,15 @@ Rows that are not met, and the parts not built yet, stand in
 `signoff/pending` with their figures, so the verdict of `signoff/vga.toml` is
 `SIGNOFF OPEN`. The drawn core's configuration, `signoff/vga_core.toml`, gave
 `SIGNOFF PASS` in the same run. Extraction cost the most in the refresh spur,
-which rose from -43 to -22 dBc. The plate charges of the level shifts' flying
-capacitors, which the kit's capacitor model leaves out of the schematic, are
-the likely cause (`doc/failures.rst`), and the cure is open. It also took the
-margin of THD with offset and of THD on the mismatch samples.
+which rose from -43 to -22 dBc. Its causes are the charge of the flying
+capacitors' plates to the substrate, which the kit's capacitor model leaves
+out of the schematic, and the coupling between the clamped switch gates
+(`doc/failures.rst`). A pre-charge of the plates with shields round those
+gates took the spur to -31 dBc and THD with offset to -52.3 dB, but two of the
+four mismatch samples then railed, so it is not in the circuit. The same notes
+show why start-up misses. The gate-side switch of each level shift sees its
+source well above its body, so it loses its drive as the storage fills, and
+at ss_cold the stored voltages stall short of their replicas.
 
 ## Using it
 
@@ -98,21 +104,23 @@ rewriting after a circuit change.
 | `make layout` | draws `vga_core` into `build/gds/vga_core.gds` (part of `make build`) |
 | `make layout-picture` | redraws `doc/vga_core_layout.png` from that layout |
 | `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
-| `make spur-split` | the THD deck with each level shift refreshing alone, outside CI |
+| `make spur-split` | the THD deck with each level shift refreshing alone, on the schematic core, outside CI |
 
-`.ci/run` on a clean clone of commit 3a62de9, with every row on the extracted
-core, took 57 minutes on 8 cores and 385 CPU-minutes (383.0 user and 2.4
-system, from `time bash .ci/run`). This is over the 30 minutes that CI aims
-at and over the budget of 200 CPU-minutes, so on a machine of 2 cores it
-would not finish within CI's limit of 120 minutes. The extracted core costs
-about 1.6 times the CPU time of the schematic core in every whole-circuit run.
-A charge tolerance of 1 fC in place of 0.1 fC and a 96 us offset run took
-about a third off each run before that. The three start-up runs of 1008 us,
-the code steps, the 13 iq2 runs and the 30 offset samples take most of the
-time. The clean-clone run of commit 6ee0185, the same circuits and benches
-with the mended pending list, was green (`signoff/vga.toml` SIGNOFF OPEN,
-`signoff/vga_core.toml` SIGNOFF PASS, exit 0) in 63 minutes and 407
-CPU-minutes (404.2 user and 2.7 system). Later commits change documents only.
+`.ci/run` on a clean clone of commit 71869fc, with every row on the extracted
+core, was green (`signoff/vga.toml` SIGNOFF OPEN, `signoff/vga_core.toml`
+SIGNOFF PASS, exit 0) in 65 minutes on 8 cores and 430 CPU-minutes (427.2
+user and 2.8 system, from `time bash .ci/run`). This is over the 30 minutes
+that CI aims at and over the budget of 200 CPU-minutes, so on a machine of 2
+cores it would not finish within CI's limit of 120 minutes. The run of commit
+6ee0185, with the same circuits and the longer iq2, offset and settle runs,
+took 63 minutes and 407 CPU-minutes, so the shorter runs, which cut their
+benches' iterations by a fifth to a third in single runs, did not show in the
+total of a run on a loaded machine. About nine in ten of a run's time points
+fall at the four clock edges of each refresh period, where the flip-flops and
+the refresh switches change state, so a run's cost follows the number of
+refresh periods it simulates. The extracted core costs about 1.6 times the
+CPU time of the schematic core in every whole-circuit run. Later commits
+change documents only.
 
 ## Layout
 
@@ -124,9 +132,10 @@ dummies. `signoff/vga_core.toml` checks it with the kit's KLayout deck and
 Magic (DRC), matches it against the schematic (LVS), extracts its
 capacitance and holds the phase margin on the extracted core. In the CI run
 of commit 3a62de9 it passed DRC in both tools, matched 370 devices and 21
-ports, extracted 10,922 fF of wiring over 420,150 um2, and held the phase
-margin at 60.4 deg (tt), 57.4 deg (ss_cold) and 63.5 deg (ff_hot) at the worst
-code, against the 55 deg limit and our 60 deg target. The same extracted core
+ports and extracted 10,922 fF of wiring over 420,150 um2. In the green run of
+commit 71869fc, on the same layout, it passed DRC and LVS again and held the
+phase margin at 60.3 deg (tt), 57.2 deg (ss_cold) and 63.0 deg (ff_hot) at the
+worst code, against the 55 deg limit and our 60 deg target. The same extracted core
 stands in every row of `signoff/vga.toml`. The core is larger than
 the 260 um a side of the plan, since its blocks are placed sparsely.
 
