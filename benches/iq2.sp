@@ -9,7 +9,7 @@ cattail-vga second-stage quiescent current
 
 * STIMULUS
 * No tone, 0 dB code from reset, averaged over the 10 refresh periods after 10 of settling.
-* After 20 periods of settling, in 240 us copies of this deck, the figure was 0.27% higher
+* After 20 periods of settling, in 240 us copies of this deck, the figure moved by 0.27%
 * at tt, 0.44% at tt and 0.45 V, 0.78% at ss_cold and 0.38% at ff_hot.
 vsource source 0 dc {vdd/2}
 vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})

@@ -30,7 +30,7 @@ The figures come from the green run of `.ci/run` on a clean clone of commit
 71869fc (65 minutes on 8 cores). Its circuits are those of commit 3a62de9,
 and its benches run iq2, offset and the settles before the held AC and noise
 runs for fewer refresh periods, so the rows that those benches set moved by
-a few hundredths. Every
+at most 0.13 degrees of phase margin and 0.3% in the other figures. Every
 whole-circuit row simulates `vga_core` extracted from its layout (wiring
 capacitance), the logic's kit cells extracted from their own layout, and the
 other blocks from their schematics with junction areas and estimated wire
