@@ -7,9 +7,15 @@ xcs g d sky130_fd_pr__cap_mim_m3_1 w={side_s} l={side_s}
 xcf top bottom sky130_fd_pr__cap_mim_m3_1 w={side_f} l={side_f}
 
 * REFRESH SWITCHES
+* The P replica's hi sits near 0.9 V at ss_cold, where an NMOS driven from a 1.7 V vaux
+* passes only megohms, so a PMOS carries the replica side of the bottom plate.
 xs1 bottom gate_s1 hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1p bottom en1_b hi vaux sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 90 kOhm at ss_cold
 xs3 bottom gate_s3 d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 top gate_s2 lo well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The gate-side plate visits g, below lo, so an NMOS here has its body a shift below its
+* source and stays off (review of the drawn core). A PMOS in its own n-well on lo has lo as
+* its source in both phases, and its gate is kicked below lo.
+xs2 top gate_s2 lo lo sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs4 top gate_s4 g well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PHASE GATING
@@ -58,14 +64,16 @@ xcd3 gate_s3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bottom plate on vss
 * The switch's drive and its clamp's drive never overlap. A clamp node that rose
 * while its switch gate was still high would push its coupling charge through the
 * pair into the well, which is the gate node itself.
-xno2apa no2a_mid top1_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno2apb drive_s2 release_s2 no2a_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno2ana drive_s2 top1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xno2anb drive_s2 release_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xno2bpa no2b_mid top1 vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno2bpb release_s2 drive_s2 no2b_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xno2bna release_s2 top1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xno2bnb release_s2 drive_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The PMOS pair's drives overlap high: release_s2 rises before drive_s2 falls, and
+* drive_s2 rises before release_s2 falls.
+xno2apa drive_s2 top1 vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2apb drive_s2 release_s2 vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2ana drive_s2 top1 no2a_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2anb no2a_mid release_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2bpa release_s2 top1_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2bpb release_s2 drive_s2 vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xno2bna release_s2 top1_b no2b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xno2bnb no2b_mid drive_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno4apa no4a_mid top2_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno4apb drive_s4 release_s4 no4a_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno4ana drive_s4 top2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,10 +82,12 @@ xno4bpa no4b_mid top2 vaux vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 xno4bpb release_s4 drive_s4 no4b_mid vaux sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno4bna release_s4 top2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xno4bnb release_s4 drive_s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* xs2's gate is clamped to lo from above, so it turns on at lo less the kick wherever
+* the plate starts, and the clamps' charge lands on the replica's hold, not on g.
 xca2 gate_s2 drive_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcb2 clamp_s2 release_s2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xk2a gate_s2 clamp_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk2b clamp_s2 gate_s2 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2a gate_s2 clamp_s2 lo lo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2b clamp_s2 gate_s2 lo lo sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xca4 gate_s4 drive_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcb4 clamp_s4 release_s4 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xk4a gate_s4 clamp_s4 well well sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

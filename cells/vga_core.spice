@@ -1,5 +1,6 @@
 .include cells/opamp.spice
 .include cells/level_shift.spice
+.include cells/level_shift_n.spice
 
 .subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref preset rn_load_hi rn_load_lo rn_on_hi rn_on_lo rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo
 
@@ -14,11 +15,11 @@ xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_sh
 
 * BIAS AND OUTPUT SHIFTS
 * The NMOS gates sit above their drive nodes, so their shifts enter turned round, with
-* the gate on the d side. The well-side switches then meet only the drive node and the
-* replica's lo, both at or above ground, so their wells sit on vss and need no preset.
+* the gate on the d side. Their switches then meet only nodes above ground, so they are
+* thin-oxide NMOS on vss and need no preset.
 xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref preset vaux vss g_tail level_shift cs=4.5e-12 cf=0.56e-12
-xls_load g_load d_load rn_load_hi rn_load_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
-xls_on g_on d_out rn_on_hi rn_on_lo phi1 phi2 ref vss vaux vss vss level_shift cs=4.5e-12 cf=0.56e-12
+xls_load g_load d_load rn_load_hi rn_load_lo phi1 phi2 ref vaux vss level_shift_n cs=4.5e-12 cf=0.56e-12
+xls_on g_on d_out rn_on_hi rn_on_lo phi1 phi2 ref vaux vss level_shift_n cs=4.5e-12 cf=0.56e-12
 * The output PMOS gate carries about 0.6 pF to the rails (M7 and the clamp couplers), which
 * divides the d_out swing across the storage. A clip holds d_out away from its mean, so
 * the refresh restores a different charge, and at 4.5 pF the stored voltage moved 4 mV
