@@ -23,7 +23,7 @@ def walk():
     # vga_ctrl's standard cells are walked too, so their kit netlist comes first.
     text = "\n".join(open(path).read() for path in [deck.kit_cells()] + paths)
     text = netlist.expand_includes(text, deck.ROOT)
-    shifts = netlist.instances(text, "level_shift")
+    shifts = held.shift_instances(text)
     if not shifts:
         raise MeasureError("the circuit holds no level shift")
     return shifts, held.opamp_gates(text)

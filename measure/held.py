@@ -7,6 +7,8 @@ from . import deck, netlist, wavefile
 from .spectrum import MeasureError
 
 HOLD_RESISTANCE = "10meg"
+# The shift below ground and the one on NMOS gates, entered turned round.
+SHIFT_CELLS = ("level_shift", "level_shift_n")
 OPAMP_GATES = 6
 OPAMP_OUT = 9
 
@@ -40,7 +42,7 @@ def held_core(text, stored, probe=True, shifts=None):
         tokens = line.split()
         head = tokens[0].lower()
         model = [t for t in tokens if "=" not in t][-1].lower() if head.startswith("x") else ""
-        if model == "level_shift":
+        if model in SHIFT_CELLS:
             name = tokens[0].lower()
             if name not in stored:
                 raise MeasureError(f"no read voltage for {name}")
@@ -108,7 +110,7 @@ def is_extracted(text):
         tokens = line.split()
         if tokens[0].lower().startswith("x"):
             model = [t for t in tokens if "=" not in t][-1].lower()
-            if model in ("level_shift", "opamp"):
+            if model in SHIFT_CELLS + ("opamp",):
                 return False
     return True
 
@@ -122,7 +124,7 @@ def schematic_shift_nets():
     nets = {}
     for line in netlist.logical_lines(subckt_block(schematic_text(), "vga_core"))[1:]:
         tokens = line.split()
-        if [t for t in tokens if "=" not in t][-1].lower() == "level_shift":
+        if [t for t in tokens if "=" not in t][-1].lower() in SHIFT_CELLS:
             nets[tokens[0].lower()] = (tokens[1], tokens[2])
     return nets
 
@@ -219,7 +221,7 @@ def settle(header, cells, folder, codes):
 def schematic_core(cells_text):
     """The cells with vga_core's block replaced by its schematic's blocks."""
     schematic = schematic_text()
-    return replace_core(cells_text, "\n".join(subckt_block(schematic, name) for name in ("opamp", "level_shift", "vga_core")))
+    return replace_core(cells_text, "\n".join(subckt_block(schematic, name) for name in ("opamp",) + SHIFT_CELLS + ("vga_core",)))
 
 
 def shifts_of(cells_text):
@@ -230,10 +232,15 @@ def shifts_of(cells_text):
         cells_text = schematic_core(cells_text)
     flat = "\n".join([cells_text, open(deck.project("cells/vga.spice")).read(),
                       open(deck.project("benches/fixture.spice")).read()])
-    found = {d.name.split(".")[-1]: d for d in netlist.instances(flat, "level_shift")}
+    found = {d.name.split(".")[-1]: d for d in shift_instances(flat)}
     if not found:
         raise MeasureError("vga_core holds no level shift")
     return found, opamp_gates(flat)
+
+
+def shift_instances(text):
+    """Every level shift of a netlist, of either kind."""
+    return [device for cell in SHIFT_CELLS for device in netlist.instances(text, cell)]
 
 
 def opamp_gates(text):
