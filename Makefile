@@ -58,7 +58,7 @@ clock-commit: clock
 # Magic's generators draw the devices and KLayout's Python module places and wires them.
 layout: build/gds/vga_core.gds
 
-build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spice cells/level_shift.spice
+build/gds/vga_core.gds: layout/vga_core.py cells/vga_core.spice cells/opamp.spice cells/level_shift.spice cells/level_shift_n.spice
 	$(LAYOUT_PYTHON) layout/vga_core.py
 
 layout-picture: layout

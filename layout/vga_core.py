@@ -490,6 +490,9 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
 ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
 RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
 MIM_SIDE = 30.0       # the generator's largest side
+# Bulk nets of each kind, in their order along a row. Each bulk group of PMOS gets its own
+# n-well, so the ones on lo sit apart from vaux's.
+BULKS = {"nfet": ["vss"], "pfet": ["vaux", "lo"], "nfet5": ["well"]}
 
 
 def storage_array(kit, capacitance, columns=2, limit=MIM_SIDE ** 2):
@@ -502,22 +505,25 @@ def storage_array(kit, capacitance, columns=2, limit=MIM_SIDE ** 2):
     return [kit.mim(side, side, count // columns) for _ in range(columns)]
 
 
-def plan_level_shift(kit, parameters, storage=True):
-    """Rows by kind and every MIM of the schematic, sizes evaluated for this instance's parameters."""
-    devices = read_devices("cells/level_shift.spice")
+def plan_level_shift(kit, path, parameters, storage=True):
+    """Rows by kind, each split into groups by bulk net, and every MIM of the schematic,
+    sizes evaluated for this instance's parameters."""
+    devices = read_devices(path)
     plan = {"rows": {}, "caps": []}
-    for kind, bulk in (("nfet", "vss"), ("pfet", "vaux"), ("nfet5", "well")):
-        chosen = [(name, device) for name, device in devices.items() if device[0] == kind]
-        units_ = []
-        for name, (_, nets, sizes) in chosen:
-            if nets[3] != bulk:
-                raise LayoutError(f"{name} has its bulk on {nets[3]}, not {bulk}")
-            units_.append((kit.mos(kind, float(sizes["w"]), float(sizes["l"])), nets[0], nets[1], nets[2]))
-        plan["rows"][kind] = [(bulk, units_)]
-    other = [kind for kind, _, _ in devices.values() if kind not in ("nfet", "pfet", "nfet5", "mim")]
+    for name, (kind, nets, sizes) in devices.items():
+        if kind not in BULKS:
+            continue
+        if nets[3] not in BULKS[kind]:
+            raise LayoutError(f"{name} has its bulk on {nets[3]}, not {' or '.join(BULKS[kind])}")
+        groups = plan["rows"].setdefault(kind, {})
+        unit = (kit.mos(kind, float(sizes["w"]), float(sizes["l"])), nets[0], nets[1], nets[2])
+        groups.setdefault(nets[3], []).append(unit)
+    plan["rows"] = {kind: sorted(groups.items(), key=lambda group: BULKS[kind].index(group[0]))
+                    for kind, groups in plan["rows"].items()}
+    other = [kind for kind, _, _ in devices.values() if kind not in BULKS and kind != "mim"]
     if other:
-        raise LayoutError(f"level_shift holds devices this layout does not draw: {' '.join(sorted(set(other)))}")
-    values = subcircuit_values("cells/level_shift.spice", parameters)
+        raise LayoutError(f"{path} holds devices this layout does not draw: {' '.join(sorted(set(other)))}")
+    values = subcircuit_values(path, parameters)
     for name, (kind, nets, sizes) in devices.items():
         if kind != "mim":
             continue
@@ -531,7 +537,7 @@ def plan_level_shift(kit, parameters, storage=True):
             continue
         plan["caps"].append((kit.mim(round(width, 2), round(length, 2)), nets[0], nets[1]))
     # Ports take the first columns, so the risers to the core's channel sit together.
-    ports, _ = read_subcircuit("cells/level_shift.spice")
+    ports, _ = read_subcircuit(path)
     plan["nets"] = list(dict.fromkeys(ports + [n for _, (_, nets, _) in devices.items() for n in nets]))
     return plan
 
@@ -597,7 +603,7 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
 
     # ROWS
     y += 1.0
-    for kind in ("nfet", "pfet"):
+    for kind in [kind for kind in ("nfet", "pfet") if kind in plan["rows"]]:
         groups = plan["rows"][kind]
         below, above = channel_depth(groups)
         row = Row(canvas, x, y + below, groups)
@@ -605,17 +611,19 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
         y = row.top + 0.5
 
     # ISOLATED WELL
-    groups = plan["rows"]["nfet5"]
-    below, above = channel_depth(groups)
-    y += 5.0
-    row = Row(canvas, x + ISLAND + 1.0, y + below + ISLAND, groups)
-    row.wire(spine)
-    draw_island(canvas, spine, row, "vaux")
+    if "nfet5" in plan["rows"]:
+        groups = plan["rows"]["nfet5"]
+        below, above = channel_depth(groups)
+        y += 5.0
+        row = Row(canvas, x + ISLAND + 1.0, y + below + ISLAND, groups)
+        row.wire(spine)
+        draw_island(canvas, spine, row, "vaux")
     spine.draw()
     return spine
 
 
 # CORE
+SHIFTS = {"level_shift": "cells/level_shift.spice", "level_shift_n": "cells/level_shift_n.spice"}
 CHANNEL_PITCH = 1.4   # metal 4 tracks of the core's channel
 WIRE3 = 0.4
 RISER_CLEAR = 1.0
@@ -756,20 +764,21 @@ def main():
     kit = Kit()
     core_ports, instances = read_subcircuit("cells/vga_core.spice")
     opamp_ports, _ = read_subcircuit("cells/opamp.spice")
-    shift_ports, _ = read_subcircuit("cells/level_shift.spice")
     opamp = plan_opamp(kit)
     # The shifts driven from the core's inputs share the interleaved arrays.
-    shifts, inputs = {}, None
+    shifts, inputs, shift_ports = {}, None, {}
     for name, (cell, nets, parameters) in instances.items():
-        if cell != "level_shift":
+        if cell not in SHIFTS:
             continue
+        path = SHIFTS[cell]
+        shift_ports[cell] = read_subcircuit(path)[0]
         storage = nets[0] not in core_ports[:2]
-        key = (tuple(sorted(parameters.items())), storage)
+        key = (cell, tuple(sorted(parameters.items())), storage)
         if not storage:
-            values = subcircuit_values("cells/level_shift.spice", parameters)
+            values = subcircuit_values(path, parameters)
             inputs = plan_inputs(kit, values["cs"])
         if key not in shifts:
-            shifts[key] = plan_level_shift(kit, parameters, storage)
+            shifts[key] = plan_level_shift(kit, path, parameters, storage)
     devices = generate(kit.wanted, build)
     layout = db.Layout()
     layout.dbu = 1.0 / UNIT
@@ -781,7 +790,7 @@ def main():
     canvas = Canvas(layout, "opamp")
     cells["opamp"] = (canvas.cell, draw_opamp(canvas, opamp))
     for index, (key, plan) in enumerate(shifts.items()):
-        canvas = Canvas(layout, f"level_shift_{index}")
+        canvas = Canvas(layout, f"{key[0]}_{index}")
         cells[key] = (canvas.cell, draw_level_shift(canvas, plan))
 
     # PLACEMENT
@@ -792,15 +801,17 @@ def main():
     for name, (cell, nets, parameters) in instances.items():
         if cell == "opamp":
             below.insert(0, (name, "opamp", opamp_ports, nets))
+        elif cell in SHIFTS:
+            key = (cell, tuple(sorted(parameters.items())), nets[0] not in core_ports[:2])
+            (above if key[2] else below).append((name, key, shift_ports[cell], nets))
         else:
-            key = (tuple(sorted(parameters.items())), nets[0] not in core_ports[:2])
-            (above if key[1] else below).append((name, key, shift_ports, nets))
+            raise LayoutError(f"vga_core holds {name}, a {cell}, which this layout does not draw")
     channel_nets = list(dict.fromkeys(core_ports + [n for _, (_, nets, _) in instances.items() for n in nets]))
     x = 0.0
     risers = []
     inputs_nets = {}
     for name, key, ports, nets in below:
-        if key != "opamp" and not key[1]:
+        if key != "opamp" and not key[2]:
             mapping = dict(zip(ports, nets))
             inputs_nets["A" if not inputs_nets else "B"] = (mapping["g"], mapping["d"])
     base = 0.0
