@@ -789,7 +789,8 @@ def main():
     cells = {}
     canvas = Canvas(layout, "opamp")
     cells["opamp"] = (canvas.cell, draw_opamp(canvas, opamp))
-    for index, (key, plan) in enumerate(shifts.items()):
+    for key, plan in shifts.items():
+        index = sum(other[0] == key[0] for other in cells if other != "opamp")
         canvas = Canvas(layout, f"{key[0]}_{index}")
         cells[key] = (canvas.cell, draw_level_shift(canvas, plan))
 
