@@ -1,0 +1,161 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import deck, netlist
+from measure.spectrum import MeasureError
+
+sys.path.insert(0, deck.project("benches"))
+import recovery  # noqa: E402
+import start  # noqa: E402
+
+NETS = {"d": "d", "g": "g", "hi": "hi", "lo": "lo", "top": "top"}
+
+
+def run_of(stored, pair=0.8, stop=recovery.STOP, points=2001):
+    """Waves of one shift whose stored voltage follows `stored(time)`, with lo at 20 mV, the
+    drive node at 0.25 V and the flying plate 1 mV above lo."""
+    time = np.linspace(0, stop, points)
+    d = np.full(points, 0.25)
+    lo = np.full(points, 0.02)
+    g = d - stored(time)
+    top = lo + 1e-3
+    waves = {"time": time, "v(d)": d, "v(g)": g, "v(hi)": lo + pair, "v(lo)": lo, "v(top)": top}
+    return waves
+
+
+def test_error_known_answer():
+    waves = run_of(lambda t: 0.8 + 3e-3 + 0 * t)
+    assert recovery.stored_error(waves, NETS, recovery.READ_AT) == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_error_follows_time():
+    # 20 mV at the start falling linearly to 1 mV at the read instant
+    def stored(t):
+        return 0.8 + 20e-3 - 19e-3 * t / recovery.READ_AT
+    waves = run_of(stored)
+    assert recovery.stored_error(waves, NETS, recovery.GAP) == pytest.approx(20e-3 - 19e-3 * recovery.GAP / recovery.READ_AT, abs=1e-6)
+    assert recovery.stored_error(waves, NETS, recovery.READ_AT) == pytest.approx(1e-3, abs=1e-6)
+
+
+def test_turned_shift_reads_gate_less_drive():
+    # A turned shift has the op-amp's gate on d: (gate - drive) - (hi - lo).
+    time = np.linspace(0, recovery.STOP, 101)
+    waves = {"time": time, "v(gate)": np.full(101, 0.6 + 0.32 + 4e-3), "v(drive)": np.full(101, 0.6),
+             "v(hi)": np.full(101, 0.6), "v(lo)": np.full(101, 0.28)}
+    nets = {"d": "gate", "g": "drive", "hi": "hi", "lo": "lo"}
+    assert recovery.stored_error(waves, nets, recovery.READ_AT) == pytest.approx(4e-3, abs=1e-9)
+
+
+def test_recovery_is_half_the_difference_in_both_orders():
+    plus = {"xls_inp": 1.3e-3, "xls_tail": 0.4e-3}
+    minus = {"xls_inp": -0.9e-3, "xls_tail": -0.2e-3}
+    left = recovery.recovery(plus, minus)
+    assert left["xls_inp"] == pytest.approx(1.1e-3)
+    assert left["xls_tail"] == pytest.approx(0.3e-3)
+    # swapped runs give the same magnitude, and a common error drops out
+    assert recovery.recovery(minus, plus)["xls_inp"] == pytest.approx(1.1e-3)
+    shifted = recovery.recovery({k: v + 5e-3 for k, v in plus.items()}, {k: v + 5e-3 for k, v in minus.items()})
+    assert shifted["xls_tail"] == pytest.approx(0.3e-3)
+
+
+def test_recovery_fails_on_missing_or_garbled_values():
+    with pytest.raises(MeasureError):
+        recovery.recovery({"xls_inp": 1e-3}, {"xls_tail": -1e-3})
+    with pytest.raises(MeasureError):
+        recovery.recovery({}, {})
+    with pytest.raises(MeasureError):
+        recovery.recovery({"xls_inp": float("nan")}, {"xls_inp": -1e-3})
+
+
+def test_start_check_needs_the_offset_in_its_sign():
+    recovery.check_start({"xls_inp": 19.5e-3}, {"xls_inp": -20.3e-3})
+    # a run that did not take its offset, one that took it twice, or swapped runs fail
+    with pytest.raises(MeasureError):
+        recovery.check_start({"xls_inp": 0.1e-3}, {"xls_inp": -0.1e-3})
+    with pytest.raises(MeasureError):
+        recovery.check_start({"xls_inp": 40e-3}, {"xls_inp": -40e-3})
+    with pytest.raises(MeasureError):
+        recovery.check_start({"xls_inp": -20e-3}, {"xls_inp": 20e-3})
+
+
+def test_phase_ends_known_answer():
+    waves = run_of(lambda t: 0.8 + 0 * t)
+    waves["v(top)"] = np.where(waves["time"] < recovery.PHI1_END + 1e-6, waves["v(lo)"] + 2e-3,
+                               waves["v(g)"] - 3e-3)
+    top1, top2 = recovery.phase_ends(waves, NETS)
+    assert top1 == pytest.approx(2e-3, abs=1e-9)
+    assert top2 == pytest.approx(-3e-3, abs=1e-9)
+
+
+def test_missing_vector_short_run_and_garbled_values_fail():
+    waves = run_of(lambda t: 0.8 + 0 * t)
+    del waves["v(hi)"]
+    with pytest.raises(MeasureError):
+        recovery.stored_error(waves, NETS, recovery.READ_AT)
+    short = run_of(lambda t: 0.8 + 0 * t, stop=recovery.READ_AT / 2)
+    with pytest.raises(MeasureError):
+        recovery.stored_error(short, NETS, recovery.READ_AT)
+    garbled = run_of(lambda t: 0.8 + 0 * t)
+    garbled["v(g)"] = np.full(garbled["time"].size, np.nan)
+    with pytest.raises(MeasureError):
+        recovery.stored_error(garbled, NETS, recovery.READ_AT)
+
+
+def test_plate_net_of_the_schematic_and_an_unnamed_extracted_plate():
+    device = netlist.Device("xvga.xcore.xls_inp", "level_shift", ["vcm", "xvga.xcore.g_inp", "hi", "lo"])
+    schematic = ".subckt vga_core a b\nxls_inp a b level_shift\n.ends vga_core\n"
+    assert recovery.plate_net(schematic, device) == "xvga.xcore.xls_inp.top"
+    assert recovery.plate_net(schematic, device, "bottom") == "xvga.xcore.xls_inp.bottom"
+    flat = ".subckt vga_core a b\nm1 a b xls_inp/top 0 nfet\n.ends vga_core\n"
+    assert recovery.plate_net(flat, device) == "xvga.xcore.xls_inp/top"
+    with pytest.raises(MeasureError):
+        recovery.plate_net(flat, device, "bottom")
+
+
+# START WITH AN OFFSET
+# The start's lines run on a stand-in with one shift of each orientation, whose held
+# voltages have a known answer.
+
+def stand_in(offset, plates):
+    shift = netlist.Device("xls_tail", "level_shift", ["drive", "gate", "hi", "lo"])
+    turned = netlist.Device("xls_load", "level_shift_n", ["gate2", "drive2", "hi2", "lo2"])
+    lines = start.lines([shift, turned], ["gate", "gate2"], offset=offset,
+                        plates={"xls_tail": ("top", "bottom")} if plates else None)
+    return "\n".join(["start stand-in",
+                      "vdrive drive 0 dc 0.25", "vhi hi 0 dc 0.85", "vlo lo 0 dc 0.03",
+                      "cs drive gate 1p", "cf top bottom 0.2p",
+                      "vdrive2 drive2 0 dc 0.6", "vhi2 hi2 0 dc 0.62", "vlo2 lo2 0 dc 0.3",
+                      "cs2 gate2 drive2 1p"] + lines + [
+                      ".control", "tran 1n 10n",
+                      "let stored = v(drive)[1] - v(gate)[1]", 'echo "stored = $&stored"',
+                      "let turned = v(gate2)[1] - v(drive2)[1]", 'echo "turned = $&turned"',
+                      "let flying = v(bottom)[1] - v(top)[1]", 'echo "flying = $&flying"',
+                      ".endc", ".end"])
+
+
+@pytest.mark.parametrize("offset", [20e-3, -20e-3])
+def test_start_offset_sets_both_orientations(tmp_path, offset):
+    path = tmp_path / "start.sp"
+    path.write_text(stand_in(offset, plates=True))
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True).stdout
+    read = deck.values(out, ["stored", "turned", "flying"])
+    assert read["stored"] == pytest.approx(0.82 + offset, abs=1e-5)
+    assert read["turned"] == pytest.approx(0.32 + offset, abs=1e-5)
+    # the flying capacitor starts across its storage
+    assert read["flying"] == pytest.approx(0.82 + offset, abs=1e-5)
+
+
+def test_start_without_offset_is_unchanged():
+    shift = netlist.Device("xls_tail", "level_shift", ["drive", "gate", "hi", "lo"])
+    plain = start.lines([shift], ["gate"])
+    assert start.lines([shift], ["gate"], offset=0.0) == plain
+    assert not any(line.startswith("voffset") or "top" in line for line in plain)
+
+
+def test_start_fails_on_a_plate_of_no_shift():
+    shift = netlist.Device("xls_tail", "level_shift", ["drive", "gate", "hi", "lo"])
+    with pytest.raises(MeasureError):
+        start.lines([shift], ["gate"], plates={"xls_op": ("top", "bottom")})
