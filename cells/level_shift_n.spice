@@ -31,8 +31,13 @@ xin2n en2 en2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * SLOW DRIVE-SIDE SWITCH
 * The drive-side switch closes well after the gate-side one, so the top plate never
 * swings below ground while the storage capacitor is still empty.
-xd3p gate_s3 en2_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3n gate_s3 en2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The long devices that set the slow edges keep their gates on the rails, and short ones
+* switch. With en2_b on the long gates, their channel charge moved gate_s3 past both rails
+* by about 50 mV at ff_hot, which left 1.954 V across xd3p.
+xd3pl d3_top vss vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p gate_s3 en2_b d3_top vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3n gate_s3 en2_b d3_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3nl d3_low vaux vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcd3 gate_s3 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bottom plate on vss
 
 .ends level_shift_n

@@ -28,6 +28,9 @@ xgoodp good good_b vaux vaux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xgoodn good good_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpresetp preset wait vaux vaux sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ strong, trips above 0.8 V
 xpresetn preset wait vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The shifts' phase gates couple each refresh edge into preset, which the long pull-down
+* held so loosely that it dipped 78 mV below vss at ff_hot. 128 fF holds it.
+xholdpreset preset vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bottom plate on vss
 * GAP LATCH
 * good reaches the enable only while both phases are low, so the first refresh edge is
 * a whole phase edge. Enabled within a phase, the clamped drivers met their first edge

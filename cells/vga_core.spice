@@ -10,8 +10,11 @@ xop g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss opa
 * INPUT PAIR SHIFTS
 * Both input shifts share one replica pair and are drawn as matched 20 pF arrays, whose
 * sampled kT/C is then 23 uVrms at the input.
-xls_inp inp g_inp rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inp level_shift cs=20e-12 cf=2.5e-12
-xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_shift cs=20e-12 cf=2.5e-12
+* Their flying capacitors are 3.5 pF. Both storages pull their shared replica pair along,
+* so at 2.5 pF an error of 20 mV still left 2.3 mV after 25 refresh periods at ss_cold,
+* and 1.6 mV at 3.5 pF.
+xls_inp inp g_inp rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inp level_shift cs=20e-12 cf=3.5e-12
+xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_shift cs=20e-12 cf=3.5e-12
 
 * BIAS AND OUTPUT SHIFTS
 * The NMOS gates sit above their drive nodes, so their shifts enter turned round, with
