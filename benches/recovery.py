@@ -30,6 +30,9 @@ PHI1_END = (PERIODS - 1) * PERIOD + 4.96e-6
 PHI2_END = (PERIODS - 1) * PERIOD + 7.96e-6
 # The start must be found within this share of the offset, or the run did not start from it.
 START_SHARE = 0.1
+# Half the sum of the two runs' errors is what the refresh holds in both. Past this the
+# refresh does not hold its replica pair's voltage, which half the difference cannot show.
+COMMON_LIMIT = 10e-3
 
 
 def plate_net(core_text, device, plate="top"):
@@ -131,6 +134,19 @@ def recovery(plus, minus):
     return found
 
 
+def common(plus, minus, limit=COMMON_LIMIT):
+    """Half the sum of the two runs' errors, each shift's in volts; fail past the limit."""
+    if set(plus) != set(minus) or not plus:
+        raise MeasureError("the two runs read different shifts")
+    found = {}
+    for name in plus:
+        value = (plus[name] + minus[name]) / 2
+        if not np.isfinite(value) or abs(value) > limit:
+            raise MeasureError(f"{name} holds {value * 1e3:.2f} mV off its replica pair in both runs")
+        found[name] = value
+    return found
+
+
 def check_start(plus, minus, offset=OFFSET, share=START_SHARE):
     """Fail where a run did not start from its offset: half the difference of the errors at
     the start must be the offset."""
@@ -159,11 +175,13 @@ def main():
     check_start(first["plus"], first["minus"])
     last = {run: {name: stored_error(waves[run], nets, READ_AT) for name, nets in roles.items()} for run in RUNS}
     left = recovery(last["plus"], last["minus"])
+    held = common(last["plus"], last["minus"])
     for name in sorted(left):
         label = name[1:] if name.startswith("x") else name
         print(f"# {label}: {left[name] * 1e3:.3f} mV of {OFFSET * 1e3:.0f} mV left after {PERIODS} periods")
         print(f"recovery_{label}_mv = {left[name] * 1e3:.4f}")
         print(f"recovery_mv = {left[name] * 1e3:.4f}")
+        print(f"common_{label}_mv = {held[name] * 1e3:.4f}")
     for run in RUNS:
         for name in sorted(roles):
             label = name[1:] if name.startswith("x") else name

@@ -70,6 +70,18 @@ def test_recovery_fails_on_missing_or_garbled_values():
         recovery.recovery({"xls_inp": float("nan")}, {"xls_inp": -1e-3})
 
 
+def test_common_error_known_answer_and_limit():
+    held = recovery.common({"xls_inp": 1.3e-3, "xls_tail": 2e-3}, {"xls_inp": -0.9e-3, "xls_tail": 4e-3})
+    assert held["xls_inp"] == pytest.approx(0.2e-3)
+    assert held["xls_tail"] == pytest.approx(3e-3)
+    # a refresh that pulls both runs far from the replica fails, in either sign
+    for sign in (1, -1):
+        with pytest.raises(MeasureError):
+            recovery.common({"xls_inp": sign * 30e-3}, {"xls_inp": sign * 28e-3})
+    with pytest.raises(MeasureError):
+        recovery.common({"xls_inp": float("nan")}, {"xls_inp": 0.0})
+
+
 def test_start_check_needs_the_offset_in_its_sign():
     recovery.check_start({"xls_inp": 19.5e-3}, {"xls_inp": -20.3e-3})
     # a run that did not take its offset, one that took it twice, or swapped runs fail
