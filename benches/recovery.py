@@ -175,13 +175,13 @@ def main():
     check_start(first["plus"], first["minus"])
     last = {run: {name: stored_error(waves[run], nets, READ_AT) for name, nets in roles.items()} for run in RUNS}
     left = recovery(last["plus"], last["minus"])
-    held = common(last["plus"], last["minus"])
+    kept = common(last["plus"], last["minus"])
     for name in sorted(left):
         label = name[1:] if name.startswith("x") else name
         print(f"# {label}: {left[name] * 1e3:.3f} mV of {OFFSET * 1e3:.0f} mV left after {PERIODS} periods")
         print(f"recovery_{label}_mv = {left[name] * 1e3:.4f}")
         print(f"recovery_mv = {left[name] * 1e3:.4f}")
-        print(f"common_{label}_mv = {held[name] * 1e3:.4f}")
+        print(f"common_{label}_mv = {kept[name] * 1e3:.4f}")
     for run in RUNS:
         for name in sorted(roles):
             label = name[1:] if name.startswith("x") else name
