@@ -171,3 +171,52 @@ def test_start_fails_on_a_plate_of_no_shift():
     shift = netlist.Device("xls_tail", "level_shift", ["drive", "gate", "hi", "lo"])
     with pytest.raises(MeasureError):
         start.lines([shift], ["gate"], plates={"xls_op": ("top", "bottom")})
+
+
+# THE WHOLE BENCH ON STAND-IN WAVES
+# main() runs on the project's own netlist with the simulations replaced by waves whose
+# errors have a known answer.
+
+def test_main_prints_each_shift_from_stand_in_runs(tmp_path, monkeypatch, capsys):
+    import glob
+    paths = sorted(glob.glob(deck.project("cells/*.spice")))
+    text = "\n".join(open(path).read() for path in [deck.kit_cells()] + paths)
+    cells = tmp_path / "circuit_cells.spice"
+    cells.write_text(netlist.expand_includes(text, deck.ROOT))
+    monkeypatch.setattr(recovery.deck, "environment", lambda: ("header.spice", str(cells), str(tmp_path)))
+    shifts, gates = recovery.held.shifts_of(cells.read_text())
+    left = {"plus": 1.0e-3, "minus": -0.6e-3}
+    saved = {}
+
+    def simulate(header, cells_path, folder, name, offset, nets, plates):
+        saved[name] = (offset, set(nets), plates)
+        path = tmp_path / f"{name}.raw"
+        path.write_text("")
+        return str(path)
+
+    def waves(path):
+        name = "plus" if path.endswith("plus.raw") else "minus"
+        time = np.linspace(0, recovery.STOP, 4001)
+        # each error falls linearly from the offset to its value at the read instant
+        error = saved[name][0] + (left[name] - saved[name][0]) * time / recovery.READ_AT
+        found = {"time": time}
+        for net in saved[name][1]:
+            found[f"v({net})"] = np.zeros_like(time)
+        # the error rides on each op-amp gate alone, since drive nodes are shared
+        for device in shifts.values():
+            gate, _, turned = recovery.held.held_ends(device, gates)
+            found[f"v({gate})"] = error if turned else -error
+        return found
+
+    monkeypatch.setattr(recovery, "simulate", simulate)
+    monkeypatch.setattr(recovery.wavefile, "read_raw", waves)
+    recovery.main()
+    out = capsys.readouterr().out
+    read = deck.values(out, [f"recovery_{name[1:]}_mv" for name in shifts] + [f"common_{name[1:]}_mv" for name in shifts])
+    assert len(shifts) == 6
+    for name in shifts:
+        assert read[f"recovery_{name[1:]}_mv"] == pytest.approx(0.8, abs=1e-3)
+        assert read[f"common_{name[1:]}_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert saved["plus"][0] == pytest.approx(recovery.OFFSET) and saved["minus"][0] == pytest.approx(-recovery.OFFSET)
+    # every flying capacitor starts across its storage
+    assert set(saved["plus"][2]) == {device.name for device in shifts.values()}
