@@ -17,16 +17,25 @@ QUIET_PHASE = 4.0e-6
 STORED_TOLERANCE = 2e-3
 OUTPUT_TOLERANCE = 5e-3
 SHIFTS = ["ls_inp", "ls_inn", "ls_tail", "ls_load", "ls_on", "ls_op"]
-LOGIC_PREFIX = "xvga.xctrl."
 
 # START-UP RUN
 # vaux and the refresh clock run 20 periods before vdd and the input rise.
 # Every time is counted from the start of the vaux ramp.
 CLOCK_START = 20e-6
 VDD_START = CLOCK_START + 20 * PERIOD
-SETTLED = 1000e-6
-FINAL_WINDOW = 10 * PERIOD
-STARTUP_STOP = SETTLED + PERIOD
+# The final periods begin just after the limit of 1000 us, so a start-up up to the limit
+# gives a figure.
+STARTUP_PERIODS = 127
+SETTLED = CLOCK_START + STARTUP_PERIODS * PERIOD
+STARTUP_STOP = SETTLED + PERIOD / 2
+# Each waveform is compared, phase by phase, with the mean of its last periods, so the
+# refresh's own ripple is part of the final value. A run whose waveform is still off
+# inside those periods has not settled, and gives no figure.
+FINAL_PERIODS = 4
+POINTS_PER_PERIOD = 400
+REPLICA_TOLERANCE = 10e-3
+PRESET = "xvga.preset"
+ENABLE = "xvga.ref_core"
 
 # STEP RUN
 # A code reaches the taps five periods after its bits move, so the steps are eight apart.
@@ -55,6 +64,7 @@ def control(name, stop, uic):
         "set filetype=binary",
         "save all",
         f"tran 20n {stop:.9g} 0 100n{' uic' if uic else ''}",
+        "rusage time tranpoints",
         f"write {name}.raw",
         ".endc",
     ]
@@ -102,20 +112,59 @@ def quiet_after(time, clock_start):
     return clock_start + QUIET_PHASE + periods * PERIOD
 
 
-def period_means(time, wave, start, stop):
-    edges = np.arange(start, stop + PERIOD / 2, PERIOD)
-    means = []
-    for low, high in zip(edges[:-1], edges[1:]):
-        grid = np.linspace(low, high, 161)
-        means.append(np.mean(np.interp(grid, time, wave)))
-    return edges[1:], np.array(means)
+def phase_grid(start, periods):
+    """Sample instants of whole refresh periods from start, one row a period."""
+    steps = np.arange(periods * POINTS_PER_PERIOD) / POINTS_PER_PERIOD
+    return (start + steps * PERIOD).reshape(periods, POINTS_PER_PERIOD)
 
 
-def settle_time(time, wave, tolerance):
-    ends, means = period_means(time, wave, CLOCK_START, SETTLED)
-    final = np.mean(means[ends > SETTLED - FINAL_WINDOW])
-    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
-    return 0.0 if outside.size == 0 else float(ends[outside[-1]])
+def settle_time(time, wave, tolerance, start, stop):
+    """Last instant in [start, stop) at which the wave is more than tolerance off its final
+    waveform, the mean of its last FINAL_PERIODS periods at the same phase; start where it
+    never is."""
+    periods = int(round((stop - start) / PERIOD))
+    if periods <= FINAL_PERIODS or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {start:g} to {stop:g} s")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError("a start-up waveform holds a value that is not finite")
+    grid = phase_grid(start, periods)
+    samples = np.interp(grid, time, wave)
+    final = samples[-FINAL_PERIODS:].mean(axis=0)
+    outside = np.abs(samples - final) > tolerance
+    if not outside.any():
+        return start
+    last = np.nonzero(outside.ravel())[0][-1]
+    if last >= (periods - FINAL_PERIODS) * POINTS_PER_PERIOD:
+        raise MeasureError(f"still more than {tolerance * 1e3:g} mV off at {grid.ravel()[last] * 1e6:.1f} us, inside the final periods")
+    return float(grid.ravel()[last + 1])
+
+
+def replica_residue(waves, shift, instant):
+    """Stored voltage less its replica pair's, V(d) - V(g) - (V(hi) - V(lo)), at one instant."""
+    time = waves["time"]
+    hi, lo = shift.nets[2:4]
+    return float(np.interp(instant, time, stored_voltage(waves, shift))
+                 - np.interp(instant, time, waves[f"v({hi})"] - waves[f"v({lo})"]))
+
+
+def largest_above(time, high, low):
+    """Largest of high - low and the instant where it falls."""
+    difference = np.asarray(high) - np.asarray(low)
+    if difference.size == 0 or not np.all(np.isfinite(difference)):
+        raise MeasureError("no finite waveform to scan")
+    index = int(np.argmax(difference))
+    return float(difference[index]), float(time[index])
+
+
+def crossing(time, wave, level, rising, last=False):
+    """First (or last) instant at which the wave crosses level in one direction."""
+    above = np.asarray(wave) > level
+    found = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if found.size == 0:
+        raise MeasureError(f"the wave never {'rises' if rising else 'falls'} through {level:g} V")
+    k = found[-1] if last else found[0]
+    share = (level - wave[k]) / (wave[k + 1] - wave[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
 
 
 def simulate(header, cells, folder, name, rails, stimulus):
@@ -126,6 +175,7 @@ def simulate(header, cells, folder, name, rails, stimulus):
 
 
 def stored_voltage(waves, shift):
+    """V(d) - V(g) of the cell, which the refresh makes V(hi) - V(lo) in either orientation."""
     return waves[f"v({shift.nets[0]})"] - waves[f"v({shift.nets[1]})"]
 
 
@@ -141,20 +191,52 @@ def main():
     flat = "\n".join(open(path).read() for path in (cells, deck.project("cells/vga.spice"),
                                                      deck.project("benches/fixture.spice")))
     devices = netlist.flatten(flat)
-    shifts, _ = held.shifts_of(open(cells).read())
+    shifts, opamp = held.shifts_of(open(cells).read())
     missing = [name for name in SHIFTS if f"x{name}" not in shifts]
     if missing:
         raise MeasureError(f"vga_core has no level shift {', '.join(missing)}")
 
     # START-UP
+    # Each stored voltage must end at its own replica pair's, read late in the last phi1,
+    # when every storage capacitor is isolated. A fill that goes flat short of it gives no figure.
     start = waves["startup"]
     time = start["time"]
-    latest = settle_time(time, start["v(out)"], OUTPUT_TOLERANCE)
+    end = quiet_after(SETTLED - PERIOD, CLOCK_START)
+    short = []
     for name in SHIFTS:
-        stored = stored_voltage(start, shifts[f"x{name}"])
-        latest = max(latest, settle_time(time, stored, STORED_TOLERANCE))
-        print(f"stored_{name}_v = {np.interp(SETTLED, time, stored):.5f}")
-    print(f"startup_us = {latest * 1e6:.1f}")
+        shift = shifts[f"x{name}"]
+        residue = replica_residue(start, shift, end)
+        print(f"stored_{name}_v = {np.interp(end, time, stored_voltage(start, shift)):.5f}")
+        print(f"residue_{name}_mv = {residue * 1e3:.3f}")
+        if abs(residue) > REPLICA_TOLERANCE:
+            short.append(f"{name} ends {residue * 1e3:.1f} mV from its replica pair")
+    settled = {"out": (start["v(out)"], OUTPUT_TOLERANCE)}
+    settled.update({name: (stored_voltage(start, shifts[f"x{name}"]), STORED_TOLERANCE) for name in SHIFTS})
+    latest = CLOCK_START
+    for name, (wave, tolerance) in settled.items():
+        try:
+            instant = settle_time(time, wave, tolerance, CLOCK_START, SETTLED)
+        except MeasureError as error:
+            short.append(f"{name}: {error}")
+            continue
+        print(f"settled_{name}_us = {instant * 1e6:.1f}")
+        latest = max(latest, instant)
+
+    # RELEASE
+    # The largest bias of each PMOS gate over its shift's lo, and when preset lets go and
+    # the refresh starts.
+    for name in SHIFTS:
+        gate, _, turned = held.held_ends(shifts[f"x{name}"], opamp)
+        if turned:
+            continue
+        bias, instant = largest_above(time, start[f"v({gate})"], start[f"v({shifts[f'x{name}'].nets[3]})"])
+        print(f"gate_over_lo_{name}_mv = {bias * 1e3:.2f}")
+        print(f"gate_over_lo_{name}_us = {instant * 1e6:.2f}")
+    half = 0.5 * float(start["v(vaux)"][-1])
+    print(f"preset_fall_us = {crossing(time, start[f'v({PRESET})'], half, rising=False, last=True) * 1e6:.2f}")
+    print(f"ref_core_rise_us = {crossing(time, start[f'v({ENABLE})'], half, rising=True) * 1e6:.2f}")
+    if not short:
+        print(f"startup_us = {latest * 1e6:.1f}")
 
     # CODE STEPS
     step = waves["step"]
@@ -187,26 +269,32 @@ def main():
     print(f"overload_shift_mv = {worst * 1e3:.3f}")
 
     # DEVICE SAFETY
-    # Both runs are scanned, and the worst of the two is the figure.
+    # Both runs are scanned, and the worst of the two is the figure. The analog blocks and
+    # the kit's standard cells, whose stack nodes their own gates push past the rails, are
+    # also given apart.
     first = int(np.searchsorted(step["time"], STEP_SCAN_START))
     scanned = {"startup": start, "step": {name: wave[first:] for name, wave in step.items()}}
-    # The same scan without the kit's standard cells, whose stack nodes are pushed
-    # past the rails by their own gates' coupling, shows where the analog blocks stand.
-    analog = [d for d in devices if not d.name.startswith(LOGIC_PREFIX)]
-    if len(analog) == len(devices):
-        raise MeasureError(f"no device under {LOGIC_PREFIX} in the netlist")
-    for suffix, subset, label in (("", devices, "every device"), ("_analog", analog, "analog blocks")):
-        found = [(name,) + stress.scan(subset, run) for name, run in scanned.items()]
-        least = min(found, key=lambda item: item[1])
-        most = max(found, key=lambda item: item[3])
-        print(f"rating_margin{suffix}_v = {least[1]:.4f}")
-        print(f"forward{suffix}_mv = {most[3] * 1e3:.2f}")
-        print(f"# {label}: least headroom {least[2]} in the {least[0]} run, "
-              f"largest forward bias {most[4]} in the {most[0]} run", file=sys.stderr)
+    logic, analog = stress.kit_cell_devices(devices, flat)
+    if not logic or not analog:
+        raise MeasureError(f"the netlist holds {len(logic)} devices in kit cells and {len(analog)} others")
+    for suffix, subset in (("", devices), ("_analog", analog), ("_logic", logic)):
+        least, most = stress.worst([(name, stress.scan(subset, run)) for name, run in scanned.items()])
+        print(f"rating_margin{suffix}_v = {least[1].margin:.4f}")
+        print(f"forward{suffix}_mv = {most[1].forward * 1e3:.2f}")
+        if suffix:
+            print(f"rating_margin{suffix}_us = {least[1].margin_time * 1e6:.3f}")
+            print(f"forward{suffix}_us = {most[1].forward_time * 1e6:.3f}")
+            print(f"# {suffix[1:]}: least headroom {least[1].margin:.4f} V across {least[1].pair[1]} and "
+                  f"{least[1].pair[2]} of {least[1].pair[0]} at {least[1].margin_time * 1e6:.3f} us of the {least[0]} run", file=sys.stderr)
+            if most[1].junction:
+                print(f"# {suffix[1:]}: largest forward bias {most[1].forward * 1e3:.2f} mV from {most[1].junction[1]} to "
+                      f"{most[1].junction[2]} of {most[1].junction[0]} at {most[1].forward_time * 1e6:.3f} us of the {most[0]} run", file=sys.stderr)
 
     # The raw files of three corners take gigabytes, so they go once read.
     for path in paths.values():
         os.remove(path)
+    if short:
+        raise MeasureError("; ".join(short))
 
 
 if __name__ == "__main__":

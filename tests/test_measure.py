@@ -231,19 +231,76 @@ def test_flatten_names_nets_as_ngspice():
 def test_rating_margin_known_answer_both_orders():
     devices = netlist.flatten(DECK)
     for n1, n4 in ((2.0, 1.0), (1.0, 2.0)):
-        margin, pair, _, _ = stress.scan(devices, waves(n1=n1, n2=0.0, n3=0.0, n4=n4, vdd=0.5))
-        assert margin == pytest.approx(-0.05)
-        assert pair[0].startswith("x1." if n1 > n4 else "x2.")
+        found = stress.scan(devices, waves(n1=n1, n2=0.0, n3=0.0, n4=n4, vdd=0.5))
+        assert found.margin == pytest.approx(-0.05)
+        assert found.pair[0].startswith("x1." if n1 > n4 else "x2.")
 
 
 def test_junction_forward_bias_known_answer():
     devices = netlist.flatten(DECK)
     # the g5v0d10v5 body (well, n3) sits 30 mV above its source at vss
-    _, _, forward, junction = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=0.03, n4=0.1, vdd=0.5))
-    assert forward == pytest.approx(0.03)
-    assert junction[1] == "n3"
-    _, _, forward, _ = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=-0.4, n4=0.1, vdd=0.5))
-    assert forward == 0.0
+    found = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=0.03, n4=0.1, vdd=0.5))
+    assert found.forward == pytest.approx(0.03)
+    assert found.junction[1] == "n3"
+    found = stress.scan(devices, waves(n1=0.1, n2=0.0, n3=-0.4, n4=0.1, vdd=0.5))
+    assert found.forward == 0.0 and found.junction is None
+
+
+def test_scan_gives_the_instant_of_the_worst():
+    devices = netlist.flatten(DECK)
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    # the PMOS gate n2 dips to 2.0 V under vdd at 1 us; n3 peaks 40 mV over vss at 3 us
+    run = {"time": t, "v(n1)": np.full(4, 0.1), "v(n2)": np.array([0.0, -1.5, 0.0, 0.0]),
+           "v(n3)": np.array([0.0, 0.0, 0.01, 0.04]), "v(n4)": np.full(4, 0.1), "v(vdd)": np.full(4, 0.5)}
+    found = stress.scan(devices, run)
+    assert found.margin == pytest.approx(-0.05)
+    assert found.margin_time == pytest.approx(1e-6)
+    assert found.forward == pytest.approx(0.04)
+    assert found.forward_time == pytest.approx(3e-6)
+    # a value that is not finite on any device's net fails, wherever the device comes
+    for net in ("n1", "n4"):
+        garbled = dict(run)
+        garbled[f"v({net})"] = np.array([0.1, 0.1, 0.1, float("nan")])
+        with pytest.raises(MeasureError):
+            stress.scan(devices, garbled)
+
+
+def test_worst_of_several_scans_in_both_orders():
+    low = stress.Stress(0.3, ("a", "n1", "n2"), 1e-6, 0.010, ("a", "n3", "0"), 2e-6)
+    high = stress.Stress(-0.1, ("b", "n1", "n2"), 3e-6, 0.002, ("b", "n3", "0"), 4e-6)
+    for order in ([("startup", low), ("step", high)], [("step", high), ("startup", low)]):
+        least, most = stress.worst(order)
+        assert least[0] == "step" and least[1].margin == -0.1
+        assert most[0] == "startup" and most[1].forward == 0.010
+    with pytest.raises(MeasureError):
+        stress.worst([])
+
+
+KIT_DECK = """test deck
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+xn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+.subckt ctrl a y vdd
+x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2
+.ends
+.subckt amp a y vdd
+xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+xctrl in mid vdd ctrl
+xamp mid out vdd amp
+"""
+
+
+def test_kit_cell_devices_are_told_from_the_analog_blocks():
+    devices = netlist.flatten(KIT_DECK)
+    logic, analog = stress.kit_cell_devices(devices, KIT_DECK)
+    assert sorted(d.name for d in logic) == ["xctrl.x1.xn", "xctrl.x1.xp"]
+    assert [d.name for d in analog] == ["xamp.xn"]
+    # a deck with no kit cell has everything outside them
+    plain = KIT_DECK.replace("x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2", "")
+    logic, analog = stress.kit_cell_devices(netlist.flatten(plain), plain)
+    assert logic == [] and [d.name for d in analog] == ["xamp.xn"]
 
 
 def test_scan_fails_on_missing_net_and_unknown_device():
@@ -484,3 +541,103 @@ def test_around_adds_what_signoff_did_not_give():
     assert ".subckt ladder" not in deck.around(leaves + text, levels)
     with pytest.raises(MeasureError):
         deck.around(leaves, [".subckt vga_ctrl a b\nx1 a b sky130_fd_sc_hd__nokit_9\n.ends vga_ctrl"])
+
+
+# START-UP
+
+PERIOD = 8e-6
+
+
+def _startup_wave(tau, ripple=1e-3, stop=None):
+    """A fill from 0 to 0.8 V with time constant tau after 20 us, a refresh ripple in each
+    period and a sample every 20 ns."""
+    stop = stop or 20e-6 + 60 * PERIOD
+    t = np.arange(0, stop + 1e-9, 20e-9)
+    fill = 0.8 * (1 - np.exp(-np.maximum(t - 20e-6, 0) / tau))
+    phase = np.mod(t - 20e-6, PERIOD)
+    return t, fill + ripple * np.sin(2 * np.pi * phase / PERIOD) ** 8
+
+
+def test_settle_time_known_answer_with_ripple():
+    power_up = _bench("power_up")
+    stop = 20e-6 + 60 * PERIOD
+    t, wave = _startup_wave(30e-6)
+    # 0.8 exp(-x / 30 us) falls to 2 mV at x = 30 us x ln 400 = 179.7 us; the ripple, the same
+    # every period, is part of the final waveform and counts for nothing
+    found = power_up.settle_time(t, wave, 2e-3, 20e-6, stop)
+    assert found == pytest.approx(20e-6 + 30e-6 * np.log(400), abs=0.1e-6)
+    # a looser tolerance settles earlier, and a slower fill later
+    assert power_up.settle_time(t, wave, 5e-3, 20e-6, stop) == pytest.approx(20e-6 + 30e-6 * np.log(160), abs=0.1e-6)
+    t, slow = _startup_wave(40e-6)
+    assert power_up.settle_time(t, slow, 2e-3, 20e-6, stop) == pytest.approx(20e-6 + 40e-6 * np.log(400), abs=0.3e-6)
+
+
+def test_settle_time_takes_the_last_excursion():
+    power_up = _bench("power_up")
+    stop = 20e-6 + 60 * PERIOD
+    t, wave = _startup_wave(50e-6)
+    # a 3 mV step from 402 us to 410 us, after the fill has settled, sets the figure
+    bumped = wave + 3e-3 * ((t >= 402e-6) & (t < 410e-6))
+    assert power_up.settle_time(t, bumped, 2e-3, 20e-6, stop) == pytest.approx(410e-6, abs=40e-9)
+    # the same step falling is off by as much
+    dipped = wave - 3e-3 * ((t >= 402e-6) & (t < 410e-6))
+    assert power_up.settle_time(t, dipped, 2e-3, 20e-6, stop) == pytest.approx(410e-6, abs=40e-9)
+
+
+def test_settle_time_fails_on_a_run_that_has_not_settled_or_is_short():
+    power_up = _bench("power_up")
+    stop = 20e-6 + 60 * PERIOD
+    t, wave = _startup_wave(150e-6)
+    # still 4 mV off in the final periods
+    with pytest.raises(MeasureError):
+        power_up.settle_time(t, wave, 2e-3, 20e-6, stop)
+    t, wave = _startup_wave(50e-6, stop=20e-6 + 40 * PERIOD)
+    with pytest.raises(MeasureError):
+        power_up.settle_time(t, wave, 2e-3, 20e-6, stop)
+    t, wave = _startup_wave(50e-6)
+    wave[5000] = float("nan")
+    with pytest.raises(MeasureError):
+        power_up.settle_time(t, wave, 2e-3, 20e-6, stop)
+
+
+def test_replica_residue_in_either_orientation():
+    power_up = _bench("power_up")
+    t = np.array([0.0, 1e-6, 2e-6])
+    # a PMOS-gate shift: d 0.25 V, g -0.57 V, stored 0.82 V against a pair of 0.83 V
+    shift = netlist.Device("xvga.xcore.xls_inp", "level_shift", ["d", "g", "hi", "lo"])
+    run = {"time": t, "v(d)": np.full(3, 0.25), "v(g)": np.full(3, -0.57),
+           "v(hi)": np.full(3, 1.0), "v(lo)": np.full(3, 0.17)}
+    assert power_up.replica_residue(run, shift, 1.5e-6) == pytest.approx(-0.01)
+    # turned round: the gate on d sits 0.44 V over the drive node on g, the pair gives 0.43 V
+    turned = netlist.Device("xvga.xcore.xls_on", "level_shift_n", ["gate", "drive", "hi", "lo"])
+    run = {"time": t, "v(gate)": np.full(3, 0.64), "v(drive)": np.full(3, 0.2),
+           "v(hi)": np.full(3, 0.63), "v(lo)": np.full(3, 0.2)}
+    assert power_up.replica_residue(run, turned, 0.5e-6) == pytest.approx(0.01)
+    del run["v(lo)"]
+    with pytest.raises(KeyError):
+        power_up.replica_residue(run, turned, 0.5e-6)
+
+
+def test_largest_above_and_its_instant_in_both_orders():
+    power_up = _bench("power_up")
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    gate = np.array([0.0, 0.30, 0.05, 0.10])
+    lo = np.array([0.0, 0.0, 0.0, 0.0])
+    assert power_up.largest_above(t, gate, lo) == (pytest.approx(0.30), pytest.approx(1e-6))
+    assert power_up.largest_above(t, gate[::-1], lo) == (pytest.approx(0.30), pytest.approx(2e-6))
+    # the sign is kept: lo over the gate is no forward bias
+    assert power_up.largest_above(t, lo, gate)[0] == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        power_up.largest_above(t, np.array([0.0, float("nan"), 0.0, 0.0]), lo)
+
+
+def test_crossing_picks_the_edge_and_the_direction():
+    power_up = _bench("power_up")
+    t = np.arange(6) * 1e-6
+    wave = np.array([0.0, 1.8, 1.8, 0.0, 1.8, 0.0])
+    assert power_up.crossing(t, wave, 0.9, rising=True) == pytest.approx(0.5e-6)
+    assert power_up.crossing(t, wave, 0.9, rising=True, last=True) == pytest.approx(3.5e-6)
+    assert power_up.crossing(t, wave, 0.9, rising=False) == pytest.approx(2.5e-6)
+    assert power_up.crossing(t, wave, 0.9, rising=False, last=True) == pytest.approx(4.5e-6)
+    with pytest.raises(MeasureError):
+        power_up.crossing(t, np.zeros(6), 0.9, rising=True)
