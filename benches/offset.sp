@@ -8,9 +8,9 @@ cattail-vga input offset with refresh running
 .option num_threads=1
 
 * STIMULUS
-* 18 dB code from reset, no tone, averaged over the four refresh periods after 6 from the replica-held start.
-* The code reaches the taps in the sixth period. In a 128 us copy of this deck at tt the
-* average over periods 13 to 16 differed from it by 0.020 mV (1.4%).
+* 18 dB code from reset, no tone, averaged over the two refresh periods after 6 from the replica-held start.
+* The code reaches the taps in the sixth period. Averaged over periods 7 to 10 instead, the
+* figure read -0.828 mV against -0.832 mV at tt on the schematic core of commit 65dc9de.
 * The op-amp's offset is read against vcm, so vcm_ref's own error is not counted:
 * out - vcm = 9 x offset - 8 x (in - vcm).
 vsource source 0 dc {vdd/2}
@@ -22,12 +22,12 @@ vg0 g0_drive 0 dc {vaux}
 .control
 save v(out) v(in) v(vcm)
 * No tone. The clock edges carry breakpoints, so the step limit only spans the quiet phases.
-tran 20n 80u 0 1u
+tran 20n 64u 0 1u
 * An aborted transient leaves a short time vector, and then no figure is printed.
 let last = time[length(time) - 1]
-if last > 79.9u
+if last > 63.9u
   let input_offset = (v(out) - v(vcm) + 8 * (v(in) - v(vcm))) / 9
-  meas tran offset avg input_offset from=48u to=80u
+  meas tran offset avg input_offset from=48u to=64u
   let offset_mv = offset * 1e3
   echo "offset_mv = $&offset_mv"
 else
