@@ -97,9 +97,8 @@ test: setup build
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@# The two configurations run side by side; the drawn core's report follows the amplifier's.
-	signoff run signoff/vga_core.toml > build/vga_core.signoff.log 2>&1 & core=$$!; \
+	@# The two configurations run one after the other. Side by side, a dozen simulations
+	@# shared the eight cores and a THD run took 48 minutes against 20 alone, nearer its time-out.
 	signoff run signoff/vga.toml; amplifier=$$?; \
-	wait $$core; drawn=$$?; \
-	echo "signoff run signoff/vga_core.toml"; cat build/vga_core.signoff.log; \
+	signoff run signoff/vga_core.toml; drawn=$$?; \
 	test $$amplifier -eq 0 -a $$drawn -eq 0
