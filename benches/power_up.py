@@ -44,8 +44,8 @@ CODE_STEPS = [12 * PERIOD, 20 * PERIOD, 28 * PERIOD]
 TONE_START = 36 * PERIOD
 OVERLOAD_START = TONE_START + 100e-6
 # Clipped for one tone period instead of two, the largest stored-voltage change fell from
-# 0.89 to 0.66 mV at tt, so the clip keeps two. The run ends two periods after it, just
-# after the last instant read.
+# 0.89 to 0.67 mV at tt on the schematic core, so the clip keeps two. The run ends two
+# periods after it, just after the last instant read.
 OVERLOAD_STOP = OVERLOAD_START + 200e-6
 STEP_STOP = OVERLOAD_STOP + 2 * PERIOD
 SKEW = 100e-9
