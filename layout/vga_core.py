@@ -251,17 +251,29 @@ class Row:
         self.ring_top = ring_top
         self.bottom = y
 
-    def wire(self, spine):
-        """Tracks above and below, and each track's run to its spine column."""
+    def wire(self, spine, local=()):
+        """Tracks above and below, and each track's run to its spine column.
+
+        A local net takes the first track above and stops at its strips; self.ends gives
+        each track's right end, for the caller to take further."""
         above = self.ring_top + CHANNEL_GAP
-        nets = list(dict.fromkeys(net for _, _, net in self.up))
+        nets = list(dict.fromkeys([net for _, _, net in self.up if net in local] + [net for _, _, net in self.up]))
         tracks = {net: above + index * TRACK_PITCH for index, net in enumerate(nets)}
         for x, y, net in self.up:
             self.canvas.rect("met1", x - 0.13, y - 0.1, x + 0.13, tracks[net])
             self.canvas.via1(x, tracks[net])
+        self.ends = {}
         for net, y in tracks.items():
-            right = max(x for x, _, other in self.up if other == net)
-            spine.join(net, right + PAD1 / 2, y)
+            # Two strips of one net closer than the via pads' spacing share one pad.
+            spots = sorted(x for x, _, other in self.up if other == net)
+            for a, b in zip(spots, spots[1:]):
+                if b - a < PAD1 + 0.14:
+                    self.canvas.rect("met1", a, y - PAD1 / 2, b, y + PAD1 / 2)
+                    self.canvas.rect("met2", a, y - PAD1 / 2, b, y + PAD1 / 2)
+            right = spots[-1]
+            self.ends[net] = (right + PAD1 / 2, y)
+            if net not in local:
+                spine.join(net, right + PAD1 / 2, y)
         self.top = above + len(nets) * TRACK_PITCH
         below = self.bottom - CHANNEL_GAP
         nets = list(dict.fromkeys(net for _, _, net in self.down))
@@ -490,6 +502,7 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
 ISLAND = 3.0          # from the thick-oxide rings to the deep n-well's edge
 RING_WELL = 1.6       # n-well ring over the deep n-well's edge, 0.4 of it outside
 MIM_SIDE = 30.0       # the generator's largest side
+SHIELD = 3.0          # bottom-plate metal 3 past the flying capacitor and its bus
 # Bulk nets of each kind, in their order along a row. Each bulk group of PMOS gets its own
 # n-well, so the ones on lo sit apart from vaux's.
 BULKS = {"nfet": ["vss"], "pfet": ["vaux", "lo"], "nfet5": ["well"]}
@@ -520,6 +533,13 @@ def plan_level_shift(kit, path, parameters, storage=True):
         groups.setdefault(nets[3], []).append(unit)
     plan["rows"] = {kind: sorted(groups.items(), key=lambda group: BULKS[kind].index(group[0]))
                     for kind, groups in plan["rows"].items()}
+    # A shift with an isolated well draws its flying capacitor beside the gate-side switches,
+    # each last in its group, so the top plate's wiring stays short.
+    flying = "nfet5" in plan["rows"]
+    if flying:
+        for kind, groups in plan["rows"].items():
+            for bulk, units in groups:
+                units.sort(key=lambda unit: "top" in unit[1:])
     other = [kind for kind, _, _ in devices.values() if kind not in BULKS and kind != "mim"]
     if other:
         raise LayoutError(f"{path} holds devices this layout does not draw: {' '.join(sorted(set(other)))}")
@@ -532,6 +552,11 @@ def plan_level_shift(kit, path, parameters, storage=True):
             if storage:
                 plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
             continue
+        if name == "cf" and flying:
+            count = math.ceil(width * length / MIM_SIDE ** 2)
+            side = round((width * length / count) ** 0.5, 2)
+            plan["flying"] = kit.mim(side, side, count)
+            continue
         if max(width, length) > MIM_SIDE:
             plan["caps"] += [(cell, nets[0], nets[1]) for cell in storage_array(kit, 2e-15 * width * length)]
             continue
@@ -539,6 +564,8 @@ def plan_level_shift(kit, path, parameters, storage=True):
     # Ports take the first columns, so the risers to the core's channel sit together.
     ports, _ = read_subcircuit(path)
     plan["nets"] = list(dict.fromkeys(ports + [n for _, (_, nets, _) in devices.items() for n in nets]))
+    if flying:
+        plan["nets"].remove("top")
     return plan
 
 
@@ -593,21 +620,73 @@ def draw_island(canvas, spine, row, net):
     return y2 + 0.4
 
 
+def row_width(layout, groups):
+    """The span of a row's rings, as Row places them."""
+    width = -GROUP_GAP
+    for bulk, units in groups:
+        for index, (name, drain, gate, source) in enumerate(units):
+            cell = layout.cell(name)
+            width += boundary(layout, cell).width() / UNIT
+            width += RING_GAP_THICK if kind_of(cell) == "nfet5" else RING_GAP
+        width += GROUP_GAP - RING_GAP
+    return width
+
+
+def draw_flying(canvas, layout, name, stubs, bottom, floor):
+    """The flying capacitor right of its switches, its top plate widened on the left into a
+    bus over metal 3 of the bottom plate, so the top plate's wiring faces its own capacitor.
+
+    Each stub (x, y) is a metal 2 track end of the top plate; bottom is a track end of the
+    bottom plate, which lands on that metal 3."""
+    cell = layout.cell(name)
+    height = cell.bbox().height() / UNIT
+    low, high = min(y for _, y in stubs), max(y for _, y in stubs)
+    x = max(x for x, _ in stubs) + SHIELD + 3.0
+    y = max(floor, (low + high - height) / 2)
+    trans = canvas.place(cell, x, y)
+    box = microns(cell.bbox().transformed(trans))
+    shapes = [microns(b.transformed(trans)) for b in boxes(layout, cell, "met4")]
+    plate = max(shapes, key=lambda b: b[2] - b[0])
+    # Merged with the bottom plate, this metal 3 needs no 1.2 um from it.
+    canvas.rect("met3", x - SHIELD - 1.0, box[1] - SHIELD, box[2] + SHIELD, box[3] + SHIELD)
+    canvas.rect("met3", x - SHIELD - 1.0, min(low, box[1]) - SHIELD, x + SHIELD, max(high, box[3]) + SHIELD)
+    # The bus is narrow, and meets the top plate only between the stubs or at its nearest end.
+    join = max(low, box[1] + 0.5), min(high, box[3] - 0.5)
+    if join[0] > join[1]:
+        join = (box[1] + 0.5, box[1] + 1.5) if join[0] > high else (box[3] - 1.5, box[3] - 0.5)
+    canvas.rect("met4", x - 0.6, min(low, join[0]) - 0.2, x - 0.2, max(high, join[1]) + 0.2)
+    canvas.rect("met4", x - 0.6, join[0], plate[0] + 0.5, join[1])
+    stack = x - SHIELD - 1.6
+    for end, level in stubs:
+        canvas.rect("met2", end - PAD1 / 2, level - TRACK / 2, stack - 0.6, level + TRACK / 2)
+        canvas.via2(stack - 0.6, level)
+        canvas.rect("met3", stack - 0.6, level - PAD2 / 2, stack, level + PAD2 / 2)
+        canvas.via3(stack, level)
+        canvas.rect("met4", stack, level - WIRE4 / 2, x - 0.4, level + WIRE4 / 2)
+    end, level = bottom
+    canvas.rect("met2", end - PAD1 / 2, level - TRACK / 2, x - 1.2, level + TRACK / 2)
+    canvas.via2(x - 1.2, level)
+
+
 def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
     layout = canvas.layout
     spine = Spine(canvas, x0, plan["nets"])
     x = spine.right + 2.0
+    local = ["top"] if "flying" in plan else []
 
     # CAPACITORS
     y, right = draw_caps(canvas, spine, layout, plan["caps"], x, y0 + 2.0)
+    floor = y
 
     # ROWS
     y += 1.0
+    rows = {}
     for kind in [kind for kind in ("nfet", "pfet") if kind in plan["rows"]]:
         groups = plan["rows"][kind]
         below, above = channel_depth(groups)
         row = Row(canvas, x, y + below, groups)
-        row.wire(spine)
+        row.wire(spine, local)
+        rows[kind] = row
         y = row.top + 0.5
 
     # ISOLATED WELL
@@ -615,9 +694,19 @@ def draw_level_shift(canvas, plan, x0=0.0, y0=0.0):
         groups = plan["rows"]["nfet5"]
         below, above = channel_depth(groups)
         y += 5.0
-        row = Row(canvas, x + ISLAND + 1.0, y + below + ISLAND, groups)
-        row.wire(spine)
+        left = x + ISLAND + 1.0
+        if local:
+            # Its switch on the top plate ends level with the P row's, near the capacitor.
+            left = max(left, rows["pfet"].right - row_width(layout, groups))
+        row = Row(canvas, left, y + below + ISLAND, groups)
+        row.wire(spine, local)
+        rows["nfet5"] = row
         draw_island(canvas, spine, row, "vaux")
+
+    # FLYING CAPACITOR
+    if local:
+        stubs = [row.ends["top"] for row in rows.values() if "top" in row.ends]
+        draw_flying(canvas, layout, plan["flying"], stubs, rows["pfet"].ends["bottom"], floor)
     spine.draw()
     return spine
 
