@@ -20,7 +20,9 @@ xls_inn inn g_inn rp_in_hi rp_in_lo phi1 phi2 ref preset vaux vss g_inn level_sh
 * The NMOS gates sit above their drive nodes, so their shifts enter turned round, with
 * the gate on the d side. Their switches then meet only nodes above ground, so they are
 * thin-oxide NMOS on vss and need no preset.
-xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref preset vaux vss g_tail level_shift cs=4.5e-12 cf=0.56e-12
+* The tail's flying capacitor is half its storage. At 0.56 pF its plate charge left its storage
+* 9.5 mV off the replica pair at ff_hot on the schematic core.
+xls_tail d_tail g_tail rp_tail_hi rp_tail_lo phi1 phi2 ref preset vaux vss g_tail level_shift cs=4.5e-12 cf=2.25e-12
 xls_load g_load d_load rn_load_hi rn_load_lo phi1 phi2 ref vaux vss level_shift_n cs=4.5e-12 cf=0.56e-12
 xls_on g_on d_out rn_on_hi rn_on_lo phi1 phi2 ref vaux vss level_shift_n cs=4.5e-12 cf=0.56e-12
 * The output PMOS gate carries about 0.6 pF to the rails (M7 and the clamp couplers), which
