@@ -868,3 +868,92 @@ mismatch of the added devices and of the switches tips. The glitch figures
 of the extracted core therefore stand as in the CI run of commit 3a62de9,
 and the cure has to hold each stored voltage to its replica first, through a
 gate drive of xs2 referenced to lo.
+
+Gate-side switch with its body below its source
+-----------------------------------------------
+
+The gate-side switch xs2 of each PMOS-gate shift joined the flying
+capacitor's gate-side plate to the replica's lo in phi1. It was an
+nfet_g5v0d10v5 whose body sat on the gate node, about 0.6 V below lo, and its
+clamped drive lifted its gate only 1.0 to 1.25 V above that well. It passed
+nanoamps, so each storage kept the voltage that the run's start wrote into
+it, and the start-up from empty capacitors stalled at ss_cold. The switch is
+now a pfet_01v8 in its own n-well on lo. Lo is its source in both phases,
+since the plate only visits lo and the gate below it, and its gate is kicked
+below lo by a coupling capacitor and clamped to lo from above by a PMOS pair.
+The drive then turns it on at lo less the kick wherever the plate starts.
+
+Replica-side switch at the slow, cold corner
+--------------------------------------------
+
+The P replica's hi sits near 0.89 V at ss_cold, where an nfet_01v8 with its
+gate at a 1.7 V vaux passes about 3.4 MOhm (a DC run at ss, 0 C), a time
+constant longer than phi1. A pfet_01v8 now carries that side of the bottom
+plate beside the NMOS.
+
+Plate kicks between phases
+--------------------------
+
+Between phases both plates of a flying capacitor float on a few femtofarads,
+so the last switch to open and the first to close kick them. In the first
+runs of the new drive these kicks forward-biased xs2's drain into its lo
+n-well by 167 mV at tt. The switches are now ordered so that every kick that
+cannot be avoided pushes the plates away from the well junctions, and a dummy
+PMOS on the bottom plate lifts them back as the drive-side switch opens.
+
+Slow drive-side edges past the rails
+------------------------------------
+
+The long devices that slow the drive-side switch's edges had the switching
+signal on their gates. Their channel charge moved gate_s3 about 50 mV past
+both rails at ff_hot, which left 1.954 V across a 1.8 V device. The long
+devices now keep their gates on the rails and short devices in series
+switch. We take this to be the pair behind the -0.175 V rating headroom
+recorded at ls_op's drive-side switch at ff_hot, but the old circuit was not
+rerun to show it.
+
+Input shifts pulling their replica pair
+---------------------------------------
+
+Both input storages share one replica pair, so a stored error pulls the pair
+along and the error closes more slowly than Cf/(Cs + Cf) gives. With 2.5 pF
+flying capacitors the recovery run left 2.26 mV of 20 mV at ss_cold on the
+schematic core. A stiffer replica string (0.4 uA) helped less and moved the
+pair's voltage by 5 mV.
+
+Gate-side plate charge on the extracted core
+--------------------------------------------
+
+Every capacitance from a flying capacitor's gate-side plate to a node that
+does not follow it (vss, lo, the switch gate) carries charge Cp (lo - g) into
+the gate each period, so the storage settles off its replica pair by about
+-Cp (lo - g) / Cf. On the extracted core the gate-side plates carried 25 to
+47 fF to vss, 10 fF to lo and 6 fF to the switch gate, mostly from a long
+metal 4 run to the shift's spine and a metal 2 track between the lo and
+switch gate tracks. With ls_tail's 0.56 pF flying capacitor its storage was
+still falling at -45 mV after 25 periods of the recovery run at ss_cold, and
+the input and output shifts sat 7 to 11 mV off (``signoff sim
+signoff/vga.toml recovery --corner ss_cold`` on commit c5fb2e5). The layout
+now places each flying capacitor beside its gate-side switches and runs the
+top plate's short bus over metal 3 on the bottom plate, which leaves 3.4 to
+4.4 fF to those nodes, and ls_tail's flying capacitor is now half its storage
+(2.25 pF). The same run on that layout, with the circuit of commit c1bf0e5,
+left every storage within 1.8 mV of its replica pair and at most 1.73 mV of
+the 20 mV error. Larger flying capacitors on every PMOS-gate shift (5, 2.25
+and 7.5 pF) with the old layout took the tail's error to -16 mV, and 4.5 pF on
+the tail to -8.4 mV, but they loaded the P replica pairs, which sagged by 15
+to 19 mV over the run, so they were not kept.
+
+PMOS clamp nodes at power-up
+----------------------------
+
+The gate-side switch's clamp pair holds the high level of its two coupled
+nodes at lo. While vaux rises, whichever of the two drives is high lifts its
+node from lo with it before the other node has ever been kicked below lo to
+turn its clamp on, so the node's drain junction into the lo n-well carries
+the coupling current. The start-up run at tt on the schematic core of commit
+65dc9de showed 638 mV at ls_tail's clamp node. The first refresh edge after
+the held start of every other run does the same, which is why the step run is
+scanned from its eighth period. We have no cure yet. A first edge that kicks
+one node down before the other is lifted needs a drive that is already high,
+which the rising vaux cannot give.
