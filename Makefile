@@ -97,8 +97,10 @@ test: setup build
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	@# The two configurations run one after the other. Side by side, a dozen simulations
-	@# shared the eight cores and a THD run took 48 minutes against 20 alone, nearer its time-out.
+	@# The two configurations run side by side, the drawn core's report after the amplifier's.
+	@# One after the other, the core's runs added about 8 minutes to a CI run of 102.
+	signoff run signoff/vga_core.toml > build/vga_core.signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/vga.toml; amplifier=$$?; \
-	signoff run signoff/vga_core.toml; drawn=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff run signoff/vga_core.toml"; cat build/vga_core.signoff.log; \
 	test $$amplifier -eq 0 -a $$drawn -eq 0

@@ -90,22 +90,22 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit 71869fc, on the extracted core, the worst shift drifts by
-1.5 mV per ms at tt, 0.7 mV per ms at ss_cold and 26.6 mV per ms at ff_hot
-(34.7 mV per ms on the schematic core). At 70 C a bias gate therefore moves
-by 5 mV within about 190 us, so we state 100 us as the longest hold at
-the hot end of the range and 2 ms at 27 C and below. The input shifts drift
-together, so the input offset moves far less. Neither figure counts the
-leakage of the isolated wells, which the simulation lacks since the wells'
-diodes left the schematic for LVS.
+run of commit c1bf0e5, on the extracted core, the worst shift drifts by
+0.77 mV per ms at tt, 0.27 mV per ms at ss_cold and 15.4 mV per ms at ff_hot.
+At 70 C a bias gate therefore moves by 5 mV within about 320 us, so we state
+200 us as the longest hold at the hot end of the range and 2 ms at 27 C and
+below. The input shifts drift together, so the input offset moves far less.
+Neither figure counts the leakage of the isolated wells and the lo n-wells,
+which the simulation lacks since the wells' diodes are not in the schematic.
 
 Results
 -------
 
-The figures come from the green run of ``.ci/run`` on a clean clone of
-commit 71869fc, with the circuits of commit 3a62de9, which calls ``signoff run`` on ``signoff/vga.toml`` and
+The figures come from the run of ``.ci/run`` on a clean clone of commit
+c1bf0e5, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
-extracted. Where a row runs at the three corners the worst corner is named.
+extracted from its layout and the other analog blocks from their schematics.
+Where a row runs at the three corners the worst corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -118,83 +118,88 @@ extracted. Where a row runs at the three corners the worst corner is named.
      - Status
    * - Gain error, any code
      - 0.2 dB at tt, 0.5 dB
-     - 0.133 dB
+     - 0.132 dB
      - 0.153 dB (ff_hot)
+     - met
+   * - Start-up from empty capacitors, against the replicas
+     - 1000 us
+     - 964 us
+     - 996 us (ss_cold)
+     - met
+   * - Refresh recovery, 20 mV both ways, 25 periods
+     - 2 mV
+     - not run
+     - 1.73 mV (ss_cold)
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -56.1 dB
-     - -52.3 dB (ff_hot)
-     - met
+     - -55.6 dB
+     - -51.7 dB (ff_hot); no figure at ss_cold
+     - open
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -45.9 to -53.4 dB (ss_cold)
-     - missed
+     - -49.0 to -54.4 dB (ss_cold), two with the swing 1.3% high
+     - open
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -49.5 dB (ss_cold)
-     - missed
+     - -49.3 dB (ss_cold), the swing 1.34% high
+     - open
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 390 kHz
-     - 270 kHz (ss_cold)
+     - 377 kHz
+     - 265 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 60.3 deg
-     - 57.2 deg (ss_cold)
+     - 66.4 deg
+     - 65.5 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
-     - 10.9 uW
+     - 13.5 uW
      - not run
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - -10.0 to +6.5 mV
+     - -7.5 to +4.5 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
      - 50 uVrms
-     - 40.85 uVrms
+     - 40.87 uVrms
      - not run
      - met
    * - Second-stage current at 0.5 V
      - 0.5 to 2 of typical
-     - 7.68 uA
-     - 6.15 to 11.35 uA
+     - 11.57 uA
+     - 10.40 to 15.40 uA
      - met
    * - Second-stage current at 0.45 and 0.55 V
      - printed
-     - 5.2 to 11.1 uA
-     - 4.0 to 15.8 uA
+     - 7.7 uA at 0.45 V
+     - 6.5 to 21.6 uA
      - printed
-   * - Start-up from empty capacitors
-     - 1000 us
-     - 1004 us
-     - 1004 us (every corner)
-     - missed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 3.20 mV
-     - 2.08 mV (ss_cold)
+     - 1.98 mV
+     - 4.32 mV (ss_cold)
      - missed
    * - Least headroom to a device rating
      - 0 V
-     - -0.062 V
-     - -0.175 V (ff_hot)
+     - -0.051 V
+     - -0.163 V (ff_hot)
      - missed
    * - Largest junction forward bias
      - 25 mV
-     - 299 mV
-     - 314 mV (ss_cold)
+     - 842 mV
+     - 842 mV (tt)
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -22.8 dBc
-     - -21.6 dBc (ss_cold)
+     - -26.0 dBc
+     - -22.8 dBc (ss_cold)
      - missed
 
 Supporting figures
@@ -203,28 +208,22 @@ Supporting figures
 In the same CI run the noise estimate is 33.9 uVrms from ``.noise`` of the
 held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two 20 pF input
 storage capacitors, summed in power. The virtual-ground capacitance read by
-``ac`` at the 0 dB code, with that code's lead capacitor, is 1.24 pF at
-ss_cold on the extracted core. The drawn core measures 420,150 um2 and
-carries 10,922 fF of extracted wiring. While held, the stored voltages droop
-by at most 1.5, 0.7 and 26.6 mV per ms at tt, ss_cold and ff_hot.
+``ac`` at the 0 dB code, with that code's lead capacitor, is 1.23 pF at
+ss_cold on the extracted core. The drawn core measures 383,607 um2 and
+carries 11,228 fF of extracted wiring. After a start 20 mV off in either
+direction, every storage is within 1.73 mV of its replica pair after 25
+refresh periods at ss_cold.
 
 Open items
 ----------
 
 The rows that are still missed stand in the pending list with their figures.
-The refresh glitch grew about fourfold with extraction. Its causes are the
-charge of the flying capacitors' plates to the substrate and the coupling
-between the clamped switch gates, and a cure that pre-charged the plates cut
-the spur to -31 dBc but railed two of four mismatch samples, so it is not in
-the circuit. The glitch takes the margin of THD with offset and on the
-mismatch samples. The worst junction
-lies in a stacked node of the kit's standard cells, and every kit flip-flop
-alone forward-biases a junction by 205 to 256 mV at its clock edge, so the
-junction row cannot be met with the kit's cells. On the analog devices the
-worst forward bias is the gate of ``ls_op`` above its replica's lo in the
-start-up run, and the worst rating headroom is the drive-side switch gate of
-``ls_op`` at ff_hot. Start-up takes 1004 us. At ss_cold the fill of the
-stored voltages stalls, since the gate-side switch of each level shift sees
-its source well above its body and loses its drive as the storage fills, and
-the output still sits at ground at 1000 us. The clip in ``power_up``
-still moves a stored voltage by 3.2 mV at tt.
+At ss_cold the THD bench reads the level gain while the circuit still settles
+from its held start, so the swing lands about 1.3% high and the THD rows there
+give no figure. The worst junction is a clamp node of a gate-side switch,
+which the rising vaux lifts above its lo n-well at power-up, and every kit
+flip-flop alone forward-biases a junction by 205 to 256 mV at its clock edge,
+so the junction row cannot be met with the kit's cells. The worst rating
+headroom is the inner node of a slow drive-side inverter, which rises 0.21 V
+past vaux at an edge at ff_hot. The refresh spur is -23 to -29 dBc and is
+left for the step that cuts it at its cause.

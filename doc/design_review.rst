@@ -322,3 +322,99 @@ entry held when we last ran it. A run named here is a single-bench run
        ``signoff/vga_core.toml`` on the extracted core: 57.4 degrees at
        ss_cold in the CI run of commit 3a62de9.
      - above the limit, under our 60 degree target
+
+Review of the drawn core
+------------------------
+
+The fourth review read the landed tree after the core was drawn, with every
+row on the extracted core, and ran a DC check of one kit switch and a copy of
+the offset deck started with one input storage 20 mV off. Its entries D1 to D6
+are below with what we changed, the test or run that covers each, and whether
+it held. Figures named as a CI run come from the clean-clone run of
+``.ci/run`` on commit c1bf0e5, and the others from single-bench runs
+(``signoff sim``) that name their commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Held
+   * - D1
+     - The gate-side switch of each PMOS-gate shift had its body a shift
+       below its source and passed nanoamps, so each storage kept the state
+       that the run's start wrote into it.
+     - serious
+     - The gate-side switch is a pfet_01v8 in its own n-well on the
+       replica's lo, its gate kicked below lo and clamped to lo from above.
+       A PMOS joins the replica-side switch, since the P replica's hi sits
+       near 0.89 V at ss_cold. The two NMOS-gate shifts are a new cell
+       (``level_shift_n``) of thin-oxide switches driven from vaux. The input
+       flying capacitors went from 2.5 to 3.5 pF and ls_tail's from 0.56 to
+       2.25 pF, and the layout keeps each gate-side plate's wiring to 3.4 to
+       4.4 fF (failure notes).
+     - The project row ``recovery``: every storage started 20 mV above and
+       then below its replica pair, half the difference of the two errors
+       after 25 periods, at most 2 mV, at ss_cold on the extracted core
+       (1.73 mV at the worst, ls_op, and every storage within 1.8 mV of its replica pair in both runs, in the CI run). The bench prints V(top) - V(lo) at the end of phi1 and
+       V(top) - V(g) at the end of phi2 for every shift (a few microvolts on
+       the schematic core of commit b17eb23 at all three corners). The planted
+       fault ``weak_gate_kick`` draws the switch's coupling capacitor 0.6 um a
+       side. In the CI run the fault's copy kept the drawn core of the clean tree and the row did not move, so the fault now redraws the core and is drawn 2 um a side, the least the kit's generator draws. A single run at ss_cold of that copy ended with ls_inp 21.4 mV off its replica pair and no figure.
+     - yes
+   * - D2
+     - ``power_up`` judged start-up against its own last periods, so a stall
+       could pass.
+     - serious
+     - ``startup_us`` counts to the last instant at which a stored voltage is
+       2 mV, or the output 5 mV, off its final waveform, and the bench fails
+       when a stored voltage ends more than 10 mV from its replica pair. It
+       prints each shift's residue.
+     - ``power_up`` at every corner In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair.
+     - yes
+   * - D3
+     - The preset lets go with no margin and nothing fills the storage fast.
+     - serious
+     - None in the release order yet. The larger flying capacitors of the
+       input shifts and ls_tail fill faster.
+     - ``power_up`` prints each PMOS-gate shift's largest gate-over-lo bias
+       with its time, and the times at which preset falls and the refresh
+       starts In the CI run the refresh starts under preset with the PMOS gates 570 to 912 mV over lo (ref_core at 217 us and preset falling at 227 us at tt). The rows ``startup`` and ``junction``.
+     - no
+   * - D4
+     - The flying plates' charge lands on unequal impedances and sets the
+       refresh spur.
+     - serious
+     - Left for the spur step, which follows the model. The layout change of
+       D1 took the gate-side plates' wiring to the substrate from 25 to 47 fF
+       down to 3 to 4 fF, but the bottom plates keep 24 to 57 fF.
+     - ``thd`` prints ``spur_dbc`` at every corner In the CI run it reads -26.0 dBc at tt and -29.3 dBc at ff_hot, and -22.8 dBc at ss_cold in a run whose swing check failed.
+     - no
+   * - D5
+     - The rating headroom of -0.175 V at ls_op's drive-side switch at
+       ff_hot was not explained.
+     - serious
+     - The slow drive-side inverters had the switching signal on their long
+       devices, whose channel charge moved gate_s3 about 50 mV past both
+       rails at ff_hot (1.954 V across xd3p). Their long devices now keep
+       their gates on the rails. The old circuit was not rerun to confirm
+       that this was the pair.
+     - The stress scan now prints the worst headroom and forward bias of the
+       analog blocks and of the kit cells apart, each with its device,
+       terminal pair and time In the CI run the worst analog headroom is -0.163 V at ff_hot at xls_inn's d3_top, the node between the slow inverter's long and short PMOS, which rises 0.21 V past vaux at an edge. The logic's kit cells give -0.154 V.
+     - no
+   * - D6
+     - CI did not fit its budget, and a landing depended on a fast, quiet
+       machine.
+     - serious
+     - The two configurations run one after the other. iq2 runs 8 periods
+       (was 20), offset 8 (was 10), the step run ends two periods after the
+       overload, and each bench's time-out is three times its run. Each cut
+       moved its figures by at most 1.6% at tt (README).
+     - The clean-clone CI time in the README, with a table of each bench's
+       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes.
+     - no

@@ -26,56 +26,53 @@ two-phase non-overlapping refresh clock.
 
 ## Results
 
-The figures come from the green run of `.ci/run` on a clean clone of commit
-71869fc (65 minutes on 8 cores). Its circuits are those of commit 3a62de9,
-and its benches run iq2, offset and the settles before the held AC and noise
-runs for fewer refresh periods, so the rows that those benches set moved by
-at most 0.13 degrees of phase margin and 0.3% in the other figures. Every
-whole-circuit row simulates `vga_core` extracted from its layout (wiring
-capacitance), the logic's kit cells extracted from their own layout, and the
-other blocks from their schematics with junction areas and estimated wire
-loads on the top's nets. The worst value over tt, ss_cold and ff_hot is given
-where a row runs at more than one corner. The target column is our own design
-target and is no gate.
+The figures come from the run of `.ci/run` on a clean clone of commit c1bf0e5
+(102 minutes on 8 cores). That run exited 2, on rows that its pending list
+did not yet name and on the planted `weak_gate_kick` fault, whose copy kept
+the clean tree's drawn core. The commits after it change the pending list,
+that fault, the order in which `make test` runs the two configurations and
+documents, and no circuit or bench. Every whole-circuit row simulates
+`vga_core` extracted from its layout (wiring capacitance), the logic's kit
+cells extracted from their own layout, and the other blocks from their
+schematics with junction areas and estimated wire loads on the top's nets.
+The worst value over tt, ss_cold and ff_hot is given where a row runs at more
+than one corner. The target column is our own design target and is no gate.
 
-| row | limit | result | worst corner | source | margin | target | status |
-|---|---|---|---|---|---|---|---|
-| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.133 dB | tt, 18 dB code | extracted core | 0.067 dB | | met |
-| gain error, every corner | at most 0.5 dB | 0.153 dB | ff_hot | extracted core | 0.347 dB | | met |
-| start-up from empty storage capacitors | at most 1000 us | 1004 us at every corner, and at ss_cold the fill stalls | all | extracted core | -4 us | 700 us | missed |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -56.1 dB at tt, -52.6 at ss_cold, -52.3 at ff_hot | ff_hot | extracted core | 2.3 dB | -54 dB | met |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -52.3, -45.9, -53.4 and -50.05 dB | ss_cold, sample 2 | extracted core | -4.1 dB | -54 dB | missed |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -49.5 dB (plus), -53.5 dB (minus) | ss_cold | extracted core | -0.5 dB | | missed |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 270 kHz | ss_cold | extracted core | 70 kHz | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 57.2 deg (60.3 at tt, 63.0 at ff_hot) | ss_cold, 0 dB code | extracted core | 2.2 deg | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 57.2 deg (60.3 at tt, 63.0 at ff_hot) | ss_cold | extracted core | 2.2 deg | 60 deg | met |
-| power, typical | at most 30 uW | 10.9 uW | tt | extracted core | 19.1 uW | | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | -10.0 to +6.5 mV | tt | extracted core | 5.0 mV | | met |
-| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.85 uVrms | tt | extracted core | 9.15 uVrms | 45 uVrms | met |
-| second-stage current ratio to typical (7.68 uA) | 0.5 to 2 | 0.80 to 1.48 | ss 0 C, ff 70 C | extracted core | 0.30 | | met |
-| second-stage current at 0.45 and 0.55 V (project row, printed) | | 4.0 to 15.8 uA | ss_cold 0.45 V, ff_hot 0.55 V | extracted core | | | printed |
-| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 3.20 mV (2.08 at ss_cold, 1.38 at ff_hot) | tt | extracted core | -1.20 mV | | missed |
-| least headroom to a device rating | at least 0 V | -0.175 V (ls_op's drive-side switch gate) | ff_hot | extracted core | | 50 mV | missed |
-| largest junction forward bias | at most 25 mV | 314 mV (a kit nand2_2; 299 to 310 mV on the analog devices) | ss_cold | extracted core | | 25 mV | missed |
-| THD stretch, typical | at most -60 dB | -56.1 dB | tt | extracted core | | | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -21.6 dBc (-43.2 on the schematic core) | ss_cold | extracted core | | | stretch, missed |
-| model THD against transistors | within 3 dB | not built | | | | | pending |
-| logic bench, reset test, flow slack and routing | | not built | | | | | pending |
+| row | limit | result | worst corner | source | target | status |
+|---|---|---|---|---|---|---|
+| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.132 dB | tt, 18 dB code | extracted core | | met |
+| gain error, every corner | at most 0.5 dB | 0.153 dB | ff_hot | extracted core | | met |
+| start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
+| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.73 mV (ls_op) | ss_cold | extracted core | | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.6 dB at tt, -51.7 at ff_hot; no figure at ss_cold, where the swing is 1.31% high | ss_cold | extracted core | -54 dB | open |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -54.4, -52.4, -49.0 and -53.6 dB, two with the swing over 1% high | ss_cold | extracted core | -54 dB | open |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -49.3 dB (plus), -55.9 dB (minus), the swing 1.34% high | ss_cold | extracted core | | open |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 265 kHz | ss_cold | extracted core | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 65.5 deg (66.4 at tt, 66.8 at ff_hot) | ss_cold | extracted core | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 65.5 deg | ss_cold | extracted core | 60 deg | met |
+| power, typical | at most 30 uW | 13.5 uW | tt | extracted core | | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | -7.5 to +4.5 mV | tt | extracted core | | met |
+| input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 45 uVrms | met |
+| second-stage current ratio to typical (11.57 uA) | 0.5 to 2 | 0.90 to 1.33 | ss 0 C, ff 70 C | extracted core | | met |
+| second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.5 to 21.6 uA | | extracted core | | printed |
+| gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
+| stored-voltage change across a clip (project row) | at most 2 mV | 4.32 mV (1.98 at tt, 1.47 at ff_hot) | ss_cold | extracted core | | missed |
+| least headroom to a device rating | at least 0 V | -0.163 V (a slow inverter's inner node in ls_inn) | ff_hot | extracted core | 50 mV | missed |
+| largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_tail's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
+| THD stretch, typical | at most -60 dB | -55.6 dB | tt | extracted core | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -26.0 dBc at tt, -29.3 at ff_hot, -22.8 at ss_cold | ss_cold | extracted core | | stretch, missed |
+| model THD against transistors | within 3 dB | not built | | | | pending |
+| logic bench, reset test, flow slack and routing | | not built | | | | pending |
 
-Rows that are not met, and the parts not built yet, stand in
-`signoff/pending` with their figures, so the verdict of `signoff/vga.toml` is
-`SIGNOFF OPEN`. The drawn core's configuration, `signoff/vga_core.toml`, gave
-`SIGNOFF PASS` in the same run. Extraction cost the most in the refresh spur,
-which rose from -43 to -22 dBc. Its causes are the charge of the flying
-capacitors' plates to the substrate, which the kit's capacitor model leaves
-out of the schematic, and the coupling between the clamped switch gates
-(`doc/failures.rst`). A pre-charge of the plates with shields round those
-gates took the spur to -31 dBc and THD with offset to -52.3 dB, but two of the
-four mismatch samples then railed, so it is not in the circuit. The same notes
-show why start-up misses. The gate-side switch of each level shift sees its
-source well above its body, so it loses its drive as the storage fills, and
-at ss_cold the stored voltages stall short of their replicas.
+Every refresh switch is now driven from its own source, so each storage
+capacitor follows its replica pair. The `recovery` bench starts every storage
+20 mV above its replica pair and then 20 mV below, and after 25 refresh
+periods at ss_cold at most 1.73 mV of the 20 mV is left, with every storage
+within 1.8 mV of its pair in both runs. The start-up from empty capacitors is
+judged against the replicas too. The three THD rows at ss_cold give no figure
+because the bench reads the level gain while the circuit still settles from
+its held start, which sets the swing 1.3% high. Rows that are not met, and
+the parts not built yet, stand in `signoff/pending` with their figures.
 
 ## Using it
 
@@ -106,38 +103,60 @@ rewriting after a circuit change.
 | `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
 | `make spur-split` | the THD deck with each level shift refreshing alone, on the schematic core, outside CI |
 
-`.ci/run` on a clean clone of commit 71869fc, with every row on the extracted
-core, was green (`signoff/vga.toml` SIGNOFF OPEN, `signoff/vga_core.toml`
-SIGNOFF PASS, exit 0) in 65 minutes on 8 cores and 430 CPU-minutes (427.2
-user and 2.8 system, from `time bash .ci/run`). This is over the 30 minutes
-that CI aims at and over the budget of 200 CPU-minutes, so on a machine of 2
-cores it would not finish within CI's limit of 120 minutes. The run of commit
-6ee0185, with the same circuits and the longer iq2, offset and settle runs,
-took 63 minutes and 407 CPU-minutes, so the shorter runs, which cut their
-benches' iterations by a fifth to a third in single runs, did not show in the
-total of a run on a loaded machine. About nine in ten of a run's time points
-fall at the four clock edges of each refresh period, where the flip-flops and
-the refresh switches change state, so a run's cost follows the number of
-refresh periods it simulates. The extracted core costs about 1.6 times the
-CPU time of the schematic core in every whole-circuit run. Later commits
-change documents only.
+## CI time
+
+`.ci/run` on a clean clone of commit c1bf0e5 with an empty HOME took 102
+minutes on 8 cores and 648.5 CPU-minutes (644.8 user and 3.8 system, from
+`time bash .ci/run`), and ran the two configurations one after the other.
+This is far over the 30 minutes that CI aims at and the 120 CPU-minutes of
+our budget, and near CI's limit of 120 minutes, so `make test` again runs the
+two configurations side by side, which saves the core's 8 minutes. The
+amplifier's spec group took 76 minutes and its two planted faults 17 more.
+
+The table gives each bench's runs in one CI run, the refresh periods of each
+run and its CPU time at one corner. The CPU times come from single runs of
+`signoff sim ... --schematic` on commit 65dc9de; the extracted core costs
+about 1.7 times as much, and the start-up run of `power_up` took about 55
+CPU-minutes a corner on the extracted core in the CI run above.
+
+| bench | runs | periods a run | CPU seconds a corner, schematic core |
+|---|---|---|---|
+| gain | 4 (3 corners and the crossed-taps fault) | 68 | 402 |
+| power_up | 3 corners, 2 runs each side by side | 130.5 (start-up) and 75.5 (steps and overload) | 2122 |
+| thd | 7 (3 corners and 4 mismatch samples) | 45 | 305 |
+| thd_offset | 2 at ss_cold | 45 | 646 for both |
+| iq2 | 15 (3 corners, 6 temperatures, 6 supplies) | 8 (was 20) | 78 |
+| offset | 30 mismatch samples | 8 (was 10) | 60 |
+| recovery | 2 at ss_cold, and 2 for its fault | 25 | 474 for both, at tt |
+| ac | 3, and 3 in the core's configuration | 10 of settling, then 4 AC sweeps | 241 |
+| noise | 1 | 10 of settling, then `.noise` | 124 |
+
+The iq2 and offset runs were cut after runs at tt showed the figures move by
+at most 1.6% and 0.5%, and the step run of `power_up` now ends two periods
+after the overload, which left its figures unchanged. About 85% of a run's
+time points fall within 0.4 us of a clock edge. The start-up run is the
+largest cost, and a shorter wait before vdd with a faster fill of the input
+storage is the next cut.
 
 ## Layout
 
-`layout/vga_core.py` draws the core from its schematic's sizes with Magic's
+`layout/vga_core.py` draws the core from its schematics' sizes with Magic's
 device generators and KLayout's Python module: the op-amp, its six level
-shifts, each below-ground shift in its own isolated p-well over deep n-well,
-and the two 20 pF input arrays interleaved in columns inside a ring of
-dummies. `signoff/vga_core.toml` checks it with the kit's KLayout deck and
-Magic (DRC), matches it against the schematic (LVS), extracts its
-capacitance and holds the phase margin on the extracted core. In the CI run
-of commit 3a62de9 it passed DRC in both tools, matched 370 devices and 21
-ports and extracted 10,922 fF of wiring over 420,150 um2. In the green run of
-commit 71869fc, on the same layout, it passed DRC and LVS again and held the
-phase margin at 60.3 deg (tt), 57.2 deg (ss_cold) and 63.0 deg (ff_hot) at the
-worst code, against the 55 deg limit and our 60 deg target. The same extracted core
-stands in every row of `signoff/vga.toml`. The core is larger than
-the 260 um a side of the plan, since its blocks are placed sparsely.
+shifts and the two 20 pF input arrays interleaved in columns inside a ring of
+dummies. Each PMOS-gate shift keeps its gate-side NMOS switch in its own
+isolated p-well over deep n-well, its gate-side PMOS switch and clamp pair in
+an n-well on its replica's lo, and its flying capacitor beside those switches,
+with the gate-side plate's short bus over metal 3 on the bottom plate. The
+two NMOS-gate shifts have no isolated well. `signoff/vga_core.toml` checks
+the core with the kit's KLayout deck and Magic (DRC), matches it against the
+schematic (LVS), extracts its capacitance and holds the phase margin on the
+extracted core. In the CI run of commit c1bf0e5 it passed DRC in both tools,
+matched 358 devices and 21 ports, extracted 11,228 fF of wiring over
+383,607 um2 and held the phase margin at 66.5 deg (tt), 65.5 deg (ss_cold)
+and 66.8 deg (ff_hot) at the worst code, against the 55 deg limit and our
+60 deg target (SIGNOFF PASS). The same extracted core stands in every row of
+`signoff/vga.toml`. The core is larger than the 260 um a side of the plan,
+since its blocks are placed sparsely.
 
 ![vga_core layout](doc/vga_core_layout.png)
 
