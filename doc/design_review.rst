@@ -363,8 +363,13 @@ it held. Figures named as a CI run come from the clean-clone run of
        (1.73 mV at the worst, ls_op, and every storage within 1.8 mV of its replica pair in both runs, in the CI run). The bench prints V(top) - V(lo) at the end of phi1 and
        V(top) - V(g) at the end of phi2 for every shift (a few microvolts on
        the schematic core of commit b17eb23 at all three corners). The planted
-       fault ``weak_gate_kick`` draws the switch's coupling capacitor 0.6 um a
-       side. In the CI run the fault's copy kept the drawn core of the clean tree and the row did not move, so the fault now redraws the core and is drawn 2 um a side, the least the kit's generator draws. A single run at ss_cold of that copy ended with ls_inp 21.4 mV off its replica pair and no figure.
+       fault ``weak_gate_kick`` drew the switch's coupling capacitor 0.6 um
+       a side. In the CI run the fault's copy kept the drawn core of the clean tree
+       and the row did not move, so the fault now redraws the core. Drawn 2,
+       3 and 4 um a side, the patched copy stopped the bench with ls_inp 21.4,
+       21.4 and 15.4 mV off its replica pair and no figure, which is no catch,
+       so the fault draws it 5 um a side. A single recovery run at ss_cold of
+       that copy missed the row at 4.36 mV (ls_op).
      - yes
    * - D2
      - ``power_up`` judged start-up against its own last periods, so a stall

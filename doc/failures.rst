@@ -957,3 +957,15 @@ the held start of every other run does the same, which is why the step run is
 scanned from its eighth period. We have no cure yet. A first edge that kicks
 one node down before the other is lifted needs a drive that is already high,
 which the rising vaux cannot give.
+
+Planted fault that missed the drawn core
+----------------------------------------
+
+The first planted fault on the new drive changed the coupling capacitor in
+the schematic only, and its copy kept the clean tree's drawn core, so the
+recovery row did not move in the CI run of commit c1bf0e5. The fault now
+redraws the core (``make layout``). Drawn 0.6 um a side it no longer matched
+its layout, since the kit's generator draws 2 um at the least, and at 2, 3
+and 4 um the weak switch left ls_inp 15 to 21 mV off its replica pair, so the
+bench stopped with no figure, which is no catch. At 5 um a side the row is
+missed with a figure (4.36 mV).
