@@ -7,6 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import deck, held, loop, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import start  # noqa: E402
+
 CODES = [0, 1, 2, 3]
 SWEEP = "dec 40 100 100meg"
 CVG_FREQUENCY = 100e3
@@ -16,7 +19,7 @@ def main():
     header, cells, folder = deck.environment()
     cells_text = open(cells).read()
     extracted = held.is_extracted(cells_text)
-    waves = held.settle(header, cells, folder, CODES)
+    waves = held.settle(header, cells, folder, CODES, start=start.settled(cells))
     shifts, opamp = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
     # An extracted core has no op-amp or storage instances left to report on.
@@ -24,13 +27,13 @@ def main():
     storage = {} if extracted else {name: f"@c.{shift.name}.xcs.c1[capacitance]" for name, shift in shifts.items()}
 
     # DROOP WHILE HELD
-    droop = held.droop(waves, shifts, opamp, 0, len(CODES) - 1)
+    droop = held.droop(waves, shifts, opamp, CODES, 0, len(CODES) - 1)
     for name, rate in droop.items():
         print(f"droop_mv_per_ms_{name} = {rate:.4f}")
     print(f"droop_mv_per_ms = {max(abs(rate) for rate in droop.values()):.4f}")
 
     for index, code in enumerate(CODES):
-        instant, stored, gates = held.read_state(waves, shifts, opamp, index)
+        instant, stored, gates = held.read_state(waves, shifts, opamp, CODES, index)
         held_cells = os.path.join(folder, f"held_{code}.spice")
         with open(held_cells, "w") as handle:
             core = held.replace_core(cells_text, held.held_core(cells_text, stored))

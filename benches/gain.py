@@ -8,7 +8,7 @@ from measure import logic, spectrum, wavefile  # noqa: E402
 
 # WINDOWS
 # One tone period per code, in code order 0, 6, 12 and 18 dB.
-WINDOWS = [(96e-6, 160e-6), (224e-6, 288e-6), (352e-6, 416e-6), (480e-6, 544e-6)]
+WINDOWS = [(48e-6, 112e-6), (160e-6, 224e-6), (272e-6, 336e-6), (384e-6, 448e-6)]
 TONE_BIN = 1
 RATIOS = [1, 2, 4, 8]
 POINTS = 4000

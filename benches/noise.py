@@ -5,6 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import deck, held, netlist, noise, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import start  # noqa: E402
+
 CODE = 3
 INPUT_GAIN = 8 / 9
 BAND = (20.0, 20e3)
@@ -29,13 +32,13 @@ def storage_capacitors(cells_text, shifts):
 def main():
     header, cells, folder = deck.environment()
     cells_text = open(cells).read()
-    waves = held.settle(header, cells, folder, [CODE])
+    waves = held.settle(header, cells, folder, [CODE], start=start.settled(cells))
     shifts, opamp = held.shifts_of(cells_text)
     vaux = float(os.environ["SIGNOFF_VAUX"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     capacitors = storage_capacitors(cells_text, shifts)
 
-    instant, stored, gates = held.read_state(waves, shifts, opamp, 0)
+    instant, stored, gates = held.read_state(waves, shifts, opamp, [CODE], 0)
     held_cells = os.path.join(folder, "held_noise.spice")
     with open(held_cells, "w") as handle:
         core = held.replace_core(cells_text, held.held_core(cells_text, stored, probe=False))

@@ -8,6 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import deck, held, netlist, stress, wavefile  # noqa: E402
 from measure.spectrum import MeasureError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import start  # noqa: E402
+
 # SEQUENCE
 # Two runs go side by side. The start-up run begins with the storage capacitors discharged
 # and the code at 0 dB. The step run begins from the replica-held start with the rails
@@ -38,10 +41,11 @@ PRESET = "xvga.preset"
 ENABLE = "xvga.ref_core"
 
 # STEP RUN
-# A code reaches the taps five periods after its bits move, so the steps are eight apart.
+# A code reaches the taps five periods after its bits move and the old tap opens a period
+# later, so the steps are seven apart.
 STEP_CLOCK_START = 0.0
-CODE_STEPS = [12 * PERIOD, 20 * PERIOD, 28 * PERIOD]
-TONE_START = 36 * PERIOD
+CODE_STEPS = [6 * PERIOD, 13 * PERIOD, 20 * PERIOD]
+TONE_START = 27 * PERIOD
 OVERLOAD_START = TONE_START + 100e-6
 # Clipped for one tone period instead of two, the largest stored-voltage change fell from
 # 0.89 to 0.67 mV at tt on the schematic core, so the clip keeps two. The run ends two
@@ -171,7 +175,8 @@ def crossing(time, wave, level, rising, last=False):
 
 
 def simulate(header, cells, folder, name, rails, stimulus):
-    parts = deck.circuit(header, cells, rails=rails, start=rails) + [("text", stimulus)]
+    begin = start.settled(cells) if rails else False
+    parts = deck.circuit(header, cells, rails=rails, start=begin) + [("text", stimulus)]
     text = deck.compose(f"cattail-vga power-up bench, {name} run", parts)
     deck.run(folder, name, text, outputs=[f"{name}.raw"])
     return os.path.join(folder, f"{name}.raw")

@@ -35,21 +35,6 @@ START_SHARE = 0.1
 COMMON_LIMIT = 10e-3
 
 
-def plate_net(core_text, device, plate="top"):
-    """ngspice name of a plate of a shift's flying capacitor, `top` (gate side) or `bottom`."""
-    if not held.is_extracted(core_text):
-        return f"{device.name}.{plate}"
-    local = device.name.split(".")[-1]
-    nets = set()
-    for line in netlist.logical_lines(held.subckt_block(core_text, "vga_core"))[1:]:
-        nets.update(token.lower() for token in line.split()[1:] if "=" not in token)
-    path = device.name[: -len(local)]
-    for candidate in (f"{local}.{plate}", f"{local}/{plate}", f"{local}_{plate}"):
-        if candidate in nets:
-            return path + candidate
-    raise MeasureError(f"the extracted core names no {plate} plate of {local}")
-
-
 def nodes(shifts, plates):
     """Nets each shift needs: drive side d, gate side g, the replica pair and the plate."""
     found = {}
@@ -160,9 +145,9 @@ def main():
     header, cells, folder = deck.environment()
     core_text = open(cells).read()
     shifts, _ = held.shifts_of(core_text)
-    plates = {name: plate_net(core_text, device) for name, device in shifts.items()}
+    plates = {name: held.plate_net(core_text, device) for name, device in shifts.items()}
     # Each flying capacitor starts across its storage, as a settled refresh leaves it.
-    flying = {device.name: (plates[name], plate_net(core_text, device, "bottom")) for name, device in shifts.items()}
+    flying = {device.name: (plates[name], held.plate_net(core_text, device, "bottom")) for name, device in shifts.items()}
     roles = nodes(shifts, plates)
     saved = {net for nets in roles.values() for net in nets.values() if net != "0"}
     with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -38,11 +37,8 @@ def core_text(alone):
 
 
 def stimulus():
-    """The THD deck's own stimulus and control lines."""
-    text = open(deck.project("benches/thd.sp")).read()
-    body = text.split("\n", 1)[1]
-    return "\n".join(line for line in body.splitlines()
-                     if not re.match(r"^\s*\.(include|end)\b", line, re.I))
+    """The THD bench's own stimulus and control lines."""
+    return open(deck.project("benches/thd.spice")).read()
 
 
 def corners():

@@ -77,6 +77,20 @@ def lines(shifts, gates, offset=0.0, plates=None):
     return out + control
 
 
+def flying(cells_text):
+    """Gate-side and drive-side plate nets of every flying capacitor, keyed as walk() names its shift."""
+    shifts, _ = held.shifts_of(cells_text)
+    return {device.name: (held.plate_net(cells_text, device), held.plate_net(cells_text, device, "bottom"))
+            for device in shifts.values()}
+
+
+def settled(cells):
+    """The start of a run on a bench's cells file, with each flying capacitor across its storage."""
+    with open(cells) as handle:
+        text = handle.read()
+    return "\n".join(lines(*walk(), plates=flying(text)))
+
+
 if __name__ == "__main__":
     try:
         print("\n".join(lines(*walk())))

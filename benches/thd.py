@@ -3,8 +3,11 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
-from measure import spectrum, wavefile  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import deck, spectrum, wavefile  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import start  # noqa: E402
 
 # WINDOW
 # Two 10 kHz periods, which are also 25 whole refresh periods.
@@ -38,24 +41,37 @@ def analyse(path, vdd, vaux, power=True):
     return result
 
 
+def stimulus(offset=0.0):
+    """The tone, code and control of a THD run; a nonzero offset, in volts, moves the source's DC."""
+    text = open(deck.project("benches/thd.spice")).read()
+    if not offset:
+        return text
+    tone = "vsource source 0 "
+    if text.count(tone) != 1:
+        raise spectrum.MeasureError("the THD stimulus has no single tone source")
+    return text.replace(tone, f"voffset source tone dc {offset:.6g}\nvsource tone 0 ")
+
+
+def simulate(header, cells, folder, title, offset=0.0):
+    """One THD run in folder, each flying capacitor started across its storage; the path of its waveforms."""
+    parts = deck.circuit(header, cells, start=start.settled(cells)) + [("text", stimulus(offset))]
+    deck.run(folder, "thd", deck.compose(title, parts), outputs=["thd.txt"])
+    return os.path.join(folder, "thd.txt")
+
+
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
+    header, cells, folder = deck.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vaux = float(os.environ["SIGNOFF_VAUX"])
-    names = sorted(f for f in os.listdir(folder) if f.startswith("thd") and f.endswith(".txt"))
-    if not names:
-        raise spectrum.MeasureError("the deck wrote no waveform")
-    results = [analyse(os.path.join(folder, name), vdd, vaux, power=(name == "thd.txt")) for name in names]
-    for result in results:
-        for key, value in result.items():
-            print(f"{key} = {value:.4f}" if key == "swing_v" else f"{key} = {value:.3f}")
-    for result in results:
-        check_swing(result["swing_v"], vdd)
+    result = analyse(simulate(header, cells, folder, "cattail-vga THD at 18 dB"), vdd, vaux)
+    for key, value in result.items():
+        print(f"{key} = {value:.4f}" if key == "swing_v" else f"{key} = {value:.3f}")
+    check_swing(result["swing_v"], vdd)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spectrum.MeasureError, KeyError) as error:
+    except (spectrum.MeasureError, KeyError, OSError) as error:
         print(f"thd: {error}", file=sys.stderr)
         sys.exit(1)

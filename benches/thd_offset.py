@@ -15,25 +15,10 @@ SHIFT = 1.6875e-3
 SIGNS = {"plus": 1, "minus": -1}
 
 
-def stimulus(shift):
-    """The THD deck's stimulus and control, with the offset source between the tone and the input."""
-    text = open(deck.project("benches/thd.sp")).read()
-    body = text[text.index("* STIMULUS"):text.rindex(".end")]
-    tone = "vsource source 0 "
-    if body.count(tone) != 1:
-        raise spectrum.MeasureError("the THD deck has no single tone source")
-    body = body.replace(tone, "vsource tone 0 ").replace(
-        "vsource tone 0 ", f"voffset source tone dc {shift:.6g}\nvsource tone 0 ", 1)
-    return "\n".join([".param clock_start=0", ".option num_threads=1", body])
-
-
 def simulate(header, cells, folder, name, sign):
     sub = os.path.join(folder, name)
     os.makedirs(sub, exist_ok=True)
-    parts = deck.circuit(header, cells) + [("text", stimulus(sign * SHIFT))]
-    text = deck.compose(f"cattail-vga THD at 18 dB with the input offset budget, {name}", parts)
-    deck.run(sub, "thd_offset", text, outputs=["thd.txt"])
-    return os.path.join(sub, "thd.txt")
+    return thd.simulate(header, cells, sub, f"cattail-vga THD at 18 dB with the input offset budget, {name}", sign * SHIFT)
 
 
 def main():

@@ -969,3 +969,21 @@ its layout, since the kit's generator draws 2 um at the least, and at 2, 3
 and 4 um the weak switch left ls_inp 15 to 21 mV off its replica pair, so the
 bench stopped with no figure, which is no catch. At 5 um a side the row is
 missed with a figure (4.36 mV).
+
+THD read while the input replica still sagged
+---------------------------------------------
+
+In the CI run of commit c1bf0e5 the thd row, both thd_offset runs and two of
+the four mismatch samples gave no figure at ss_cold, since the output swing
+came out 1.31 to 1.40% over 0.6 x vdd. Each run started its storage
+capacitors at their replica pairs, but its flying capacitors where the first
+operating point left them with both switches open. The first phi1 then drew
+the two input flying capacitors (7 pF) across 0.6 V from the input replica's
+24 pF hold, the pair sagged, and the storage followed it back over tens of
+periods, through the window in which the bench reads its level gain (50 to
+150 us). Every run from the held start now also starts each flying capacitor
+across its storage, where a settled refresh leaves it, by the extracted plate
+names that the recovery bench already used, so the THD bench became a
+command. The THD run at ss_cold then read -54.67 dB with the swing 0.15% over
+(`signoff sim signoff/vga.toml thd --corner ss_cold` on the working tree
+after commit a63acb2).

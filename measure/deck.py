@@ -79,12 +79,15 @@ def join_levels(leaves, levels):
 
 def circuit(header, cells, rails=True, start=True):
     """Include parts of the whole circuit under test: the kit header, the cells, the top, the
-    rails, the bench fixture and the replica-held start of the storage capacitors. A deck without rails drives its own."""
+    rails, the bench fixture and the replica-held start of the storage capacitors. A deck without rails drives its own.
+    `start` may also be the start's own text, such as one that places the flying capacitors."""
     parts = [("include", header), ("include", cells), ("include", project("cells/vga.spice"))]
     if rails:
         parts.append(("include", project("benches/rails.spice")))
     parts.append(("include", project("benches/fixture.spice")))
-    if start:
+    if isinstance(start, str):
+        parts.append(("text", start))
+    elif start:
         parts.append(("include", project("benches/start.spice")))
     return parts
 

@@ -153,32 +153,47 @@ def nodesets(waves, time):
 # SETTLED STATE
 
 PERIOD = 8e-6
-# With twice the settle the phase margin was 0.1 deg higher at tt and 0.13 deg at ss_cold,
-# and the noise 0.01 uVrms higher.
-SETTLE_PERIODS = 10
+SETTLE_PERIODS = 6
 HOLD_AT = SETTLE_PERIODS * PERIOD
+# hold rises a period before HOLD_AT and ref drops two phi1 edges after it, so the refresh
+# is held from here on.
+HELD = HOLD_AT + 2 * PERIOD
+# A code reaches the taps five periods after its bits move, and the old tap opens a period later.
 CODE_SPACING = 6 * PERIOD
+# Both phases are low for the first 0.5 us of each period.
+GAP = 0.25e-6
+RESET_CODE = 0
 LOGIC_OUTPUTS = ["tap3", "tap2", "tap1", "tap0", "ref"]
 
 
-def snapshot_time(index):
-    """A phi1-phi2 gap, well after hold and the index-th code step, where both phases are low."""
-    return HOLD_AT + (index + 1) * CODE_SPACING + 0.25e-6
+def schedule(codes):
+    """Instants at which the gain bits move, with the code they move to, and at which each
+    code's held state is read. A code that differs from the one before waits out the logic."""
+    steps, reads = [], []
+    instant = HELD
+    previous = RESET_CODE
+    for code in codes:
+        if code != previous:
+            steps.append((instant + PERIOD / 2, code))
+            instant += CODE_SPACING
+        reads.append(instant + GAP)
+        previous = code
+    return steps, reads
 
 
 def stimulus(codes):
-    """Transient stimulus: settle at the first code, assert hold, then step through the codes."""
+    """Transient stimulus: settle at the reset code, assert hold, then step through the codes."""
+    steps, reads = schedule(codes)
+
     def bit(k):
-        level = ["0"]
-        points = ["0"]
-        for index, code in enumerate(codes):
-            start = HOLD_AT + index * CODE_SPACING + PERIOD / 2
+        points = ["0 0"]
+        level = "0"
+        for start, code in steps:
             value = "{vaux}" if (code >> k) & 1 else "0"
-            points += [f"{start:.9g}", f"{start + 20e-9:.9g}"]
-            level += [level[-1], value]
-        pairs = " ".join(f"{p} {v}" for p, v in zip(points, level))
-        return f"pwl({pairs})"
-    stop = snapshot_time(len(codes) - 1) + PERIOD
+            points += [f"{start:.9g} {level}", f"{start + 20e-9:.9g} {value}"]
+            level = value
+        return f"pwl({' '.join(points)})"
+    stop = reads[-1] + PERIOD
     return "\n".join([
         ".param clock_start=0",
         "vsource source 0 dc {vdd/2}",
@@ -212,8 +227,8 @@ def held_stimulus(code):
     ])
 
 
-def settle(header, cells, folder, codes):
-    parts = deck.circuit(header, cells) + [("text", stimulus(codes))]
+def settle(header, cells, folder, codes, start=True):
+    parts = deck.circuit(header, cells, start=start) + [("text", stimulus(codes))]
     deck.run(folder, "settle", deck.compose("cattail-vga settle and hold", parts), outputs=["settle.raw"])
     return wavefile.read_raw(os.path.join(folder, "settle.raw"))
 
@@ -236,6 +251,21 @@ def shifts_of(cells_text):
     if not found:
         raise MeasureError("vga_core holds no level shift")
     return found, opamp_gates(flat)
+
+
+def plate_net(core_text, device, plate="top"):
+    """ngspice name of a plate of a shift's flying capacitor, `top` (gate side) or `bottom`."""
+    if not is_extracted(core_text):
+        return f"{device.name}.{plate}"
+    local = device.name.split(".")[-1]
+    nets = set()
+    for line in netlist.logical_lines(subckt_block(core_text, "vga_core"))[1:]:
+        nets.update(token.lower() for token in line.split()[1:] if "=" not in token)
+    path = device.name[: -len(local)]
+    for candidate in (f"{local}.{plate}", f"{local}/{plate}", f"{local}_{plate}"):
+        if candidate in nets:
+            return path + candidate
+    raise MeasureError(f"the extracted core names no {plate} plate of {local}")
 
 
 def shift_instances(text):
@@ -262,9 +292,9 @@ def held_ends(device, gates):
     raise MeasureError(f"{device.name} does not join one op-amp gate to a drive node")
 
 
-def read_state(waves, shifts, gates, index):
+def read_state(waves, shifts, gates, codes, index):
     """Stored voltages and gate voltages of every level shift at the index-th code's snapshot."""
-    instant = snapshot_time(index)
+    instant = schedule(codes)[1][index]
     time = waves["time"]
 
     def at(net):
@@ -279,13 +309,13 @@ def read_state(waves, shifts, gates, index):
     return instant, stored, held
 
 
-def droop(waves, shifts, gates, first, last):
+def droop(waves, shifts, gates, codes, first, last):
     """Change of each stored voltage while the refresh is held, in mV per ms, between the
     first-th and the last-th code's snapshots."""
     if last <= first:
         raise MeasureError("droop needs a later snapshot than its first")
-    start, early, _ = read_state(waves, shifts, gates, first)
-    stop, late, _ = read_state(waves, shifts, gates, last)
+    start, early, _ = read_state(waves, shifts, gates, codes, first)
+    stop, late, _ = read_state(waves, shifts, gates, codes, last)
     return {name: (late[name] - early[name]) * 1e3 / ((stop - start) * 1e3) for name in early}
 
 

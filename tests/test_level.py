@@ -15,8 +15,8 @@ import thd  # noqa: E402
 
 
 def control():
-    text = open(deck.project("benches/thd.sp")).read()
-    return text[text.index(".control"):text.rindex(".end")]
+    text = open(deck.project("benches/thd.spice")).read()
+    return text[text.index(".control"):]
 
 
 def run(tmp_path, gain, vdd=0.5):

@@ -519,13 +519,28 @@ def test_droop_known_answer_and_sign():
     # g falls 2 mV per ms under a still d (stored rises), g2 rises 0.5 mV per ms
     waves = {"time": time, "v(d)": np.full_like(time, 0.3), "v(g)": -0.5 - 2.0 * time,
              "v(d2)": np.full_like(time, 0.4), "v(g2)": -0.4 + 0.5 * time}
-    rates = held.droop(waves, {"xls_tail": shift, "xls_op": other}, ["g", "g2"], 0, 3)
+    codes = [0, 1, 2, 3]
+    rates = held.droop(waves, {"xls_tail": shift, "xls_op": other}, ["g", "g2"], codes, 0, 3)
     assert rates["xls_tail"] == pytest.approx(2.0, rel=1e-3)
     assert rates["xls_op"] == pytest.approx(-0.5, rel=1e-3)
     with pytest.raises(MeasureError):
-        held.droop(waves, {"xls_tail": shift}, ["g"], 2, 2)
+        held.droop(waves, {"xls_tail": shift}, ["g"], codes, 2, 2)
     with pytest.raises(KeyError):
-        held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, ["g"], 0, 3)
+        held.droop({"time": time, "v(d)": time}, {"xls_tail": shift}, ["g"], codes, 0, 3)
+
+
+def test_schedule_waits_out_the_logic_only_for_a_new_code():
+    steps, reads = held.schedule([0, 1, 1, 3])
+    assert [code for _, code in steps] == [1, 3]
+    assert reads[0] == pytest.approx(held.HELD + held.GAP)
+    assert reads[1] - reads[0] == pytest.approx(held.CODE_SPACING)
+    assert reads[2] == pytest.approx(reads[1])
+    # each step comes half a period after the read before it, and its read a code spacing later
+    assert steps[1][0] == pytest.approx(reads[2] - held.GAP + held.PERIOD / 2)
+    assert reads[3] - steps[1][0] == pytest.approx(held.CODE_SPACING - held.PERIOD / 2 + held.GAP)
+    steps, reads = held.schedule([3])
+    assert steps == [(pytest.approx(held.HELD + held.PERIOD / 2), 3)]
+    assert reads == [pytest.approx(held.HELD + held.CODE_SPACING + held.GAP)]
 
 
 def test_around_adds_what_signoff_did_not_give():

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure import deck, netlist
+from measure import deck, held, netlist
 from measure.spectrum import MeasureError
 
 sys.path.insert(0, deck.project("benches"))
@@ -119,12 +119,30 @@ def test_missing_vector_short_run_and_garbled_values_fail():
 def test_plate_net_of_the_schematic_and_an_unnamed_extracted_plate():
     device = netlist.Device("xvga.xcore.xls_inp", "level_shift", ["vcm", "xvga.xcore.g_inp", "hi", "lo"])
     schematic = ".subckt vga_core a b\nxls_inp a b level_shift\n.ends vga_core\n"
-    assert recovery.plate_net(schematic, device) == "xvga.xcore.xls_inp.top"
-    assert recovery.plate_net(schematic, device, "bottom") == "xvga.xcore.xls_inp.bottom"
+    assert held.plate_net(schematic, device) == "xvga.xcore.xls_inp.top"
+    assert held.plate_net(schematic, device, "bottom") == "xvga.xcore.xls_inp.bottom"
     flat = ".subckt vga_core a b\nm1 a b xls_inp/top 0 nfet\n.ends vga_core\n"
-    assert recovery.plate_net(flat, device) == "xvga.xcore.xls_inp/top"
+    assert held.plate_net(flat, device) == "xvga.xcore.xls_inp/top"
     with pytest.raises(MeasureError):
-        recovery.plate_net(flat, device, "bottom")
+        held.plate_net(flat, device, "bottom")
+
+
+def test_flying_names_both_plates_of_every_shift_of_the_schematic():
+    import glob
+    paths = sorted(glob.glob(deck.project("cells/*.spice")))
+    text = netlist.expand_includes("\n".join(open(path).read() for path in [deck.kit_cells()] + paths), deck.ROOT)
+    plates = start.flying(text)
+    shifts, _ = start.walk()
+    assert set(plates) == {device.name for device in shifts}
+    assert plates["xvga.xcore.xls_inp"] == ("xvga.xcore.xls_inp.top", "xvga.xcore.xls_inp.bottom")
+    # an extracted core keeps the schematic's names joined with an underscore
+    names = sorted(name.split(".")[-1] for name in plates)
+    lines = [f"m{k} a b {name}_top {name}_bottom nfet" for k, name in enumerate(names)]
+    flat = held.replace_core(text, "\n".join([".subckt vga_core a b"] + lines + [".ends vga_core"]))
+    assert start.flying(flat)["xvga.xcore.xls_op"] == ("xvga.xcore.xls_op_top", "xvga.xcore.xls_op_bottom")
+    # one plate missing from the drawn core fails
+    with pytest.raises(MeasureError):
+        start.flying(flat.replace("xls_op_bottom", "xls_op_floor"))
 
 
 # START WITH AN OFFSET

@@ -1,9 +1,3 @@
-cattail-vga THD at 18 dB
-.include cells/vga.spice
-.include cells/vga_ctrl.spice
-.include benches/rails.spice
-.include benches/fixture.spice
-.include benches/start.spice
 .param clock_start=0
 .option num_threads=1
 
@@ -46,4 +40,3 @@ if last ge 149.9u
 end
 wrdata thd.txt v(out) i(vvdd) i(vvddo) i(vvaux)
 .endc
-.end
