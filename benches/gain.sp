@@ -12,6 +12,8 @@ cattail-vga gain at the four codes
 * tone period holds eight whole refresh periods. The first code is measured after 6
 * refresh periods from the replica-held start. A code reaches the taps five periods after its bits
 * move and the old tap opens a period later, so each step comes six periods before the next window.
+* Read after 12 periods and 8 between windows instead, at tt on the extracted core, the codes'
+* errors were 0.0282, 0.0399, 0.0669 and 0.1320 dB against 0.0343, 0.0397, 0.0669 and 0.1323 dB.
 vsource source 0 dc {vdd/2} sin({vdd/2} 15m 15.625k 0 0 0)
 vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})
 vhold hold_drive 0 dc 0

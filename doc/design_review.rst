@@ -379,7 +379,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        2 mV, or the output 5 mV, off its final waveform, and the bench fails
        when a stored voltage ends more than 10 mV from its replica pair. It
        prints each shift's residue.
-     - ``power_up`` at every corner In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair.
+     - ``power_up`` at every corner. In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair.
      - yes
    * - D3
      - The preset lets go with no margin and nothing fills the storage fast.
@@ -388,7 +388,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        input shifts and ls_tail fill faster.
      - ``power_up`` prints each PMOS-gate shift's largest gate-over-lo bias
        with its time, and the times at which preset falls and the refresh
-       starts In the CI run the refresh starts under preset with the PMOS gates 570 to 912 mV over lo (ref_core at 217 us and preset falling at 227 us at tt). The rows ``startup`` and ``junction``.
+       starts. In the CI run the refresh starts under preset with the PMOS gates 570 to 912 mV over lo (ref_core at 217 us and preset falling at 227 us at tt). The rows ``startup`` and ``junction``.
      - no
    * - D4
      - The flying plates' charge lands on unequal impedances and sets the
@@ -397,7 +397,7 @@ it held. Figures named as a CI run come from the clean-clone run of
      - Left for the spur step, which follows the model. The layout change of
        D1 took the gate-side plates' wiring to the substrate from 25 to 47 fF
        down to 3 to 4 fF, but the bottom plates keep 24 to 57 fF.
-     - ``thd`` prints ``spur_dbc`` at every corner In the CI run it reads -26.0 dBc at tt and -29.3 dBc at ff_hot, and -22.8 dBc at ss_cold in a run whose swing check failed.
+     - ``thd`` prints ``spur_dbc`` at every corner. In the CI run it reads -26.0 dBc at tt and -29.3 dBc at ff_hot, and -22.8 dBc at ss_cold in a run whose swing check failed.
      - no
    * - D5
      - The rating headroom of -0.175 V at ls_op's drive-side switch at
@@ -410,7 +410,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        that this was the pair.
      - The stress scan now prints the worst headroom and forward bias of the
        analog blocks and of the kit cells apart, each with its device,
-       terminal pair and time In the CI run the worst analog headroom is -0.163 V at ff_hot at xls_inn's d3_top, the node between the slow inverter's long and short PMOS, which rises 0.21 V past vaux at an edge. The logic's kit cells give -0.154 V.
+       terminal pair and time. In the CI run the worst analog headroom is -0.163 V at ff_hot at xls_inn's d3_top, the node between the slow inverter's long and short PMOS, which rises 0.21 V past vaux at an edge. The logic's kit cells give -0.154 V.
      - no
    * - D6
      - CI did not fit its budget, and a landing depended on a fast, quiet

@@ -984,6 +984,7 @@ periods, through the window in which the bench reads its level gain (50 to
 150 us). Every run from the held start now also starts each flying capacitor
 across its storage, where a settled refresh leaves it, by the extracted plate
 names that the recovery bench already used, so the THD bench became a
-command. The THD run at ss_cold then read -54.67 dB with the swing 0.15% over
-(`signoff sim signoff/vga.toml thd --corner ss_cold` on the working tree
-after commit a63acb2).
+command. The THD run at ss_cold then read -54.67 dB with the swing 0.15% over,
+the four mismatch samples -54.16 to -55.62 dB with the swing within 0.6%, and
+thd_offset -50.02 and -58.43 dB (`signoff sim` on commit 9f3265e with the
+truncation tolerance of the commit after it).

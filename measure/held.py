@@ -153,6 +153,10 @@ def nodesets(waves, time):
 # SETTLED STATE
 
 PERIOD = 8e-6
+# With 10 periods of settling, each code read six periods after hold and the flying
+# capacitors started where the operating point left them (CI run of commit c1bf0e5), the
+# worst phase margin at tt on the extracted core was 66.39 deg against 65.64 now, the
+# bandwidth 377.2 kHz against 375.2 and the largest droop 0.765 mV per ms against 0.783.
 SETTLE_PERIODS = 6
 HOLD_AT = SETTLE_PERIODS * PERIOD
 # hold rises a period before HOLD_AT and ref drops two phi1 edges after it, so the refresh
