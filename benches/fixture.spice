@@ -5,11 +5,9 @@
 * Without a charge tolerance the taps ran two periods ahead of the RTL at tt. 1 fC held
 * them too at a third less CPU time than the 0.1 fC used before.
 * The femtofarad is far below the wire loads already estimated.
-* A truncation tolerance of twice the default takes a quarter fewer time points. At tt on
-* the extracted core it moved THD by 0.02 dB and the gain errors by at most 3%, with the taps
-* still on the RTL's. The default charge tolerance put the taps off the RTL again, and bypass
-* moved THD by 0.65 dB, so neither is used.
-.option method=gear cshunt=1e-15 chgtol=1e-15 trtol=14
+* The default charge tolerance, twice the default truncation tolerance, trapezoidal
+* integration and bypass each put the taps off the RTL's or moved THD (failure notes).
+.option method=gear cshunt=1e-15 chgtol=1e-15
 * Sparse, not KLU: KLU returned wrong solutions once the start's holds joined the
 * extracted core's gates, and the transient stalled at a clock edge.
 .option sparse

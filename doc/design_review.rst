@@ -385,7 +385,13 @@ it held. Figures named as a CI run come from the clean-clone run of
      - The preset lets go with no margin and nothing fills the storage fast.
      - serious
      - None in the release order yet. The larger flying capacitors of the
-       input shifts and ls_tail fill faster.
+       input shifts and ls_tail fill faster. The input storage fills at the
+       pace of the input replica, whose 10 MOhm string lets its pair sag as
+       the flying capacitors draw on it. A trial with every P replica string
+       at 2.5 MOhm (0.4 uA) settled the start-up at 778 us at tt instead of
+       964 us (``signoff sim`` with ngspice's bypass on, which we later
+       dropped), but the replica's own current then rests on the resistors'
+       spread, and its corners were not run, so it is not kept.
      - ``power_up`` prints each PMOS-gate shift's largest gate-over-lo bias
        with its time, and the times at which preset falls and the refresh
        starts. In the CI run the refresh starts under preset with the PMOS gates 570 to 912 mV over lo (ref_core at 217 us and preset falling at 227 us at tt). The rows ``startup`` and ``junction``.
@@ -416,10 +422,14 @@ it held. Figures named as a CI run come from the clean-clone run of
      - CI did not fit its budget, and a landing depended on a fast, quiet
        machine.
      - serious
-     - The two configurations run one after the other. iq2 runs 8 periods
-       (was 20), offset 8 (was 10), the step run ends two periods after the
-       overload, and each bench's time-out is three times its run. Each cut
-       moved its figures by at most 1.6% at tt (README).
+     - iq2 runs 8 periods (was 20), offset 8 (was 10), gain 56 (was 68),
+       the step run 66.5 (was 75.5), and the settle-and-hold run of ac 27 (was
+       35). The step, THD, AC and noise runs start each flying capacitor
+       across its storage. Each bench's time-out is three times its run.
+       Each cut moved its figures by at most 2.3% at tt, apart from the gain
+       error of the 0 dB code (0.0282 to 0.0343 dB). The simulator settings
+       that would cut more, twice the truncation tolerance among them, left
+       the RTL's taps or moved THD (failure notes).
      - The clean-clone CI time in the README, with a table of each bench's
        runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes.
      - no

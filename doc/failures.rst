@@ -988,3 +988,22 @@ command. The THD run at ss_cold then read -54.67 dB with the swing 0.15% over,
 the four mismatch samples -54.16 to -55.62 dB with the swing within 0.6%, and
 thd_offset -50.02 and -58.43 dB (`signoff sim` on commit 9f3265e with the
 truncation tolerance of the commit after it).
+
+Looser tolerances that moved the taps or THD
+--------------------------------------------
+
+We tried cheaper simulator settings to cut CI time, each with the gain bench
+at tt (whose taps are held to the RTL's) and the THD bench at tt on the
+extracted core. Trapezoidal integration and ngspice's default charge tolerance
+both left the RTL's taps for 7.8 to 69 us of the gain run, since the kit's
+flip-flops again took data on the wrong edge. The bypass of unchanged devices
+kept the taps but moved THD from -55.57 to -54.93 dB. A truncation tolerance of
+twice the default (``trtol=14``) took a quarter fewer time points, moved THD by
+0.02 dB and the gain errors by at most 3%, and kept the taps in the gain runs,
+but in the CI run of commit e65f470 the tap0 flip-flop missed its edge in the
+settle-and-hold run of ``ac`` at ff_hot, so that bench gave no figure, and a kit
+flip-flop's node went 0.31 V past vaux instead of 0.15 V. We use the default
+truncation tolerance again. On a 24 us copy of the offset deck at tt, KLU took 2.5 times fewer time
+points than the sparse solver with our settings but as many with the default
+charge tolerance and bypass, so we do not trust its solutions and keep the
+sparse solver.
