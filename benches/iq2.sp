@@ -10,7 +10,8 @@ cattail-vga second-stage quiescent current
 * STIMULUS
 * No tone, 0 dB code from reset, averaged over the 4 refresh periods after 4 of settling.
 * Averaged over periods 11 to 20 instead, on the schematic core of commit 65dc9de, the figure
-* was 1.2% to 1.4% higher at tt and at tt, 70 C, 0.45 V and 0.55 V, and 1.6% lower at tt, 0 C.
+* was 1.2% to 1.4% higher at tt (27 C and 70 C, and at 0.45 V and 0.55 V) and 1.6% lower at
+* tt, 0 C.
 vsource source 0 dc {vdd/2}
 vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})
 vhold hold_drive 0 dc 0

@@ -90,8 +90,8 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit c1bf0e5, on the extracted core, the worst shift drifts by
-0.77 mV per ms at tt, 0.27 mV per ms at ss_cold and 15.4 mV per ms at ff_hot.
+run of commit 1241d8f, on the extracted core, the worst shift drifts by
+0.78 mV per ms at tt, 0.31 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
 At 70 C a bias gate therefore moves by 5 mV within about 320 us, so we state
 200 us as the longest hold at the hot end of the range and 2 ms at 27 C and
 below. The input shifts drift together, so the input offset moves far less.
@@ -102,7 +102,7 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-c1bf0e5, which calls ``signoff run`` on ``signoff/vga.toml`` and
+1241d8f, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted from its layout and the other analog blocks from their schematics.
 Where a row runs at the three corners the worst corner is named.
@@ -119,7 +119,7 @@ Where a row runs at the three corners the worst corner is named.
    * - Gain error, any code
      - 0.2 dB at tt, 0.5 dB
      - 0.132 dB
-     - 0.153 dB (ff_hot)
+     - 0.155 dB (ff_hot)
      - met
    * - Start-up from empty capacitors, against the replicas
      - 1000 us
@@ -133,32 +133,32 @@ Where a row runs at the three corners the worst corner is named.
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -55.6 dB
-     - -51.7 dB (ff_hot); no figure at ss_cold
-     - open
+     - -55.87 dB
+     - -52.20 dB (ff_hot)
+     - met
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -49.0 to -54.4 dB (ss_cold), two with the swing 1.3% high
-     - open
+     - -54.16 dB (ss_cold)
+     - met
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -49.3 dB (ss_cold), the swing 1.34% high
-     - open
+     - -50.03 dB (ss_cold)
+     - met
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 377 kHz
-     - 265 kHz (ss_cold)
+     - 375 kHz
+     - 259 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 66.4 deg
-     - 65.5 deg (ss_cold)
+     - 65.6 deg
+     - 63.0 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
-     - 13.5 uW
+     - 13.4 uW
      - not run
      - met
    * - Input offset, 3 sigma, 30 samples
@@ -168,7 +168,7 @@ Where a row runs at the three corners the worst corner is named.
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
      - 50 uVrms
-     - 40.87 uVrms
+     - 40.9 uVrms
      - not run
      - met
    * - Second-stage current at 0.5 V
@@ -183,8 +183,8 @@ Where a row runs at the three corners the worst corner is named.
      - printed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 1.98 mV
-     - 4.32 mV (ss_cold)
+     - 1.59 mV
+     - 2.61 mV (ss_cold)
      - missed
    * - Least headroom to a device rating
      - 0 V
@@ -198,32 +198,32 @@ Where a row runs at the three corners the worst corner is named.
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -26.0 dBc
-     - -22.8 dBc (ss_cold)
+     - -25.9 dBc
+     - -22.6 dBc (ss_cold)
      - missed
 
 Supporting figures
 ------------------
 
-In the same CI run the noise estimate is 33.9 uVrms from ``.noise`` of the
-held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two 20 pF input
-storage capacitors, summed in power. The virtual-ground capacitance read by
-``ac`` at the 0 dB code, with that code's lead capacitor, is 1.23 pF at
-ss_cold on the extracted core. The drawn core measures 383,607 um2 and
-carries 11,228 fF of extracted wiring. After a start 20 mV off in either
-direction, every storage is within 1.73 mV of its replica pair after 25
-refresh periods at ss_cold.
+In the same CI run the noise estimate is 34.0 uVrms from ``.noise`` of
+the held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two
+20 pF input storage capacitors, summed in power. The virtual-ground
+capacitance read by ``ac`` at the 0 dB code, with that code's lead capacitor,
+is 1.24 pF at ss_cold on the extracted core. The drawn core measures
+383,607 um2 and carries 11,228 fF of extracted wiring. After a start 20 mV
+off in either direction, every storage is within 1.73 mV of its
+replica pair after 25 refresh periods at ss_cold.
 
 Open items
 ----------
 
 The rows that are still missed stand in the pending list with their figures.
-At ss_cold the THD bench reads the level gain while the circuit still settles
-from its held start, so the swing lands about 1.3% high and the THD rows there
-give no figure. The worst junction is a clamp node of a gate-side switch,
-which the rising vaux lifts above its lo n-well at power-up, and every kit
-flip-flop alone forward-biases a junction by 205 to 256 mV at its clock edge,
-so the junction row cannot be met with the kit's cells. The worst rating
-headroom is the inner node of a slow drive-side inverter, which rises 0.21 V
-past vaux at an edge at ff_hot. The refresh spur is -23 to -29 dBc and is
-left for the step that cuts it at its cause.
+The worst junction is a clamp node of a gate-side switch, which the rising
+vaux lifts above its lo n-well at power-up, and every kit flip-flop alone
+forward-biases a junction by 205 to 256 mV at its clock edge, so the junction
+row cannot be met with the kit's cells. The worst rating headroom is the inner
+node of a slow drive-side inverter, which rises past vaux at an edge at
+ff_hot, and the kit flip-flops lift a feedback node past vaux at their falling
+clock edge. The clip moves the input shifts' storage by 2.61 mV at
+ss_cold. The refresh spur is -29.4 to -22.6 dBc and is left for the
+step that cuts it at its cause.

@@ -379,7 +379,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        2 mV, or the output 5 mV, off its final waveform, and the bench fails
        when a stored voltage ends more than 10 mV from its replica pair. It
        prints each shift's residue.
-     - ``power_up`` at every corner. In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair.
+     - ``power_up`` at every corner. In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair. A copy with the gate-side switches' drive disabled, which must fail the row, has not been run.
      - yes
    * - D3
      - The preset lets go with no margin and nothing fills the storage fast.
@@ -431,5 +431,5 @@ it held. Figures named as a CI run come from the clean-clone run of
        that would cut more, twice the truncation tolerance among them, left
        the RTL's taps or moved THD (failure notes).
      - The clean-clone CI time in the README, with a table of each bench's
-       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes.
+       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes.
      - no

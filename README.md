@@ -26,53 +26,47 @@ two-phase non-overlapping refresh clock.
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit c1bf0e5
-(102 minutes on 8 cores). That run exited 2, on rows that its pending list
-did not yet name and on the planted `weak_gate_kick` fault, whose copy kept
-the clean tree's drawn core. The commits after it change the pending list,
-that fault, the order in which `make test` runs the two configurations and
-documents, and no circuit or bench. Every whole-circuit row simulates
-`vga_core` extracted from its layout (wiring capacitance), the logic's kit
-cells extracted from their own layout, and the other blocks from their
-schematics with junction areas and estimated wire loads on the top's nets.
-The worst value over tt, ss_cold and ff_hot is given where a row runs at more
-than one corner. The target column is our own design target and is no gate.
+The figures come from the run of `.ci/run` on a clean clone of commit
+1241d8f (89 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the amplifier, every failed row being on the pending list, and SIGNOFF PASS on the drawn core. Every whole-circuit row
+simulates `vga_core` extracted from its layout (wiring capacitance), the
+logic's kit cells extracted from their own layout, and the other blocks from
+their schematics with junction areas and estimated wire loads on the top's
+nets. The worst value over tt, ss_cold and ff_hot is given where a row runs at
+more than one corner. The target column is our own design target and is no
+gate.
 
 | row | limit | result | worst corner | source | target | status |
 |---|---|---|---|---|---|---|
 | gain error, typical (`gain_tt`) | at most 0.2 dB | 0.132 dB | tt, 18 dB code | extracted core | | met |
-| gain error, every corner | at most 0.5 dB | 0.153 dB | ff_hot | extracted core | | met |
+| gain error, every corner | at most 0.5 dB | 0.155 dB | ff_hot | extracted core | | met |
 | start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
 | refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.73 mV (ls_op) | ss_cold | extracted core | | met |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.6 dB at tt, -51.7 at ff_hot; no figure at ss_cold, where the swing is 1.31% high | ss_cold | extracted core | -54 dB | open |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -54.4, -52.4, -49.0 and -53.6 dB, two with the swing over 1% high | ss_cold | extracted core | -54 dB | open |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -49.3 dB (plus), -55.9 dB (minus), the swing 1.34% high | ss_cold | extracted core | | open |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 265 kHz | ss_cold | extracted core | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 65.5 deg (66.4 at tt, 66.8 at ff_hot) | ss_cold | extracted core | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 65.5 deg | ss_cold | extracted core | 60 deg | met |
-| power, typical | at most 30 uW | 13.5 uW | tt | extracted core | | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.87 dB at tt, -54.67 at ss_cold, -52.20 at ff_hot | ff_hot | extracted core | -54 dB | met |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -55.16, -54.16, -54.70, -55.60 dB | ss_cold | extracted core | -54 dB | met |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -50.03 dB (plus), -58.40 dB (minus) | ss_cold | extracted core | | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 259 kHz | ss_cold | extracted core | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 63.0 deg (65.6 at tt, 65.9 at ff_hot) | ss_cold | extracted core | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 63.0 deg | ss_cold | extracted core | 60 deg | met |
+| power, typical | at most 30 uW | 13.4 uW | tt | extracted core | | met |
 | input offset, 3 sigma of 30 samples | within 15 mV | -7.5 to +4.5 mV | tt | extracted core | | met |
 | input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 45 uVrms | met |
 | second-stage current ratio to typical (11.57 uA) | 0.5 to 2 | 0.90 to 1.33 | ss 0 C, ff 70 C | extracted core | | met |
 | second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.5 to 21.6 uA | | extracted core | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 4.32 mV (1.98 at tt, 1.47 at ff_hot) | ss_cold | extracted core | | missed |
-| least headroom to a device rating | at least 0 V | -0.163 V (a slow inverter's inner node in ls_inn) | ff_hot | extracted core | 50 mV | missed |
+| stored-voltage change across a clip (project row) | at most 2 mV | 2.61 mV (1.59 at tt, 0.92 at ff_hot) | ss_cold | extracted core | | missed |
+| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a step-run edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
 | largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_tail's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
-| THD stretch, typical | at most -60 dB | -55.6 dB | tt | extracted core | | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -26.0 dBc at tt, -29.3 at ff_hot, -22.8 at ss_cold | ss_cold | extracted core | | stretch, missed |
+| THD stretch, typical | at most -60 dB | -55.87 dB | tt | extracted core | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -25.9 dBc at tt, -29.4 at ff_hot, -22.6 at ss_cold | ss_cold | extracted core | | stretch, missed |
 | model THD against transistors | within 3 dB | not built | | | | pending |
 | logic bench, reset test, flow slack and routing | | not built | | | | pending |
 
-Every refresh switch is now driven from its own source, so each storage
-capacitor follows its replica pair. The `recovery` bench starts every storage
-20 mV above its replica pair and then 20 mV below, and after 25 refresh
-periods at ss_cold at most 1.73 mV of the 20 mV is left, with every storage
-within 1.8 mV of its pair in both runs. The start-up from empty capacitors is
-judged against the replicas too. The three THD rows at ss_cold give no figure
-because the bench reads the level gain while the circuit still settles from
-its held start, which sets the swing 1.3% high. Rows that are not met, and
-the parts not built yet, stand in `signoff/pending` with their figures.
+Every refresh switch is driven from its own source, so each storage capacitor
+follows its replica pair, and every run from the held start also starts each
+flying capacitor across its storage. With that start the THD rows at ss_cold
+read the swing within 0.6% of 0.6 x vdd and are met, the THD with the input
+offset budget by only 0.03 dB. Rows that are not met, and the
+parts not built yet, stand in `signoff/pending` with their figures.
 
 ## Using it
 
@@ -101,42 +95,48 @@ rewriting after a circuit change.
 | `make layout` | draws `vga_core` into `build/gds/vga_core.gds` (part of `make build`) |
 | `make layout-picture` | redraws `doc/vga_core_layout.png` from that layout |
 | `make crossings` | gain, THD, AC and iq2 at the specification's crossings, outside CI (`doc/crossings.rst`) |
-| `make spur-split` | the THD deck with each level shift refreshing alone, on the schematic core, outside CI |
+| `make spur-split` | the THD run with each level shift refreshing alone, on the schematic core, outside CI |
 
 ## CI time
 
-`.ci/run` on a clean clone of commit c1bf0e5 with an empty HOME took 102
-minutes on 8 cores and 648.5 CPU-minutes (644.8 user and 3.8 system, from
-`time bash .ci/run`), and ran the two configurations one after the other.
-This is far over the 30 minutes that CI aims at and the 120 CPU-minutes of
-our budget, and near CI's limit of 120 minutes, so `make test` again runs the
-two configurations side by side, which saves the core's 8 minutes. The
-amplifier's spec group took 76 minutes and its two planted faults 17 more.
+`.ci/run` on a clean clone of commit 1241d8f with an empty HOME took
+89 minutes on 8 cores and 589.3 CPU-minutes (586.2 user and
+3.1 system, from `time bash .ci/run`), with the two configurations side
+by side. The run before it, of commit e65f470 with twice ngspice's
+truncation tolerance, took 77 minutes and 482.7 CPU-minutes, and the run of
+commit c1bf0e5 102 minutes and 648.5 CPU-minutes. This is still far over the
+30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
+stands in `signoff/pending` (`ci_time`).
 
-The table gives each bench's runs in one CI run, the refresh periods of each
-run and its CPU time at one corner. The CPU times come from single runs of
-`signoff sim ... --schematic` on commit 65dc9de; the extracted core costs
-about 1.7 times as much, and the start-up run of `power_up` took about 55
-CPU-minutes a corner on the extracted core in the CI run above.
+Most of the cost is the logic. Its 626 kit-cell devices take about 70% of
+the work at each time point (a 24 us copy of the offset deck at tt took about
+15 CPU-seconds without `vga_ctrl` and 46 with it), and its flip-flops need
+Gear integration and a charge tolerance of 1 fC to follow the RTL, which
+keeps the time points per clock edge high (failure notes). The other lever
+is the number of refresh periods. The table gives each bench's runs in one CI
+run, the refresh periods of each run, and the wall minutes of its run folders
+in the run above, summed. power_up and recovery run their two runs side by
+side, so their CPU time is up to twice that.
 
-| bench | runs | periods a run | CPU seconds a corner, schematic core |
+| bench | runs | periods a run | minutes, run folders summed |
 |---|---|---|---|
-| gain | 4 (3 corners and the crossed-taps fault) | 68 | 402 |
-| power_up | 3 corners, 2 runs each side by side | 130.5 (start-up) and 75.5 (steps and overload) | 2122 |
-| thd | 7 (3 corners and 4 mismatch samples) | 45 | 305 |
-| thd_offset | 2 at ss_cold | 45 | 646 for both |
-| iq2 | 15 (3 corners, 6 temperatures, 6 supplies) | 8 (was 20) | 78 |
-| offset | 30 mismatch samples | 8 (was 10) | 60 |
-| recovery | 2 at ss_cold, and 2 for its fault | 25 | 474 for both, at tt |
-| ac | 3, and 3 in the core's configuration | 10 of settling, then 4 AC sweeps | 241 |
-| noise | 1 | 10 of settling, then `.noise` | 124 |
+| gain | 4 (3 corners and the crossed-taps fault) | 56 (was 68) | 100 |
+| power_up | 3 corners, 2 runs each side by side | 130.5 (start-up) and 66.5 (steps and overload, was 75.5) | 186 |
+| thd | 7 (3 corners and 4 mismatch samples) | 45 | 134 |
+| thd_offset | 2 at ss_cold | 45 | 17 |
+| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | 34 |
+| offset | 30 mismatch samples | 8 | 76 |
+| recovery | 2 at ss_cold, and 2 for its fault | 25 | 15 |
+| ac | 3, and 3 in the core's configuration | 27 of settling and holding (was 35), then 4 AC sweeps | 63 |
+| noise | 1 | 15 of settling and holding (was 17), then `.noise` | 3 |
 
-The iq2 and offset runs were cut after runs at tt showed the figures move by
-at most 1.6% and 0.5%, and the step run of `power_up` now ends two periods
-after the overload, which left its figures unchanged. About 85% of a run's
-time points fall within 0.4 us of a clock edge. The start-up run is the
-largest cost, and a shorter wait before vdd with a faster fill of the input
-storage is the next cut.
+The gain, ac, noise and step runs were cut after runs at tt on the extracted
+core moved their figures by at most 2.3%, apart from the gain error of the
+0 dB code, which read 0.0343 dB against 0.0282 dB after 12 periods. Every
+THD, AC, noise and step run now starts each flying capacitor across its
+storage, so the first periods no longer draw on the replicas. The start-up
+run is the largest single cost, and it is set by how fast the input replica
+fills the input storage (design review, D3).
 
 ## Layout
 
