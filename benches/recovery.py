@@ -147,7 +147,7 @@ def main():
     shifts, _ = held.shifts_of(core_text)
     plates = {name: held.plate_net(core_text, device) for name, device in shifts.items()}
     # Each flying capacitor starts across its storage, as a settled refresh leaves it.
-    flying = {device.name: (plates[name], held.plate_net(core_text, device, "bottom")) for name, device in shifts.items()}
+    flying = start.flying(core_text)
     roles = nodes(shifts, plates)
     saved = {net for nets in roles.values() for net in nets.values() if net != "0"}
     with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
