@@ -4,6 +4,8 @@
 * STIMULUS
 * 0.6 x vdd peak to peak at the output, code 18 dB from reset, two tone periods after 20 refresh periods.
 * The gain from the source is 800k over 100k and the source's own 1k, until the run's own gain sets it.
+* With the level read 200 us later and the window from 360 us, THD moved by 0.17 dB at tt and
+* 0.23 dB at ss_cold on the extracted core of commit 85e4f36.
 vsource source 0 dc {vdd/2} sin({vdd/2} {0.3*vdd*101/800} 10k 0 0 0)
 vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})
 vhold hold_drive 0 dc 0

@@ -271,8 +271,12 @@ entry held when we last ran it. A run named here is a single-bench run
        yet. On the extracted core twice the settle moves iq2 by 0.27 to
        0.78% (160 us runs), the offset by 1.4% (80 us) and the phase margin
        at ss_cold by 0.13 degrees (10-period settle), in copies of the decks
-       (failure notes). THD was not rerun with twice its settle.
-     - no
+       (failure notes). With the level read 200 us later and the THD
+       window from 360 to 560 us instead of 160 to 360 us, THD read
+       -56.04 dB at tt and -54.90 dB at ss_cold, against -55.87 and
+       -54.67 dB, and the spur moved by under 0.1 dB (copies of the THD
+       bench on commit 85e4f36, ``signoff sim ... thd --samples 0``).
+     - yes
    * - C8
      - The THD source was sized for a gain of 8, not 800k/101k.
      - minor

@@ -1007,3 +1007,75 @@ truncation tolerance again. On a 24 us copy of the offset deck at tt, KLU took 2
 points than the sparse solver with our settings but as many with the default
 charge tolerance and bypass, so we do not trust its solutions and keep the
 sparse solver.
+
+CI time out of reach with the logic in every run
+------------------------------------------------
+
+Three rounds of cuts left CI far over its budget of 120 CPU-minutes, so we
+measured where a period's cost sits and what the rows themselves need. Each
+figure below comes from a 24 us copy (three refresh periods) of the deck that
+``signoff sim signoff/vga.toml offset --corner tt --samples 0`` wrote on
+commit 85e4f36, run with ngspice's ``rusage all``, two copies side by side on
+the otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Time points
+     - Iterations
+     - Transient, CPU s
+     - Device loading, CPU s
+     - Netlist expansion and parsing, CPU s
+   * - As used in CI
+     - 2,165
+     - 7,096
+     - 49.1
+     - 31.4
+     - 15.3
+   * - ``vga_ctrl`` replaced by sources that hold its outputs
+     - 2,048
+     - 6,748
+     - 16.9
+     - 10.3
+     - 3.6
+   * - Default charge tolerance
+     - 1,218
+     - 4,594
+     - 53.3
+     - 32.8
+     - 15.3
+   * - Default charge tolerance and twice the truncation tolerance
+     - 961
+     - 3,732
+     - 43.5
+     - 26.8
+     - 15.3
+
+The logic's 626 kit-cell devices and their extracted wiring take two thirds
+of each transient and three quarters of each netlist's set-up, but they hardly
+change the number of time points. Those gather at the four clock edges (110 to
+160 points each), where the level shifts' switches and drivers change state.
+Looser tolerances take fewer points, but each of them costs more, so they save
+at most a tenth, and they put the taps off the RTL (the note above).
+
+The rows set a floor on the periods simulated. THD reads two tone periods
+(25 refresh periods) in each of 9 runs, the offset row reads 30 samples that
+each wait 6 periods for the 18 dB code, the start-up run must reach past the
+1000 us limit at 3 corners, gain reads 8 periods at each of 4 codes after each
+code's 6-period latency, and recovery runs 25 periods 4 times. That is about
+1,100 periods before any settle, against the 1,810 that CI simulates now. At
+the 16 to 19 CPU-seconds of a whole-circuit period with ``vga_ctrl`` as
+transistors, 1,100 periods alone take 300 to 350 CPU-minutes. Only without
+the logic (about 5.6 CPU-seconds a period) would the floor come near 120, and
+the plan keeps ``vga_ctrl`` as transistors in every transient. The budget is
+therefore out of reach with this plan, and ``ci_time`` stays open with its
+best figure.
+
+The third round cut the offset run from 8 to 7 periods. Read over the seventh
+period alone, three mismatch samples at tt moved by 0.02 to 0.29%
+(``signoff sim signoff/vga.toml offset --corner tt --samples 3`` on commit
+85e4f36 with and without the cut). The iq2 run cut from 8 periods to 6, read
+over periods 3 to 6, moved iq2 by 2.0% at tt (11.80 against 11.57 uA), since
+the current still drifts in the first periods after the held start, so that
+cut was not kept.
