@@ -383,7 +383,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        2 mV, or the output 5 mV, off its final waveform, and the bench fails
        when a stored voltage ends more than 10 mV from its replica pair. It
        prints each shift's residue.
-     - ``power_up`` at every corner. In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair. A copy with the gate-side switches' drive disabled, which must fail the row, has not been run.
+     - ``power_up`` at every corner. In the CI run start-up took 964, 996 and 890 us at tt, ss_cold and ff_hot, over our 700 us target, and every storage ended within 5.9 mV of its replica pair. A copy with the coupling capacitor of each PMOS-gate shift's gate-side switch on vss instead of its drive, so that the switch is never kicked on, failed the bench at tt: ls_inp, ls_inn, ls_tail and ls_op went flat 416, 416, 356 and 411 mV below their replica pairs, and no start-up figure was printed (``signoff sim signoff/vga.toml power_up --corner tt`` on commit 85e4f36 with that patch and the core redrawn, run once outside CI).
      - yes
    * - D3
      - The preset lets go with no margin and nothing fills the storage fast.
