@@ -1079,3 +1079,33 @@ period alone, three mismatch samples at tt moved by 0.02 to 0.29%
 over periods 3 to 6, moved iq2 by 2.0% at tt (11.80 against 11.57 uA), since
 the current still drifts in the first periods after the held start, so that
 cut was not kept.
+
+Stored-voltage change across the clip read on a sagging replica
+---------------------------------------------------------------
+
+The row ``overload_shift`` read 2.61 mV at ss_cold (ls_inp -2.61 mV, ls_inn
+-2.60 mV, ls_op -1.83 mV), and most of it is not the clip. We reran copies of
+the step deck that ``signoff sim signoff/vga.toml power_up --corner ss_cold``
+wrote on commit 85e4f36, alone with ngspice, and read the bench's instants
+(316 and 516 us). The step run starts from the held operating point, where no
+refresh loads the replica pairs. Once the refresh runs, each phi1 charges the
+two input flying capacitors' bottom-plate parasitics (about 65 fF each on the
+extracted core) from the input pair's hi, a load of 10 to 12 nA. The input
+pair then sags about 18 mV with a slow mode of 165 us, and the 316 to 516 us
+window catches 1.75 mV of that tail, which the input storage follows. A fit of
+the pair before the clip predicts -1.79 mV over the window against -1.75 mV
+in the run. With the pair held stiff by 10 nF to ground (a diagnostic copy
+only), ls_inp moved by only -0.26 mV across the clip. ls_op's -1.83 mV is
+about -1.0 mV of the same sag on its own pair (a 138 us mode) and -0.70 mV of
+its own residue, the division of d_out's swing by g_op's parasitics.
+
+As a third attempt we doubled the input replica string's current (5 MOhm,
+0.2 uA, the feed widened to match). In the step copy at ss_cold the sag fell
+to 12 mV with a 124 us mode, ls_inp read -1.19 mV and the row 1.83 mV
+(ls_op). THD at ff_hot then fell from -52.20 to -51.49 dB (``signoff sim
+signoff/vga.toml thd --corner ff_hot --samples 0``), and ``thd_offset`` in
+the plus sign at ss_cold read -49.89 dB in a copy of its deck, which misses
+-50 dB, so the change was not kept. The start-up run, the other corners and
+the other benches were not run with it. A start that carries the refresh's
+load on the pairs, or a stiffer input pair trimmed back to its present
+level, is still to be tried.
