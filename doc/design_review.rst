@@ -395,7 +395,10 @@ it held. Figures named as a CI run come from the clean-clone run of
        at 2.5 MOhm (0.4 uA) settled the start-up at 778 us at tt instead of
        964 us (``signoff sim`` with ngspice's bypass on, which we later
        dropped), but the replica's own current then rests on the resistors'
-       spread, and its corners were not run, so it is not kept.
+       spread, and its corners were not run, so it is not kept. A boost of
+       the P replica pairs from matched copies read 841.9 us at ss_cold
+       against 996 us, since the refresh's plate load sags the pairs below
+       the copies' level (failure notes), and it was not kept either.
      - ``power_up`` prints each PMOS-gate shift's largest gate-over-lo bias
        with its time, and the times at which preset falls and the refresh
        starts. In the CI run the refresh starts under preset with the PMOS gates 570 to 912 mV over lo (ref_core at 217 us and preset falling at 227 us at tt). The rows ``startup`` and ``junction``.

@@ -1109,3 +1109,24 @@ the plus sign at ss_cold read -49.89 dB in a copy of its deck, which misses
 the other benches were not run with it. A start that carries the refresh's
 load on the pairs, or a stiffer input pair trimmed back to its present
 level, is still to be tried.
+
+Start-up boost held to the unloaded pair level
+----------------------------------------------
+
+With the refresh now restoring every storage, we tried the P replica boost
+again in a copy (not kept). Each pair got a copy at four to eight times its
+current, built from devices equal to the pair's, joined onto hi and lo while a
+period-counting timer in the refresh gate held boost high for about 50 periods
+after preset fell. In a reduced deck (the core from its schematic, the logic
+replaced by sources) the latest settle fell to 578 us at ss_cold and 538 us at
+tt. On the extracted core ``signoff sim signoff/vga.toml power_up --corner
+ss_cold`` on commit 85e4f36 with the copy read 841.9 us against 996 us, with
+every residue within 3.3 mV. The copies hold each pair at its unloaded level,
+but on the extracted core the refresh's plate load pulls the pairs 8 to 18 mV
+below it (the note above), so once boost let go at 610 us the input pair fell
+with its own slow mode and ls_inp took until 842 us to come within 2 mV. The
+new switch onto the input pair's lo kept only 36 mV of headroom to its rating
+at ss_cold, with lo dipping to -0.21 V during the vaux ramp, and would likely
+pass it at ff_hot with vaux at 1.9 V. tt and ff_hot were not run on the
+extracted core. The boost therefore waits for a smaller plate load on the
+pairs, which would also shorten their slow mode.
