@@ -438,5 +438,5 @@ it held. Figures named as a CI run come from the clean-clone run of
        that would cut more, twice the truncation tolerance among them, left
        the RTL's taps or moved THD (failure notes).
      - The clean-clone CI time in the README, with a table of each bench's
-       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes.
+       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes. The offset run is now 7 periods. The run of commit 17f13a7 took x minutes and x CPU-minutes with trial runs beside it for its first hour. With ``vga_ctrl`` as transistors in every transient, the periods that the rows themselves read take 300 to 350 CPU-minutes, so the budget is out of reach under the plan (failure notes).
      - no

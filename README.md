@@ -27,7 +27,8 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-1241d8f (89 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the amplifier, every failed row being on the pending list, and SIGNOFF PASS on the drawn core. Every whole-circuit row
+1241d8f (89 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the amplifier, every failed row being on the pending list, and SIGNOFF PASS on the drawn core.
+The run of commit 17f13a7 read the same figure in every row, and its end is not recorded (CI time below). Every whole-circuit row
 simulates `vga_core` extracted from its layout (wiring capacitance), the
 logic's kit cells extracted from their own layout, and the other blocks from
 their schematics with junction areas and estimated wire loads on the top's
@@ -99,24 +100,28 @@ rewriting after a circuit change.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1241d8f with an empty HOME took
-89 minutes on 8 cores and 589.3 CPU-minutes (586.2 user and
-3.1 system, from `time bash .ci/run`), with the two configurations side
-by side. The run before it, of commit e65f470 with twice ngspice's
-truncation tolerance, took 77 minutes and 482.7 CPU-minutes, and the run of
-commit c1bf0e5 102 minutes and 648.5 CPU-minutes. This is still far over the
-30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
-stands in `signoff/pending` (`ci_time`).
+`.ci/run` on a clean clone of commit 17f13a7 with an empty HOME, with four to
+six single runs of trials beside it on the 8 cores for its first hour, had
+not finished after 167 minutes, when it was still rerunning the gain bench
+for the planted crossed-taps fault. By then the drawn core's configuration had
+passed and the amplifier's spec group had read every row as before, 13 of 22
+items passing with every miss on the pending list. The run of commit 1241d8f, alone on the machine, took 89
+minutes and 589.3 CPU-minutes, and that tree differs from this one only in an
+offset run one period shorter. Both are far over the 30 minutes that CI aims
+at and the 120 CPU-minutes of our budget, which stands in `signoff/pending`
+(`ci_time`).
 
-Most of the cost is the logic. Its 626 kit-cell devices take about 70% of
-the work at each time point (a 24 us copy of the offset deck at tt took about
-15 CPU-seconds without `vga_ctrl` and 46 with it), and its flip-flops need
-Gear integration and a charge tolerance of 1 fC to follow the RTL, which
-keeps the time points per clock edge high (failure notes). The other lever
-is the number of refresh periods. The table gives each bench's runs in one CI
-run, the refresh periods of each run, and the wall minutes of its run folders
-in the run above, summed. power_up and recovery run their two runs side by
-side, so their CPU time is up to twice that.
+Most of the cost is the logic, and the budget is out of reach while
+`vga_ctrl` runs as transistors in every transient. In a 24 us copy of the
+offset deck at tt its 626 kit-cell devices took two thirds of the
+transient's CPU time and three quarters of the netlist's set-up, while the
+time points, which gather at the clock edges, hardly changed without it. The
+periods that the rows themselves read come to about 1,100, which at 16 to 19
+CPU-seconds a period take 300 to 350 CPU-minutes (failure notes). The table
+gives each bench's runs in one CI run, the refresh periods of each run, and
+the wall minutes of its run folders in the run of commit 1241d8f, summed.
+power_up and recovery run their two runs side by side, so their CPU time is
+up to twice that.
 
 | bench | runs | periods a run | minutes, run folders summed |
 |---|---|---|---|
@@ -125,7 +130,7 @@ side, so their CPU time is up to twice that.
 | thd | 7 (3 corners and 4 mismatch samples) | 45 | 134 |
 | thd_offset | 2 at ss_cold | 45 | 17 |
 | iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | 34 |
-| offset | 30 mismatch samples | 8 | 76 |
+| offset | 30 mismatch samples | 7 (was 8) | 76 |
 | recovery | 2 at ss_cold, and 2 for its fault | 25 | 15 |
 | ac | 3, and 3 in the core's configuration | 27 of settling and holding (was 35), then 4 AC sweeps | 63 |
 | noise | 1 | 15 of settling and holding (was 17), then `.noise` | 3 |
