@@ -22,7 +22,7 @@ build: logic ladder clock start layout
 
 # LOGIC
 # abc writes its scratch files under TMPDIR, so it is pinned to /tmp.
-logic: $(BUILD_RTL)/vga_ctrl.spice
+logic: $(BUILD_RTL)/vga_ctrl.spice $(BUILD_RTL)/vga_ctrl_digital.spice
 
 $(BUILD_RTL)/vga_ctrl.json: rtl/vga_ctrl.sv rtl/synth.tcl
 	mkdir -p $(BUILD_RTL)
@@ -31,8 +31,12 @@ $(BUILD_RTL)/vga_ctrl.json: rtl/vga_ctrl.sv rtl/synth.tcl
 $(BUILD_RTL)/vga_ctrl.spice: $(BUILD_RTL)/vga_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $@
 
+$(BUILD_RTL)/vga_ctrl_digital.spice: $(BUILD_RTL)/vga_ctrl.json rtl/xspice_netlist.py rtl/spice_netlist.py
+	$(PYTHON) rtl/xspice_netlist.py $< $@
+
 logic-commit: logic
 	cp $(BUILD_RTL)/vga_ctrl.spice cells/vga_ctrl.spice
+	cp $(BUILD_RTL)/vga_ctrl_digital.spice benches/vga_ctrl_digital.spice
 
 # LADDER
 ladder: build/cells/ladder.spice

@@ -16,7 +16,7 @@ CVG_FREQUENCY = 100e3
 
 
 def main():
-    header, cells, folder = deck.environment()
+    header, cells, folder = deck.environment("digital")
     cells_text = open(cells).read()
     extracted = held.is_extracted(cells_text)
     waves = held.settle(header, cells, folder, CODES, start=start.settled(cells))

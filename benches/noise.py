@@ -30,7 +30,7 @@ def storage_capacitors(cells_text, shifts):
 
 
 def main():
-    header, cells, folder = deck.environment()
+    header, cells, folder = deck.environment("digital")
     cells_text = open(cells).read()
     waves = held.settle(header, cells, folder, [CODE], start=start.settled(cells))
     shifts, opamp = held.shifts_of(cells_text)

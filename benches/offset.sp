@@ -1,6 +1,6 @@
 cattail-vga input offset with refresh running
 .include cells/vga.spice
-.include cells/vga_ctrl.spice
+.include benches/vga_ctrl_digital.spice
 .include benches/rails.spice
 .include benches/fixture.spice
 .include benches/start.spice

@@ -12,9 +12,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import start  # noqa: E402
 
 # SEQUENCE
-# Two runs go side by side. The start-up run begins with the storage capacitors discharged
-# and the code at 0 dB. The step run begins from the replica-held start with the rails
-# up, steps the code and then clips the output both ways.
+# Three runs go side by side. The start-up run begins with the storage capacitors discharged
+# and the code at 0 dB, with vga_ctrl in its digital view. The ramp run repeats its first
+# periods with vga_ctrl's kit cells as transistors, so the stress scan sees them while the
+# rails come up. The step run, also with the kit cells as transistors, begins from the
+# replica-held start with the rails up, steps the code and then clips the output both ways.
 PERIOD = 8e-6
 QUIET_PHASE = 4.0e-6
 STORED_TOLERANCE = 2e-3
@@ -35,6 +37,8 @@ STARTUP_STOP = SETTLED + PERIOD / 2
 # refresh's own ripple is part of the final value. A run whose waveform is still off
 # inside those periods has not settled, and gives no figure.
 FINAL_PERIODS = 4
+# The ramp run holds the vaux ramp, the reset's release and the refresh's first periods.
+RAMP_STOP = CLOCK_START + 5 * PERIOD
 POINTS_PER_PERIOD = 400
 REPLICA_TOLERANCE = 10e-3
 PRESET = "xvga.preset"
@@ -77,7 +81,7 @@ def control(name, stop, uic):
     ]
 
 
-def startup_stimulus():
+def startup_stimulus(stop=STARTUP_STOP, name="startup"):
     return "\n".join([
         f".param clock_start={CLOCK_START:.9g}",
         "vvaux vaux 0 pwl(0 0 10u {vaux})",
@@ -88,7 +92,7 @@ def startup_stimulus():
         "vhold hold_drive 0 dc 0",
         "vg1 g1_drive 0 dc 0",
         "vg0 g0_drive 0 dc 0",
-    ] + control("startup", STARTUP_STOP, uic=True))
+    ] + control(name, stop, uic=True))
 
 
 def step_stimulus():
@@ -189,16 +193,19 @@ def stored_voltage(waves, shift):
 
 def main():
     header, cells, folder = deck.environment()
-    runs = {"startup": (False, startup_stimulus()), "step": (True, step_stimulus())}
+    _, digital, _ = deck.environment("digital")
+    runs = {"startup": (digital, False, startup_stimulus()),
+            "ramp": (cells, False, startup_stimulus(RAMP_STOP, "ramp")),
+            "step": (cells, True, step_stimulus())}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(simulate, header, cells, folder, name, rails, stimulus)
-                   for name, (rails, stimulus) in runs.items()}
+        futures = {name: pool.submit(simulate, header, run_cells, folder, name, rails, stimulus)
+                   for name, (run_cells, rails, stimulus) in runs.items()}
         paths = {name: future.result() for name, future in futures.items()}
     waves = {name: wavefile.read_raw(path) for name, path in paths.items()}
 
-    flat = "\n".join(open(path).read() for path in (cells, deck.project("cells/vga.spice"),
-                                                     deck.project("benches/fixture.spice")))
-    devices = netlist.flatten(flat)
+    flats = {name: "\n".join(open(path).read() for path in (run_cells, deck.project("cells/vga.spice"),
+                                                            deck.project("benches/fixture.spice")))
+             for name, (run_cells, _, _) in runs.items()}
     shifts, opamp = held.shifts_of(open(cells).read())
     missing = [name for name in SHIFTS if f"x{name}" not in shifts]
     if missing:
@@ -277,16 +284,20 @@ def main():
     print(f"overload_shift_mv = {worst * 1e3:.3f}")
 
     # DEVICE SAFETY
-    # Both runs are scanned, and the worst of the two is the figure. The analog blocks and
-    # the kit's standard cells, whose stack nodes their own gates push past the rails, are
-    # also given apart.
+    # Every run is scanned over its own netlist, and the worst is the figure. The analog
+    # blocks and the kit's standard cells, whose stack nodes their own gates push past the
+    # rails, are also given apart.
     first = int(np.searchsorted(step["time"], STEP_SCAN_START))
-    scanned = {"startup": start, "step": {name: wave[first:] for name, wave in step.items()}}
-    logic, analog = stress.kit_cell_devices(devices, flat)
-    if not logic or not analog:
-        raise MeasureError(f"the netlist holds {len(logic)} devices in kit cells and {len(analog)} others")
-    for suffix, subset in (("", devices), ("_analog", analog), ("_logic", logic)):
-        least, most = stress.worst([(name, stress.scan(subset, run)) for name, run in scanned.items()])
+    scanned = {"startup": start, "ramp": waves["ramp"], "step": {name: wave[first:] for name, wave in step.items()}}
+    subsets = {}
+    for name, flat in flats.items():
+        devices = netlist.flatten(flat)
+        logic, analog = stress.kit_cell_devices(devices, flat)
+        if not logic or not analog:
+            raise MeasureError(f"the netlist of the {name} run holds {len(logic)} devices in kit cells and {len(analog)} others")
+        subsets[name] = {"": devices, "_analog": analog, "_logic": logic}
+    for suffix in ("", "_analog", "_logic"):
+        least, most = stress.worst([(name, stress.scan(subsets[name][suffix], run)) for name, run in scanned.items()])
         print(f"rating_margin{suffix}_v = {least[1].margin:.4f}")
         print(f"forward{suffix}_mv = {most[1].forward * 1e3:.2f}")
         if suffix:

@@ -142,7 +142,7 @@ def check_start(plus, minus, offset=OFFSET, share=START_SHARE):
 
 
 def main():
-    header, cells, folder = deck.environment()
+    header, cells, folder = deck.environment("digital")
     core_text = open(cells).read()
     shifts, _ = held.shifts_of(core_text)
     plates = {name: held.plate_net(core_text, device) for name, device in shifts.items()}

@@ -59,8 +59,15 @@ def simulate(header, cells, folder, title, offset=0.0):
     return os.path.join(folder, "thd.txt")
 
 
+def logic_view():
+    """The power row reads the run at tt, so that run keeps vga_ctrl's kit cells as transistors
+    and counts their supply current. The other corners and the mismatch samples run its digital view."""
+    nominal = os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
+    return "transistors" if nominal else "digital"
+
+
 def main():
-    header, cells, folder = deck.environment()
+    header, cells, folder = deck.environment(logic_view())
     vdd = float(os.environ["SIGNOFF_VDD"])
     vaux = float(os.environ["SIGNOFF_VAUX"])
     result = analyse(simulate(header, cells, folder, "cattail-vga THD at 18 dB"), vdd, vaux)

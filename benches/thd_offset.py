@@ -22,7 +22,7 @@ def simulate(header, cells, folder, name, sign):
 
 
 def main():
-    header, cells, folder = deck.environment()
+    header, cells, folder = deck.environment("digital")
     vdd = float(os.environ["SIGNOFF_VDD"])
     vaux = float(os.environ["SIGNOFF_VAUX"])
     with ThreadPoolExecutor(max_workers=len(SIGNS)) as pool:

@@ -11,9 +11,12 @@ and the bias currents follow process and temperature with only the residue of
 the threshold spread.
 
 Every figure below comes from transistor-level simulation in which the drawn
-op-amp core is extracted from its layout, the logic's kit cells from the kit's
-layout, and the other blocks are schematics with junction areas and estimated
-wire loads. The Python model does not exist yet.
+op-amp core is extracted from its layout and the other analog blocks are
+schematics with junction areas and estimated wire loads. The logic runs as
+its kit cells, extracted from the kit's layout, in the power-up bench and in
+the THD run at tt that gives the power. In the other runs it runs as the same
+mapped cells in XSPICE digital gates with kit inverters as outputs, which
+keeps CI within its time. The Python model does not exist yet.
 
 Ports
 -----

@@ -438,5 +438,79 @@ it held. Figures named as a CI run come from the clean-clone run of
        that would cut more, twice the truncation tolerance among them, left
        the RTL's taps or moved THD (failure notes).
      - The clean-clone CI time in the README, with a table of each bench's
-       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes. The offset run is now 7 periods. The run of commit 17f13a7 took x minutes and x CPU-minutes with trial runs beside it for its first hour. With ``vga_ctrl`` as transistors in every transient, the periods that the rows themselves read take 300 to 350 CPU-minutes, so the budget is out of reach under the plan (failure notes).
+       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes. The offset run is now 7 periods. The run of commit 17f13a7, with trial runs beside it for its first hour, had not finished after 167 minutes. With ``vga_ctrl`` as transistors in every transient, the periods that the rows themselves read take 300 to 350 CPU-minutes, so the budget is out of reach under the plan (failure notes).
      - no
+
+Review of the logic's digital view
+----------------------------------
+
+CI could not land with ``vga_ctrl`` as transistors in every transient (D6), so
+the plan changed. The logic's kit cells stay as transistors in the runs that
+read the logic itself or its supply: the power-up bench's step run (every
+code stepped, the bits skewed across a phi1 edge, then the clip), a new ramp
+run of the power-up bench (the rails' ramp, the reset's release and the first
+five refresh periods, which the stress scan reads), and the THD run at tt,
+which gives the power row. Every other run holds the same mapped cells as
+XSPICE digital gates, generated from the same Yosys netlist, with a kit
+inverter on vaux as each output stage. A reviewer who had only the
+specification, the plan, the change with its measurements, the generated view
+and the RTL worked cases through it and ran small decks of the digital view
+with a simple stand-in for the kit inverter. The entries are below with what
+we changed and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Held
+   * - E1
+     - The change misses the budget of 120 CPU-minutes. At about 9 CPU-seconds
+       a refresh period in the digital view, 120 CPU-minutes buy about 785
+       periods against the 1,100 that the rows read, and even outputs held by
+       sources would buy only 1,350. On 2 cores, 300 CPU-minutes need 150
+       minutes.
+     - serious
+     - None in the view. The row ``ci_time`` stays open with its figure. The
+       next cuts are the periods that no row reads and the three start-up
+       runs, whose length the start-up time sets (D3).
+     - The clean-clone CI run in the README, with its wall and CPU time.
+     - no
+   * - E2
+     - The change did not say where the transistor step run starts. From
+       empty capacitors it would repeat the start-up at about 19 CPU-seconds
+       a period.
+     - moderate
+     - The step run starts, as before, from the replica-held start with the
+       rails up, 66.5 periods.
+     - ``power_up`` at every corner.
+     - yes
+   * - E3
+     - The digital view cannot be preset. With rst_n high at t = 0 every
+       flip-flop starts at 0, so all four taps are open until the first phi1
+       edges set the code.
+     - moderate
+     - Every bench holds rst_n low at t = 0 (released at 1 us, or at 30 us in
+       the power-up runs), so the flip-flops' reset sets the 0 dB tap and ref
+       in the operating point, and each bench's settle counts the code's
+       latency. No bench presets the logic.
+     - The test ``test_digital_view_follows_the_rtl`` holds the digital view's
+       taps and ref to the RTL's sequence from reset through two code steps,
+       one with the bits skewed. ``gain`` holds its taps to the RTL over its
+       whole run.
+     - yes
+   * - E4
+     - During the vaux ramp the digital view drove its output inverters'
+       inputs to the corner's vaux while their own rail was still low, which
+       puts 1.9 V across a gate at ff_hot, 0.05 V from the rating, a stress
+       the circuit cannot make.
+     - minor
+     - Each output inverter's input now swings to the vaux node (the
+       bridge's output scaled by V(vaux)).
+     - ``power_up`` prints the device, terminal pair and time of the kit
+       cells' least headroom at every corner.
+     - yes

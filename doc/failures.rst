@@ -1130,3 +1130,31 @@ at ss_cold, with lo dipping to -0.21 V during the vaux ramp, and would likely
 pass it at ff_hot with vaux at 1.9 V. tt and ff_hot were not run on the
 extracted core. The boost therefore waits for a smaller plate load on the
 pairs, which would also shorten their slow mode.
+
+The logic's RTL inside the transient
+------------------------------------
+
+To take the kit cells out of the runs where the code is set once, we first
+ran ``vga_ctrl``'s RTL inside ngspice with ``d_cosim`` and Icarus. Every bench
+takes a first operating point, then ``reset``, then the transient, and
+Icarus's simulation library did not start a second time within one ngspice
+process. The second start found no ports, so the taps never moved, and in a
+small deck ``op`` followed by ``tran`` hung. Icarus also gives a SystemVerilog
+source a ``$unit`` scope, which the shim took for the top module until the
+RTL went through Yosys to plain Verilog. We use the mapped cells as XSPICE
+digital gates instead, which go through the operating point, ``reset`` and
+the transient like any other element.
+
+Time points that XSPICE adds
+----------------------------
+
+The digital view costs more than its gates. On a 24 us copy of the offset
+deck at tt (commit 71b2d50 with the view in place of the kit cells), the run
+took 2,909 accepted time points and 27 CPU seconds, against 1,681 and 58 s
+with the kit cells as transistors and 1,582 and 16 s with the logic's outputs
+held by sources. One ``adc_bridge`` on a fixed node, with the sources in
+place, gave the same 2,909 points, so the cost lies in how ngspice steps once
+any XSPICE element is present. At the phi1 edge we looked at, its first step
+after the breakpoint fell to 6 ps from 42 ps. We did not find an option that
+changes this, so the digital view runs at about half the cost of the
+transistors rather than a quarter.

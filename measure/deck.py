@@ -14,8 +14,10 @@ def project(path):
 
 
 # Levels between the leaf cells that signoff supplies and the top, vga.
-# vga_ctrl is one, since its leaves are the kit cells it maps to.
-LEVELS = ["cells/vga_ctrl.spice"]
+# vga_ctrl is one, since its leaves are the kit cells it maps to. Its digital view holds
+# the same mapped cells as XSPICE gates, with kit inverters as its output stage.
+LOGIC = {"transistors": "cells/vga_ctrl.spice", "digital": "benches/vga_ctrl_digital.spice"}
+LEVELS = [LOGIC["transistors"]]
 
 
 def kit_cells():
@@ -23,21 +25,25 @@ def kit_cells():
     return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
-def environment():
+def environment(logic="transistors"):
     """Header, cells and run folder of a command bench.
 
-    The cells file joins the leaf cells that signoff gives the bench with the levels above them."""
+    The cells file joins the leaf cells that signoff gives the bench with the levels above them,
+    with vga_ctrl in the view that `logic` names."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
     except KeyError as error:
         raise MeasureError(f"{error.args[0]} is not set: run this bench through signoff") from error
-    for path in [header, netlist] + [project(level) for level in LEVELS]:
+    if logic not in LOGIC:
+        raise MeasureError(f"vga_ctrl has no {logic} view")
+    levels = [LOGIC[logic]]
+    for path in [header, netlist] + [project(level) for level in levels]:
         if not os.path.isfile(path):
             raise MeasureError(f"{path} is missing")
-    cells = os.path.join(folder, "circuit_cells.spice")
-    levels = [open(project(level)).read() for level in LEVELS]
+    cells = os.path.join(folder, "circuit_cells.spice" if logic == "transistors" else f"circuit_cells_{logic}.spice")
+    levels = [open(project(level)).read() for level in levels]
     leaves = open(netlist).read()
     with open(cells, "w") as handle:
         handle.write(join_levels(leaves + around(leaves, levels), levels))
@@ -48,7 +54,7 @@ def around(leaves, levels):
     """Schematics of the blocks that signoff did not give the bench, and the kit's own netlist
     of each standard cell it did not give. A configuration that lists the drawn core alone
     still simulates the whole amplifier around it."""
-    defined, _, _ = netlist.parse(leaves)
+    defined, _, _ = netlist.parse("\n".join([leaves] + levels))
     used = {model for text in [open(project("cells/vga.spice")).read()] + levels
             for _, model in netlist.instance_models(text)}
     parts = []

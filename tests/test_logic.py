@@ -121,3 +121,98 @@ def test_every_kit_cell_of_the_logic_is_an_extracted_leaf():
     for bench in config["bench"]:
         if "command" in bench:
             assert used <= set(bench["cell"]), bench["name"]
+
+
+# DIGITAL VIEW
+
+def xspice():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("xspice_netlist", deck.project("rtl/xspice_netlist.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+LIBRARY = {
+    "sky130_fd_sc_hd__inv_2": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__o21ai_0": ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__dfrtp_2": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+    "sky130_fd_sc_hd__dfstp_2": ["CLK", "D", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+}
+
+
+def test_digital_view_maps_each_cell_kind():
+    lines = [
+        "x1 code_1 vss vss vaux vaux net1 sky130_fd_sc_hd__inv_2",
+        "x2 net6 net7 net5 vss vss vaux vaux net8 sky130_fd_sc_hd__o21ai_0",
+        "x3 clock g0 rst_n vss vss vaux vaux gain_meta_0 sky130_fd_sc_hd__dfrtp_2",
+        "x4 clock net20 rst_n vss vss vaux vaux tap0 sky130_fd_sc_hd__dfstp_2",
+    ]
+    assert xspice().translate(lines, LIBRARY) == [
+        "a1 code_1 net1 d_inverter",
+        "a2_or [net6 net7] or_2 d_or",
+        "a2 [or_2 net5] net8 d_nand",
+        "a3 g0_logic clock null ~rst_n_logic gain_meta_0 null d_dff",
+        "a4 net20 clock ~rst_n_logic null tap0_logic null d_dff",
+    ]
+
+
+def test_digital_view_refuses_a_cell_it_cannot_model():
+    library = dict(LIBRARY, sky130_fd_sc_hd__nokit_1=["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    with pytest.raises(SystemExit):
+        xspice().translate(["x1 a vss vss vaux vaux y sky130_fd_sc_hd__nokit_1"], library)
+
+
+def test_digital_view_holds_every_mapped_cell():
+    import re
+
+    cells = open(deck.project("cells/vga_ctrl.spice")).read()
+    digital = open(deck.project("benches/vga_ctrl_digital.spice")).read()
+    mapped = re.findall(r"^x(\d+) .* (sky130_fd_sc_hd__\w+)$", cells, re.M)
+    assert mapped
+    for number, cell in mapped:
+        assert re.search(rf"^a{number} ", digital, re.M), cell
+
+
+def test_digital_view_follows_the_rtl(tmp_path):
+    """The committed digital view alone, clocked as in the benches, against the RTL's taps:
+    code 1 from 10 us, then code 2 with the bits skewed 100 ns across an edge."""
+    import shutil
+    import subprocess
+
+    from measure import wavefile
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    inverter = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\nbinv Y VGND v = V(VPWR) * (V(A) < V(VPWR) / 2)\n.ends\n"
+    deck_text = "\n".join([
+        "digital view of vga_ctrl",
+        f".param vaux={VAUX}",
+        inverter,
+        f".include {deck.project('benches/vga_ctrl_digital.spice')}",
+        f"vaux vaux 0 {VAUX}",
+        f"vphi phi1 0 pulse(0 {VAUX} 0.5u 20n 20n 4.5u 8u)",
+        f"vrst rst_n 0 pwl(0 0 1u 0 1.02u {VAUX})",
+        f"vg1 g1 0 pwl(0 0 48.6u 0 48.62u {VAUX})",
+        f"vg0 g0 0 pwl(0 0 10u 0 10.02u {VAUX} 48.4u {VAUX} 48.42u 0)",
+        "vhold hold 0 0",
+        "xctrl phi1 rst_n g1 g0 hold tap3 tap2 tap1 tap0 ref vaux 0 vga_ctrl",
+        *[f"r{k} tap{k} 0 1meg" for k in range(4)],
+        "rref ref 0 1meg",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 20n 120u",
+        "wrdata taps.txt v(phi1) v(rst_n) v(g1) v(g0) v(hold) v(tap0) v(tap1) v(tap2) v(tap3) v(ref)",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "view.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "view.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    waves = wavefile.read_wrdata(str(tmp_path / "taps.txt"))
+    for name in ["tap0", "tap1", "tap2", "tap3", "ref"]:
+        waves[f"v(xvga.{name})"] = waves.pop(f"v({name})")
+    assert logic.tap_faults(waves, VAUX) == 0.0
+    assert np.max(waves["v(xvga.tap2)"]) > 0.9 * VAUX

@@ -201,7 +201,7 @@ def test_main_prints_each_shift_from_stand_in_runs(tmp_path, monkeypatch, capsys
     text = "\n".join(open(path).read() for path in [deck.kit_cells()] + paths)
     cells = tmp_path / "circuit_cells.spice"
     cells.write_text(netlist.expand_includes(text, deck.ROOT))
-    monkeypatch.setattr(recovery.deck, "environment", lambda: ("header.spice", str(cells), str(tmp_path)))
+    monkeypatch.setattr(recovery.deck, "environment", lambda logic="transistors": ("header.spice", str(cells), str(tmp_path)))
     shifts, gates = recovery.held.shifts_of(cells.read_text())
     left = {"plus": 1.0e-3, "minus": -0.6e-3}
     saved = {}

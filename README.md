@@ -170,7 +170,7 @@ since its blocks are placed sparsely.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `vga.spice` is the top, included by the benches |
-| `rtl/` | `vga_ctrl.sv`, its Yosys script and the generator of its transistor netlist |
+| `rtl/` | `vga_ctrl.sv`, its Yosys script and the generators of its transistor netlist and its digital view |
 | `benches/` | ngspice decks and the command benches, with their measurement scripts |
 | `measure/` | measurement code (spectra, Tian loop gain, device stress, noise sums), tested in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
