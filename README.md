@@ -27,12 +27,14 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-1241d8f (89 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the amplifier, every failed row being on the pending list, and SIGNOFF PASS on the drawn core.
-The run of commit 17f13a7 read the same figure in every row, and its end is not recorded (CI time below). Every whole-circuit row
-simulates `vga_core` extracted from its layout (wiring capacitance), the
-logic's kit cells extracted from their own layout, and the other blocks from
-their schematics with junction areas and estimated wire loads on the top's
-nets. The worst value over tt, ss_cold and ff_hot is given where a row runs at
+6a59e75 (75.6 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
+amplifier, every failed row being on the pending list, and SIGNOFF PASS on
+the drawn core. Every whole-circuit row simulates `vga_core` extracted from
+its layout (wiring capacitance) and the other analog blocks from their
+schematics with junction areas and estimated wire loads on the top's nets.
+The logic runs as its kit cells, extracted from their own layout, in the
+power-up bench's step and ramp runs and in the THD run at tt, and as the same
+mapped cells in XSPICE digital gates elsewhere (CI time below). The worst value over tt, ss_cold and ff_hot is given where a row runs at
 more than one corner. The target column is our own design target and is no
 gate.
 
@@ -41,10 +43,10 @@ gate.
 | gain error, typical (`gain_tt`) | at most 0.2 dB | 0.132 dB | tt, 18 dB code | extracted core | | met |
 | gain error, every corner | at most 0.5 dB | 0.155 dB | ff_hot | extracted core | | met |
 | start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
-| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.73 mV (ls_op) | ss_cold | extracted core | | met |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.87 dB at tt, -54.67 at ss_cold, -52.20 at ff_hot | ff_hot | extracted core | -54 dB | met |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -55.16, -54.16, -54.70, -55.60 dB | ss_cold | extracted core | -54 dB | met |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -50.03 dB (plus), -58.40 dB (minus) | ss_cold | extracted core | | met |
+| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.72 mV (ls_op) | ss_cold | extracted core | | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.87 dB at tt, -54.66 at ss_cold, -52.21 at ff_hot | ff_hot | extracted core | -54 dB | met |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -55.16, -54.17, -54.70, -55.62 dB | ss_cold | extracted core | -54 dB | met |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -50.02 dB (plus), -58.43 dB (minus) | ss_cold | extracted core | | met |
 | closed-loop bandwidth at 18 dB | at least 200 kHz | 259 kHz | ss_cold | extracted core | 230 kHz | met |
 | phase margin, every code, refresh held | at least 55 deg | 63.0 deg (65.6 at tt, 65.9 at ff_hot) | ss_cold | extracted core | 60 deg | met |
 | phase margin, core's configuration | at least 55 deg | 63.0 deg | ss_cold | extracted core | 60 deg | met |
@@ -55,7 +57,7 @@ gate.
 | second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.5 to 21.6 uA | | extracted core | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
 | stored-voltage change across a clip (project row) | at most 2 mV | 2.61 mV (1.59 at tt, 0.92 at ff_hot) | ss_cold | extracted core | | missed |
-| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a step-run edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
+| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
 | largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_tail's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
 | THD stretch, typical | at most -60 dB | -55.87 dB | tt | extracted core | | stretch, missed |
 | refresh spur stretch | at most -60 dBc | -25.9 dBc at tt, -29.4 at ff_hot, -22.6 at ss_cold | ss_cold | extracted core | | stretch, missed |
@@ -66,7 +68,7 @@ Every refresh switch is driven from its own source, so each storage capacitor
 follows its replica pair, and every run from the held start also starts each
 flying capacitor across its storage. With that start the THD rows at ss_cold
 read the swing within 0.6% of 0.6 x vdd and are met, the THD with the input
-offset budget by only 0.03 dB. Rows that are not met, and the
+offset budget by only 0.02 dB. Rows that are not met, and the
 parts not built yet, stand in `signoff/pending` with their figures.
 
 ## Using it
@@ -100,48 +102,48 @@ rewriting after a circuit change.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 17f13a7 with an empty HOME, with four to
-six single runs of trials beside it on the 8 cores for its first hour, had
-not finished after 167 minutes, when it was still rerunning the gain bench
-for the planted crossed-taps fault. By then the drawn core's configuration had
-passed and the amplifier's spec group had read every row as before, 13 of 22
-items passing with every miss on the pending list. The run of commit 1241d8f, alone on the machine, took 89
-minutes and 589.3 CPU-minutes, and that tree differs from this one only in an
-offset run one period shorter. Both are far over the 30 minutes that CI aims
-at and the 120 CPU-minutes of our budget, which stands in `signoff/pending`
-(`ci_time`).
+`.ci/run` on a clean clone of commit 6a59e75 with an empty HOME took 75.6
+minutes on 8 cores and 520.2 CPU-minutes (516.6 user and 3.6 system) and
+exited 0, with the spec group alone taking 65 minutes and the two planted
+faults 10 more. The run of commit 1241d8f, with the logic as transistors in
+every transient, took 89 minutes and 589.3 CPU-minutes. Both are far over the
+30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
+stands in `signoff/pending` (`ci_time`).
 
-Most of the cost is the logic, and the budget is out of reach while
-`vga_ctrl` runs as transistors in every transient. In a 24 us copy of the
-offset deck at tt its 626 kit-cell devices took two thirds of the
-transient's CPU time and three quarters of the netlist's set-up, while the
-time points, which gather at the clock edges, hardly changed without it. The
-periods that the rows themselves read come to about 1,100, which at 16 to 19
-CPU-seconds a period take 300 to 350 CPU-minutes (failure notes). The table
-gives each bench's runs in one CI run, the refresh periods of each run, and
-the wall minutes of its run folders in the run of commit 1241d8f, summed.
-power_up and recovery run their two runs side by side, so their CPU time is
-up to twice that.
+The logic's kit cells were the largest cost of every whole-circuit period, so
+`vga_ctrl` now runs as its kit cells only where the logic itself or its
+supply is read. These are the step and ramp runs of `power_up` and the THD
+run at tt, which gives the power. Every other run holds the same mapped cells
+as XSPICE digital gates with kit inverters as outputs (design review, E1 to
+E4). On a 24 us copy of the offset deck at tt that view took 27 CPU-seconds
+against 58 s with the kit cells, not the 16 s of outputs held by sources,
+because ngspice takes many more time points once any XSPICE element is in
+the netlist (failure notes). In the CI run of commit 6a59e75 every figure
+read within 0.04 dB or 1% of the run of commit 1241d8f, and the start-up
+times were the same to 0.1 us.
 
-| bench | runs | periods a run | minutes, run folders summed |
-|---|---|---|---|
-| gain | 4 (3 corners and the crossed-taps fault) | 56 (was 68) | 100 |
-| power_up | 3 corners, 2 runs each side by side | 130.5 (start-up) and 66.5 (steps and overload, was 75.5) | 186 |
-| thd | 7 (3 corners and 4 mismatch samples) | 45 | 134 |
-| thd_offset | 2 at ss_cold | 45 | 17 |
-| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | 34 |
-| offset | 30 mismatch samples | 7 (was 8) | 76 |
-| recovery | 2 at ss_cold, and 2 for its fault | 25 | 15 |
-| ac | 3, and 3 in the core's configuration | 27 of settling and holding (was 35), then 4 AC sweeps | 63 |
-| noise | 1 | 15 of settling and holding (was 17), then `.noise` | 3 |
+The table gives each bench's runs in the CI run of commit 6a59e75, the
+refresh periods of each run, the logic's view, and the wall minutes of its
+run folders, summed. The machine's 8 cores carried 10 to 15 ngspice runs at
+once for most of the hour, so a run took two to three times as long as it
+does alone.
 
-The gain, ac, noise and step runs were cut after runs at tt on the extracted
-core moved their figures by at most 2.3%, apart from the gain error of the
-0 dB code, which read 0.0343 dB against 0.0282 dB after 12 periods. Every
-THD, AC, noise and step run now starts each flying capacitor across its
-storage, so the first periods no longer draw on the replicas. The start-up
-run is the largest single cost, and it is set by how fast the input replica
-fills the input storage (design review, D3).
+| bench | runs | periods a run | logic | minutes, run folders summed |
+|---|---|---|---|---|
+| power_up | 3 corners, each with three runs side by side | 130.5 (start-up), 7.5 (ramp), 66.5 (steps and overload) | digital, kit cells, kit cells | 171 |
+| thd | 7 (3 corners and 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 120 |
+| offset | 30 mismatch samples | 7 | digital | 78 |
+| gain | 3 corners and the crossed-taps fault | 56 | digital | 76 |
+| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 27 |
+| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 50 |
+| thd_offset | 2 at ss_cold | 45 | digital | 12 |
+| recovery | 2 at ss_cold, and 2 for its fault | 25 | digital | 10 |
+| noise | 1 | 15 of settling and holding, then `.noise` | digital | 3 |
+
+Even with no logic at all, 120 CPU-minutes would not cover the about 1,100
+periods that the rows themselves read. The start-up run is the longest single
+run, and its length is set by how fast the input replica fills the input
+storage (design review, D3).
 
 ## Layout
 
