@@ -12,11 +12,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import start  # noqa: E402
 
 # SEQUENCE
-# Three runs go side by side. The start-up run begins with the storage capacitors discharged
+# Four runs go side by side. The start-up run begins with the storage capacitors discharged
 # and the code at 0 dB, with vga_ctrl in its digital view. The ramp run repeats its first
 # periods with vga_ctrl's kit cells as transistors, so the stress scan sees them while the
 # rails come up. The step run, also with the kit cells as transistors, begins from the
-# replica-held start with the rails up, steps the code and then clips the output both ways.
+# replica-held start with the rails up and steps the code. The overload run, in the digital
+# view, begins from the same start at 18 dB and clips the output both ways.
 PERIOD = 8e-6
 QUIET_PHASE = 4.0e-6
 STORED_TOLERANCE = 2e-3
@@ -49,14 +50,21 @@ ENABLE = "xvga.ref_core"
 # later, so the steps are seven apart.
 STEP_CLOCK_START = 0.0
 CODE_STEPS = [6 * PERIOD, 13 * PERIOD, 20 * PERIOD]
-TONE_START = 27 * PERIOD
+STEP_STOP = 27 * PERIOD
+SKEW = 100e-9
+
+# OVERLOAD RUN
+# The held start leaves the replica pairs unloaded, and under the refresh's plate load the
+# input pair then sags by about 18 mV with a mode near 165 us at ss_cold. A clip read from
+# 316 us caught 1.75 mV of that sag, so the tone now starts at 500 us and the clip at 600 us,
+# where about 0.5 mV of it is left at ss_cold.
+TONE_START = 500e-6
 OVERLOAD_START = TONE_START + 100e-6
 # Clipped for one tone period instead of two, the largest stored-voltage change fell from
 # 0.89 to 0.67 mV at tt on the schematic core, so the clip keeps two. The run ends two
 # periods after it, just after the last instant read.
 OVERLOAD_STOP = OVERLOAD_START + 200e-6
-STEP_STOP = OVERLOAD_STOP + 2 * PERIOD
-SKEW = 100e-9
+OVERLOAD_RUN_STOP = OVERLOAD_STOP + 2 * PERIOD
 # The held start is not a state the circuit passes through, and its first refresh edges
 # forward-bias the clamps for a moment, so the step run is scanned from here on.
 # The start-up run, scanned whole, covers the way to the settled state.
@@ -102,6 +110,17 @@ def step_stimulus():
     first = edges[0] - PERIOD / 2
     g0 = f"pwl(0 0 {first:.9g} 0 {first + 20e-9:.9g} {{vaux}} {edges[1] + SKEW:.9g} {{vaux}} {edges[1] + SKEW + 20e-9:.9g} 0 {edges[2] - SKEW:.9g} 0 {edges[2] - SKEW + 20e-9:.9g} {{vaux}})"
     g1 = f"pwl(0 0 {edges[1] - SKEW:.9g} 0 {edges[1] - SKEW + 20e-9:.9g} {{vaux}})"
+    return "\n".join([
+        f".param clock_start={STEP_CLOCK_START:.9g}",
+        "vsource source 0 dc {vdd/2}",
+        "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
+        "vhold hold_drive 0 dc 0",
+        f"vg1 g1_drive 0 {g1}",
+        f"vg0 g0_drive 0 {g0}",
+    ] + control("step", STEP_STOP, uic=False))
+
+
+def overload_stimulus():
     full = "{0.3*vdd/8}"
     return "\n".join([
         f".param clock_start={STEP_CLOCK_START:.9g}",
@@ -112,9 +131,9 @@ def step_stimulus():
         f"vtone4 source tone3 sin(0 {{-0.6*vdd/8}} 10k {OVERLOAD_STOP:.9g})",
         "vreset reset_drive 0 pwl(0 0 1u 0 1.02u {vaux})",
         "vhold hold_drive 0 dc 0",
-        f"vg1 g1_drive 0 {g1}",
-        f"vg0 g0_drive 0 {g0}",
-    ] + control("step", STEP_STOP, uic=False))
+        "vg1 g1_drive 0 dc {vaux}",
+        "vg0 g0_drive 0 dc {vaux}",
+    ] + control("overload", OVERLOAD_RUN_STOP, uic=False))
 
 
 def quiet_after(time, clock_start):
@@ -196,7 +215,8 @@ def main():
     _, digital, _ = deck.environment("digital")
     runs = {"startup": (digital, False, startup_stimulus()),
             "ramp": (cells, False, startup_stimulus(RAMP_STOP, "ramp")),
-            "step": (cells, True, step_stimulus())}
+            "step": (cells, True, step_stimulus()),
+            "overload": (digital, True, overload_stimulus())}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, header, run_cells, folder, name, rails, stimulus)
                    for name, (run_cells, rails, stimulus) in runs.items()}
@@ -259,8 +279,8 @@ def main():
     taps = [step[f"v(xvga.tap{k})"] > 0.5 * step["v(vaux)"] for k in range(4)]
     allowed = [(0, 1), (1, 2), (2, 3)]
     wrong = np.zeros_like(time, dtype=bool)
-    window = (time >= CODE_STEPS[0]) & (time < TONE_START)
-    bounds = CODE_STEPS + [TONE_START]
+    window = (time >= CODE_STEPS[0]) & (time < STEP_STOP)
+    bounds = CODE_STEPS + [STEP_STOP]
     for (low, high), (old, new) in zip(zip(bounds[:-1], bounds[1:]), allowed):
         span = (time >= low) & (time < high)
         others = np.zeros_like(time, dtype=bool)
@@ -273,11 +293,13 @@ def main():
     print(f"tap_glitch_us = {np.sum(steps[wrong & window]) * 1e6:.3f}")
 
     # OVERLOAD
+    overload = waves["overload"]
+    time = overload["time"]
     worst = 0.0
     before = quiet_after(OVERLOAD_START, STEP_CLOCK_START)
     after = quiet_after(OVERLOAD_STOP, STEP_CLOCK_START)
     for name in SHIFTS:
-        stored = stored_voltage(step, shifts[f"x{name}"])
+        stored = stored_voltage(overload, shifts[f"x{name}"])
         change = np.interp(after, time, stored) - np.interp(before, time, stored)
         print(f"overload_{name}_mv = {change * 1e3:.3f}")
         worst = max(worst, abs(change))
@@ -287,8 +309,10 @@ def main():
     # Every run is scanned over its own netlist, and the worst is the figure. The analog
     # blocks and the kit's standard cells, whose stack nodes their own gates push past the
     # rails, are also given apart.
-    first = int(np.searchsorted(step["time"], STEP_SCAN_START))
-    scanned = {"startup": start, "ramp": waves["ramp"], "step": {name: wave[first:] for name, wave in step.items()}}
+    scanned = {"startup": start, "ramp": waves["ramp"]}
+    for name in ("step", "overload"):
+        first = int(np.searchsorted(waves[name]["time"], STEP_SCAN_START))
+        scanned[name] = {vector: wave[first:] for vector, wave in waves[name].items()}
     subsets = {}
     for name, flat in flats.items():
         devices = netlist.flatten(flat)

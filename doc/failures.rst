@@ -1106,9 +1106,18 @@ to 12 mV with a 124 us mode, ls_inp read -1.19 mV and the row 1.83 mV
 signoff/vga.toml thd --corner ff_hot --samples 0``), and ``thd_offset`` in
 the plus sign at ss_cold read -49.89 dB in a copy of its deck, which misses
 -50 dB, so the change was not kept. The start-up run, the other corners and
-the other benches were not run with it. A start that carries the refresh's
-load on the pairs, or a stiffer input pair trimmed back to its present
-level, is still to be tried.
+the other benches were not run with it.
+
+The fourth attempt left the circuit alone and let the pairs settle before the
+clip. The clip moved to its own run, in the logic's digital view, with the
+tone from 500 us and the clip from 600 us, while the transistor step run
+keeps the code steps alone. The row then read 0.47 mV at tt and ss_cold and
+0.86 mV at ff_hot (``signoff sim signoff/vga.toml power_up`` at each corner
+on the tree of commit 96102aa with the change, figures computed from the
+overload run's waveforms by the bench's own functions since its start-up runs
+were stopped early). At ss_cold about 0.45 mV of the figure is still the
+input pair's sag, which moved ls_inp by 1.53 mV in the 200 us before the
+clip, so the clip itself moves the input storage by less than 0.1 mV.
 
 Start-up boost held to the unloaded pair level
 ----------------------------------------------
