@@ -93,8 +93,8 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit 1241d8f, on the extracted core, the worst shift drifts by
-0.78 mV per ms at tt, 0.31 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
+run of commit d871a90, on the extracted core, the worst shift drifts by
+0.79 mV per ms at tt, 0.32 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
 At 70 C a bias gate therefore moves by 5 mV within about 320 us, so we state
 200 us as the longest hold at the hot end of the range and 2 ms at 27 C and
 below. The input shifts drift together, so the input offset moves far less.
@@ -105,7 +105,7 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-1241d8f, which calls ``signoff run`` on ``signoff/vga.toml`` and
+d871a90, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted from its layout and the other analog blocks from their schematics.
 Where a row runs at the three corners the worst corner is named.
@@ -137,17 +137,17 @@ Where a row runs at the three corners the worst corner is named.
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
      - -55.87 dB
-     - -52.20 dB (ff_hot)
+     - -52.21 dB (ff_hot)
      - met
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -54.16 dB (ss_cold)
+     - -54.17 dB (ss_cold)
      - met
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -50.03 dB (ss_cold)
+     - -50.02 dB (ss_cold)
      - met
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
@@ -186,9 +186,9 @@ Where a row runs at the three corners the worst corner is named.
      - printed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 1.59 mV
-     - 2.61 mV (ss_cold)
-     - missed
+     - 0.47 mV
+     - 0.86 mV (ff_hot)
+     - met
    * - Least headroom to a device rating
      - 0 V
      - -0.051 V
@@ -227,6 +227,5 @@ forward-biases a junction by 205 to 256 mV at its clock edge, so the junction
 row cannot be met with the kit's cells. The worst rating headroom is the inner
 node of a slow drive-side inverter, which rises past vaux at an edge at
 ff_hot, and the kit flip-flops lift a feedback node past vaux at their falling
-clock edge. The clip moves the input shifts' storage by 2.61 mV at
-ss_cold. The refresh spur is -29.4 to -22.6 dBc and is left for the
+clock edge. The refresh spur is -29.4 to -22.6 dBc and is left for the
 step that cuts it at its cause.

@@ -438,7 +438,7 @@ it held. Figures named as a CI run come from the clean-clone run of
        that would cut more, twice the truncation tolerance among them, left
        the RTL's taps or moved THD (failure notes).
      - The clean-clone CI time in the README, with a table of each bench's
-       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes. The offset run is now 7 periods. The run of commit 17f13a7, with trial runs beside it for its first hour, had not finished after 167 minutes. The run of commit 6a59e75, with the logic's digital view (E1 to E4 below), took 75.6 minutes and 520.2 CPU-minutes. With ``vga_ctrl`` as transistors in every transient, the periods that the rows themselves read take 300 to 350 CPU-minutes, so the budget is out of reach under the plan (failure notes).
+       runs, periods and CPU time. The CI run took 102 minutes on 8 cores and 648.5 CPU-minutes, and the run of commit 1241d8f 89 minutes and 589.3 CPU-minutes, against our 30 minutes and 120 CPU-minutes. The offset run is now 7 periods. The run of commit 17f13a7, with trial runs beside it for its first hour, had not finished after 167 minutes. The run of commit 6a59e75, with the logic's digital view (E1 to E4 below), took 75.6 minutes and 520.2 CPU-minutes, and that of commit d871a90 74.9 minutes and 508.4 CPU-minutes. With ``vga_ctrl`` as transistors in every transient, the periods that the rows themselves read take 300 to 350 CPU-minutes, so the budget is out of reach under the plan (failure notes).
      - no
 
 Review of the logic's digital view
@@ -512,7 +512,7 @@ we changed and the run that covers each.
      - Each output inverter's input now swings to the vaux node (the
        bridge's output scaled by V(vaux)).
      - ``power_up`` prints the device, terminal pair and time of the kit
-       cells' least headroom at every corner. In the CI run of commit 6a59e75
-       it lay in a flip-flop or a nand2 of the step run at all three corners,
-       never in an output inverter.
+       cells' least headroom at every corner. In the CI runs of commits
+       6a59e75 and d871a90 it lay in a flip-flop or a nand2 of the step run at
+       all three corners, never in an output inverter.
      - yes

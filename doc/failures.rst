@@ -1117,7 +1117,8 @@ on the tree of commit 96102aa with the change, figures computed from the
 overload run's waveforms by the bench's own functions since its start-up runs
 were stopped early). At ss_cold about 0.45 mV of the figure is still the
 input pair's sag, which moved ls_inp by 1.53 mV in the 200 us before the
-clip, so the clip itself moves the input storage by less than 0.1 mV.
+clip, so the clip itself moves the input storage by less than 0.1 mV. The
+clean-clone CI run of commit d871a90 read the same three figures.
 
 Start-up boost held to the unloaded pair level
 ----------------------------------------------

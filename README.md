@@ -27,7 +27,7 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-6a59e75 (75.6 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
+d871a90 (74.9 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
 amplifier, every failed row being on the pending list, and SIGNOFF PASS on
 the drawn core. Every whole-circuit row simulates `vga_core` extracted from
 its layout (wiring capacitance) and the other analog blocks from their
@@ -43,7 +43,7 @@ gate.
 | gain error, typical (`gain_tt`) | at most 0.2 dB | 0.132 dB | tt, 18 dB code | extracted core | | met |
 | gain error, every corner | at most 0.5 dB | 0.155 dB | ff_hot | extracted core | | met |
 | start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
-| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.72 mV (ls_op) | ss_cold | extracted core | | met |
+| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.73 mV (ls_op) | ss_cold | extracted core | | met |
 | THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.87 dB at tt, -54.66 at ss_cold, -52.21 at ff_hot | ff_hot | extracted core | -54 dB | met |
 | THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -55.16, -54.17, -54.70, -55.62 dB | ss_cold | extracted core | -54 dB | met |
 | THD with 1.5 mV of input offset (project row) | at most -50 dB | -50.02 dB (plus), -58.43 dB (minus) | ss_cold | extracted core | | met |
@@ -56,7 +56,7 @@ gate.
 | second-stage current ratio to typical (11.57 uA) | 0.5 to 2 | 0.90 to 1.33 | ss 0 C, ff 70 C | extracted core | | met |
 | second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.5 to 21.6 uA | | extracted core | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 0.86 mV (0.47 at tt and ss_cold), read from a clip at 600 us | ff_hot | extracted core | | met |
+| stored-voltage change across a clip (project row) | at most 2 mV | 0.86 mV (0.47 at tt and ss_cold) | ff_hot | extracted core | | met |
 | least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
 | largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_tail's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
 | THD stretch, typical | at most -60 dB | -55.87 dB | tt | extracted core | | stretch, missed |
@@ -68,10 +68,9 @@ Every refresh switch is driven from its own source, so each storage capacitor
 follows its replica pair, and every run from the held start also starts each
 flying capacitor across its storage. With that start the THD rows at ss_cold
 read the swing within 0.6% of 0.6 x vdd and are met, the THD with the input
-offset budget by only 0.02 dB. The stored-voltage change across a clip
-comes from single `signoff sim` runs of the power-up bench at each corner,
-after the clip moved to 600 us (failure notes), and not from the CI run,
-which read 2.61 mV at ss_cold with the clip at 316 us. Rows that are not met,
+offset budget by only 0.02 dB. The stored-voltage change across a clip is
+read from a clip at 600 us, once the replica pairs have settled from the
+held start (failure notes). Rows that are not met,
 and the parts not built yet, stand in `signoff/pending` with their figures.
 
 ## Using it
@@ -105,11 +104,12 @@ rewriting after a circuit change.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 6a59e75 with an empty HOME took 75.6
-minutes on 8 cores and 520.2 CPU-minutes (516.6 user and 3.6 system) and
-exited 0, with the spec group alone taking 65 minutes and the two planted
-faults 10 more. The run of commit 1241d8f, with the logic as transistors in
-every transient, took 89 minutes and 589.3 CPU-minutes. Both are far over the
+`.ci/run` on a clean clone of commit d871a90 with an empty HOME took 74.9
+minutes on 8 cores and 508.4 CPU-minutes (504.9 user and 3.5 system) and
+exited 0, with the spec group alone taking 64 minutes and the two planted
+faults 11 more. The run of commit 6a59e75 took 75.6 minutes and 520.2
+CPU-minutes, and the run of commit 1241d8f, with the logic as transistors in
+every transient, 89 minutes and 589.3 CPU-minutes. Both are far over the
 30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
 stands in `signoff/pending` (`ci_time`).
 
@@ -123,9 +123,10 @@ against 58 s with the kit cells, not the 16 s of outputs held by sources,
 because ngspice takes many more time points once any XSPICE element is in
 the netlist (failure notes). In the CI run of commit 6a59e75 every figure
 read within 0.04 dB or 1% of the run of commit 1241d8f, and the start-up
-times were the same to 0.1 us.
+times were the same to 0.1 us. The run of commit d871a90 read the same
+figures again, apart from the change across a clip, which it reads later.
 
-The table gives each bench's runs in the CI run of commit 6a59e75, the
+The table gives each bench's runs in the CI run of commit d871a90, the
 refresh periods of each run, the logic's view, and the wall minutes of its
 run folders, summed. The machine's 8 cores carried 10 to 15 ngspice runs at
 once for most of the hour, so a run took two to three times as long as it
@@ -133,15 +134,15 @@ does alone.
 
 | bench | runs | periods a run | logic | minutes, run folders summed |
 |---|---|---|---|---|
-| power_up | 3 corners, each with three runs side by side | 130.5 (start-up), 7.5 (ramp), 66.5 (steps and overload) | digital, kit cells, kit cells | 171 |
-| thd | 7 (3 corners and 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 120 |
-| offset | 30 mismatch samples | 7 | digital | 78 |
-| gain | 3 corners and the crossed-taps fault | 56 | digital | 76 |
-| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 27 |
-| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 50 |
-| thd_offset | 2 at ss_cold | 45 | digital | 12 |
+| power_up | 3 corners, each with four runs side by side | 130.5 (start-up), 7.5 (ramp), 27 (steps), 102 (overload) | digital, kit cells, kit cells, digital | 168 |
+| thd | 7 (3 corners and 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 116 |
+| offset | 30 mismatch samples | 7 | digital | 61 |
+| gain | 3 corners and the crossed-taps fault | 56 | digital | 90 |
+| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 23 |
+| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 56 |
+| thd_offset | 2 at ss_cold | 45 | digital | 10 |
 | recovery | 2 at ss_cold, and 2 for its fault | 25 | digital | 10 |
-| noise | 1 | 15 of settling and holding, then `.noise` | digital | 3 |
+| noise | 1 | 15 of settling and holding, then `.noise` | digital | 2 |
 
 Even with no logic at all, 120 CPU-minutes would not cover the about 1,100
 periods that the rows themselves read. The start-up run is the longest single
