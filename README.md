@@ -109,7 +109,7 @@ minutes on 8 cores and 508.4 CPU-minutes (504.9 user and 3.5 system) and
 exited 0, with the spec group alone taking 64 minutes and the two planted
 faults 11 more. The run of commit 6a59e75 took 75.6 minutes and 520.2
 CPU-minutes, and the run of commit 1241d8f, with the logic as transistors in
-every transient, 89 minutes and 589.3 CPU-minutes. Both are far over the
+every transient, 89 minutes and 589.3 CPU-minutes. All three are far over the
 30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
 stands in `signoff/pending` (`ci_time`).
 
