@@ -58,7 +58,7 @@ gate.
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
 | stored-voltage change across a clip (project row) | at most 2 mV | 0.86 mV (0.47 at tt and ss_cold) | ff_hot | extracted core | | met |
 | least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
-| largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_tail's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
+| largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_inn's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
 | THD stretch, typical | at most -60 dB | -55.87 dB | tt | extracted core | | stretch, missed |
 | refresh spur stretch | at most -60 dBc | -25.9 dBc at tt, -29.4 at ff_hot, -22.6 at ss_cold | ss_cold | extracted core | | stretch, missed |
 | model THD against transistors | within 3 dB | not built | | | | pending |
