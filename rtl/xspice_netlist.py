@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import json
 import os
 import re
 import sys
@@ -101,18 +99,7 @@ def write(cells):
 
 
 def main():
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    parser = argparse.ArgumentParser(description="Write vga_ctrl's mapped netlist as XSPICE digital gates.")
-    parser.add_argument("json", help="Yosys JSON of the mapped vga_ctrl")
-    parser.add_argument("output", help="SPICE netlist to write")
-    parser.add_argument("--kit", default=kit, help="kit SPICE library of sky130_fd_sc_hd")
-    arguments = parser.parse_args()
-
-    if not os.path.isfile(arguments.kit):
-        fail(f"kit library {arguments.kit} not found")
-    with open(arguments.json) as source:
-        design = json.load(source)
-    library = spice_netlist.kit_ports(arguments.kit)
+    arguments, design, library = spice_netlist.mapped_design("Write vga_ctrl's mapped netlist as XSPICE digital gates.", fail)
     cells = translate(spice_netlist.build(design, library), library)
     with open(arguments.output, "w") as sink:
         sink.write(write(cells))
