@@ -223,9 +223,10 @@ def main():
         paths = {name: future.result() for name, future in futures.items()}
     waves = {name: wavefile.read_raw(path) for name, path in paths.items()}
 
-    flats = {name: "\n".join(open(path).read() for path in (run_cells, deck.project("cells/vga.spice"),
-                                                            deck.project("benches/fixture.spice")))
-             for name, (run_cells, _, _) in runs.items()}
+    # Two runs share each netlist, so each is flattened once.
+    flats = {run_cells: "\n".join(open(path).read() for path in (run_cells, deck.project("cells/vga.spice"),
+                                                                 deck.project("benches/fixture.spice")))
+             for run_cells in (cells, digital)}
     shifts, opamp = held.shifts_of(open(cells).read())
     missing = [name for name in SHIFTS if f"x{name}" not in shifts]
     if missing:
@@ -313,13 +314,14 @@ def main():
     for name in ("step", "overload"):
         first = int(np.searchsorted(waves[name]["time"], STEP_SCAN_START))
         scanned[name] = {vector: wave[first:] for vector, wave in waves[name].items()}
-    subsets = {}
-    for name, flat in flats.items():
+    by_cells = {}
+    for run_cells, flat in flats.items():
         devices = netlist.flatten(flat)
         logic, analog = stress.kit_cell_devices(devices, flat)
         if not logic or not analog:
-            raise MeasureError(f"the netlist of the {name} run holds {len(logic)} devices in kit cells and {len(analog)} others")
-        subsets[name] = {"": devices, "_analog": analog, "_logic": logic}
+            raise MeasureError(f"the netlist {run_cells} holds {len(logic)} devices in kit cells and {len(analog)} others")
+        by_cells[run_cells] = {"": devices, "_analog": analog, "_logic": logic}
+    subsets = {name: by_cells[run_cells] for name, (run_cells, _, _) in runs.items()}
     for suffix in ("", "_analog", "_logic"):
         least, most = stress.worst([(name, stress.scan(subsets[name][suffix], run)) for name, run in scanned.items()])
         print(f"rating_margin{suffix}_v = {least[1].margin:.4f}")
