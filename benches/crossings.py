@@ -31,8 +31,11 @@ def configuration():
 
 
 def simulate(bench, corner):
-    # The mismatch samples of thd stay at ss_cold, where CI judges them.
+    # The mismatch samples of thd stay at ss_cold, where CI judges them. THD runs at the
+    # crossing's own supply and temperature, since its rows at 70 C and 0.45 V would repeat CI's.
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    if bench == "thd":
+        command += ["--at", f"vdd={CORNERS[corner]['vdd']}", "--at", f"temp={CORNERS[corner]['temp']}"]
     done = subprocess.run(command, cwd=deck.ROOT, capture_output=True, text=True)
     return " ".join(command), done.returncode, done.stdout + done.stderr
 

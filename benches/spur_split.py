@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -39,11 +38,6 @@ def core_text(alone):
 def stimulus():
     """The THD bench's own stimulus and control lines."""
     return open(deck.project("benches/thd.spice")).read()
-
-
-def corners():
-    with open(deck.project("signoff/vga.limits.toml"), "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
 
 
 def header(corner):
@@ -101,7 +95,7 @@ def simulate(corner, alone):
 
 
 def main(names):
-    found = corners()
+    found = deck.corners()
     unknown = [name for name in names if name not in found]
     if unknown:
         raise MeasureError(f"no corner {', '.join(unknown)}")

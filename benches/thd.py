@@ -61,8 +61,13 @@ def simulate(header, cells, folder, title, offset=0.0):
 
 def logic_view():
     """The power row reads the run at tt, so that run keeps vga_ctrl's kit cells as transistors
-    and counts their supply current. The other corners and the mismatch samples run its digital view."""
-    nominal = os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
+    and counts their supply current. The other corners, the runs at tt with another supply or
+    temperature, and the mismatch samples run its digital view."""
+    if os.environ.get("SIGNOFF_CORNER") != "tt" or os.environ.get("SIGNOFF_SEED"):
+        return "digital"
+    typical = deck.corners()["tt"]
+    nominal = (float(os.environ["SIGNOFF_VDD"]) == typical["vdd"]
+               and float(os.environ["SIGNOFF_TEMP"]) == typical["temp"])
     return "transistors" if nominal else "digital"
 
 

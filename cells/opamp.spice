@@ -23,8 +23,11 @@ xm3 d_load g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=3.625 as=3.
 xm4 d_out g_load vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=2 ad=3.625 as=3.625 pd=1.16 ps=13.66 $ d_load near d_out
 
 * OUTPUT STAGE
-xm6 out g_on vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 10 uA near IC of 2
-xm7 out g_op vddo vddo sky130_fd_pr__pfet_01v8 w=42 l=1 nf=8 ad=12.18 as=12.18 pd=4.64 ps=15.14 $ 10 uA near IC of 2
+* At 70 C and 0.45 V the lower crest leaves M6 under 2 kT/q of drain voltage. Near an IC
+* of 2 it then needed a gate step that the first stage's gain could not hide, so M6 is three
+* times as wide behind a lower shift, which puts it near an IC of 0.9.
+xm6 out g_on vss vss sky130_fd_pr__nfet_01v8 w=33 l=1 nf=12 ad=9.57 as=9.57 pd=6.96 ps=12.46 $ 13 uA near IC of 0.9
+xm7 out g_op vddo vddo sky130_fd_pr__pfet_01v8 w=42 l=1 nf=8 ad=12.18 as=12.18 pd=4.64 ps=15.14 $ 13 uA near IC of 2.6
 
 * COMPENSATION
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF for 2.7 MHz

@@ -9,8 +9,8 @@ xcore vcm vg out vdd vddo vaux vss phi1 phi2 ref_core preset
 + rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo vga_core
 
 * THRESHOLD REPLICAS
-* Ratios give the op-amp's shifts at tt: 0.32 V (load), 0.44 V (on), 0.82 V (in), 0.824 V (tail), 0.773 V (op).
-xrepn vaux vss vdd rn_load_hi rn_load_lo rn_on_hi rn_on_lo vt_replica_n ratio_load=0.537 ratio_on=0.738
+* Ratios give the op-amp's shifts at tt: 0.32 V (load), 0.39 V (on), 0.82 V (in), 0.824 V (tail), 0.773 V (op).
+xrepn vaux vss vdd rn_load_hi rn_load_lo rn_on_hi rn_on_lo vt_replica_n ratio_load=0.537 ratio_on=0.66
 xrepp vaux vss vdd rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo rp_bias vt_replica_p
 + ratio_in=0.888 ratio_tail=0.849 ratio_op=0.796
 

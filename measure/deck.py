@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tomllib
 
 from . import netlist
 from .spectrum import MeasureError
@@ -18,6 +19,12 @@ def project(path):
 # the same mapped cells as XSPICE gates, with kit inverters as its output stage.
 LOGIC = {"transistors": "cells/vga_ctrl.spice", "digital": "benches/vga_ctrl_digital.spice"}
 LEVELS = [LOGIC["transistors"]]
+
+
+def corners():
+    """The locked corners by name."""
+    with open(project("signoff/vga.limits.toml"), "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
 
 
 def kit_cells():

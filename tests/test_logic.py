@@ -123,6 +123,23 @@ def test_every_kit_cell_of_the_logic_is_an_extracted_leaf():
             assert used <= set(bench["cell"]), bench["name"]
 
 
+# LOGIC VIEW OF THE THD RUNS
+
+@pytest.mark.parametrize("corner, vdd, temp, seed, view", [
+    ("tt", "0.5", "27", "", "transistors"),
+    ("tt", "0.45", "70.0", "", "digital"),
+    ("tt", "0.5", "70.0", "", "digital"),
+    ("tt", "0.5", "27", "3", "digital"),
+    ("ss_cold", "0.45", "0", "", "digital"),
+])
+def test_thd_keeps_the_kit_cells_only_at_the_typical_corner_itself(monkeypatch, corner, vdd, temp, seed, view):
+    from benches import thd
+
+    for name, value in [("CORNER", corner), ("VDD", vdd), ("TEMP", temp), ("SEED", seed)]:
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert thd.logic_view() == view
+
+
 # DIGITAL VIEW
 
 def xspice():
