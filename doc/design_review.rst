@@ -87,8 +87,7 @@ First review
        at the peaks.
      - minor
      - Output devices near an inversion coefficient of 1.
-     - ``thd`` at every corner. The crossing run at 0.45 V and 70 C is
-       still to be made and stands in the pending list.
+     - ``thd`` at every corner, and at 0.45 V and 70 C (C11).
    * - R9
      - Separate synchronisers on the gain bits can show a third code for one
        period when both bits change.
@@ -307,14 +306,13 @@ entry held when we last ran it. A run named here is a single-bench run
        of commit 3a62de9). The datasheet states the longest hold.
      - yes
    * - C11
-     - THD misses at ff, 70 C, 0.45 V.
+     - THD misses at 70 C and 0.45 V with tt, ss and ff transistors.
      - serious
-     - None yet.
-     - ``make crossings``: -49.3 dB with the swing 1.61% low, on the first
-       circuit, and -47.4 dB with the swing right on the extracted core of
-       commit 756c03e, set by the third harmonic at the lower crest. Listed
-       in the pending list.
-     - no
+     - M6 three times as wide behind a lower shift, so the lower crest keeps
+       it nearer saturation.
+     - The rows ``thd_hot_low_tt``, ``thd_hot_low_ss`` and
+       ``thd_hot_low_ff``.
+     - yes
    * - C12
      - Phase margin thin at ss, 0 C, 0.45 V with low resistors and
        capacitors.
