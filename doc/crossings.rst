@@ -86,4 +86,5 @@ ff_hot --samples 0 --at vdd=0.45 --at temp=70`` on the same commit.
 
 The passives-against-transistors crossing at ss misses the phase margin at the
 0 dB code, 54.4 degrees against 55 (design review C12), and stands in the
-pending list. Every other figure meets its limit.
+pending list. Every other figure meets its limit, apart from the refresh spur,
+whose -60 dBc is a stretch that no corner meets.

@@ -93,7 +93,7 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit d871a90, on the extracted core, the worst shift drifts by
+run of commit 9a09a90, on the extracted core, the worst shift drifts by
 0.79 mV per ms at tt, 0.32 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
 At 70 C a bias gate therefore moves by 5 mV within about 320 us, so we state
 200 us as the longest hold at the hot end of the range and 2 ms at 27 C and
@@ -105,7 +105,7 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-d871a90, which calls ``signoff run`` on ``signoff/vga.toml`` and
+9a09a90, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted from its layout and the other analog blocks from their schematics.
 Where a row runs at the three corners the worst corner is named.
@@ -121,8 +121,8 @@ Where a row runs at the three corners the worst corner is named.
      - Status
    * - Gain error, any code
      - 0.2 dB at tt, 0.5 dB
-     - 0.132 dB
-     - 0.155 dB (ff_hot)
+     - 0.128 dB
+     - 0.144 dB (ff_hot)
      - met
    * - Start-up from empty capacitors, against the replicas
      - 1000 us
@@ -132,41 +132,46 @@ Where a row runs at the three corners the worst corner is named.
    * - Refresh recovery, 20 mV both ways, 25 periods
      - 2 mV
      - not run
-     - 1.73 mV (ss_cold)
+     - 1.72 mV (ss_cold)
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -55.87 dB
-     - -52.21 dB (ff_hot)
+     - -59.62 dB
+     - -54.79 dB (ff_hot)
+     - met
+   * - THD at 70 C and 0.45 V
+     - -50 dB
+     - -51.86 dB
+     - -51.62 dB (ff, vaux 1.9 V)
      - met
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -54.17 dB (ss_cold)
+     - -51.06 dB (ss_cold)
      - met
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -50.02 dB (ss_cold)
+     - -53.17 dB (ss_cold)
      - met
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 375 kHz
-     - 259 kHz (ss_cold)
+     - 367 kHz
+     - 256.5 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 65.6 deg
-     - 63.0 deg (ss_cold)
+     - 68.5 deg
+     - 64.0 deg (ss_cold)
      - met
    * - Power, vdd and vaux
      - 30 uW
-     - 13.4 uW
+     - 14.0 uW
      - not run
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - -7.5 to +4.5 mV
+     - -6.7 to +3.0 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
@@ -176,33 +181,33 @@ Where a row runs at the three corners the worst corner is named.
      - met
    * - Second-stage current at 0.5 V
      - 0.5 to 2 of typical
-     - 11.57 uA
-     - 10.40 to 15.40 uA
+     - 13.10 uA
+     - 11.20 to 18.69 uA
      - met
    * - Second-stage current at 0.45 and 0.55 V
      - printed
-     - 7.7 uA at 0.45 V
-     - 6.5 to 21.6 uA
+     - 8.5 uA at 0.45 V
+     - 6.7 to 26.9 uA
      - printed
    * - Stored-voltage change across a clip
      - 2 mV
-     - 0.47 mV
-     - 0.86 mV (ff_hot)
+     - 0.48 mV
+     - 0.80 mV (ff_hot)
      - met
    * - Least headroom to a device rating
      - 0 V
-     - -0.051 V
+     - -0.052 V
      - -0.163 V (ff_hot)
      - missed
    * - Largest junction forward bias
      - 25 mV
-     - 842 mV
-     - 842 mV (tt)
+     - 841 mV
+     - 841 mV (tt)
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -25.9 dBc
-     - -22.6 dBc (ss_cold)
+     - -25.7 dBc
+     - -22.4 dBc (ss_cold)
      - missed
 
 Supporting figures
@@ -213,8 +218,8 @@ the held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two
 20 pF input storage capacitors, summed in power. The virtual-ground
 capacitance read by ``ac`` at the 0 dB code, with that code's lead capacitor,
 is 1.24 pF at ss_cold on the extracted core. The drawn core measures
-383,607 um2 and carries 11,228 fF of extracted wiring. After a start 20 mV
-off in either direction, every storage is within 1.73 mV of its
+383,607 um2 and carries 11,239 fF of extracted wiring. After a start 20 mV
+off in either direction, every storage is within 1.72 mV of its
 replica pair after 25 refresh periods at ss_cold.
 
 Open items
@@ -227,5 +232,5 @@ forward-biases a junction by 205 to 256 mV at its clock edge, so the junction
 row cannot be met with the kit's cells. The worst rating headroom is the inner
 node of a slow drive-side inverter, which rises past vaux at an edge at
 ff_hot, and the kit flip-flops lift a feedback node past vaux at their falling
-clock edge. The refresh spur is -29.4 to -22.6 dBc and is left for the
+clock edge. The refresh spur is -29.0 to -22.4 dBc and is left for the
 step that cuts it at its cause.

@@ -1177,38 +1177,41 @@ CI run took both. At 70 C and 0.45 V the THD bench read -48.06 dB at tt,
 -48.08 dB at ss (vaux 1.7 V, high passives) and -47.69 dB at ff (vaux 1.9 V,
 low passives) on the extracted core of commit 9a6ec9f (``signoff sim
 signoff/vga.toml thd --corner CORNER --samples 0 --at vdd=0.45 --at
-temp=70``), each set by the third harmonic. The output's mean sat 7 to 10 mV
-under mid-supply and its lower crest 53 mV above ground, under 2 kT/q at
-70 C, so the output NMOS M6 left saturation there. Near an inversion
-coefficient of 2 it then needed a gate step on ``d_out`` that the first
-stage's gain, lowest when hot, could not hide.
+temp=70``), each set by the third harmonic. The output's mean sat 9 to 11 mV
+under mid-supply and its lower crest 53 mV above ground, under 2 kT/q at 70 C,
+so the output NMOS M6 left saturation there. Near an inversion coefficient of
+2 it then needed a gate step on ``d_out`` that the first stage's gain, lowest
+when hot, could not hide.
 
-We compared remedies on a small deck outside the repository, the op-amp alone with each shift an
-ideal source copying its replica pair, the real ladder and gain switch, and
-ngspice's Fourier analysis. It read THD 1 to 3 dB better than the bench. A
-smaller input shift, a longer input pair or longer mirror devices each gained
-3 to 4 dB there, all by moving headroom from the tail source to the input
-pair. Lowering ``d_out`` through the load, on and op ratios gained 2 dB.
+We compared remedies on a small deck outside the repository, the op-amp alone
+with each shift an ideal source copying its replica pair, the real ladder and
+gain switch, and ngspice's Fourier analysis. It read THD 1 to 3 dB better than
+the bench. A smaller input shift, a longer input pair or longer mirror devices
+each gained 3 to 4 dB there, all by moving headroom from the tail source to
+the input pair. Lowering ``d_out`` through the load, on and op ratios gained 2
+dB.
 
 The first attempt on the whole circuit lowered the input pair's ratio from
 0.888 to 0.84. THD at 70 C and 0.45 V came to -50.35 dB (tt), -50.04 dB (ss)
-and -50.36 dB (ff), but the tail source kept only 53 mV at ss, 0 C, 0.45 V,
-the 18 dB bandwidth at ss_cold fell from 259 to 209.9 kHz, and THD with
-1.5 mV of input offset missed at -49.92 dB (``thd_offset``). It was not kept.
+and -50.36 dB (ff). The small deck left the tail source only 53 mV at ss, 0 C,
+0.45 V, though, the 18 dB bandwidth at ss_cold fell from 259 to 209.9 kHz, and
+THD with 1.5 mV of input offset missed at -49.92 dB (``thd_offset``). It was
+not kept.
 
 The second attempt made M6 three times as wide and lowered its shift, ratio
-0.738 to 0.64, which held the current at tt within 1% and put M6 near an
-inversion coefficient of 0.7. THD at 70 C and 0.45 V came to -52.56 dB (tt),
--52.55 dB (ss) and -52.27 dB (ff), -55.24 dB at ff_hot and -54.04 dB with the
-offset at ss_cold. The weaker device's current fell 10% at ss_cold, though,
-and phase margin there fell from 63.0 to 61.67 degrees, and to 52.01 degrees
-at ss, 0 C, 0.45 V with low passives against 53.08 degrees before (``signoff
-sim build/crossings/crossings.toml ac --corner ss_cold_low_rc``).
+0.738 to 0.64, which held the second-stage current at tt within 1% and put M6
+near an inversion coefficient of 0.7. THD at 70 C and 0.45 V came to -52.56 dB
+(tt), -52.55 dB (ss) and -52.27 dB (ff), -55.24 dB at ff_hot and -54.04 dB
+with the offset at ss_cold. The second-stage current at ss_cold fell by a
+tenth, though (4.72 against 5.22 uA in the ``ac`` bench), and the phase margin
+with it, to 61.67 degrees at ss_cold and 52.01 degrees at ss, 0 C, 0.45 V with
+low passives, against 53.08 degrees before (``signoff sim
+build/crossings/crossings.toml ac --corner ss_cold_low_rc``).
 
 We kept the wide M6 with ratio 0.66, which gives the second stage 13% more
-current at tt (13.1 uA). THD at 70 C and 0.45 V reads -51.79 dB at ss and
--51.62 dB at ff, phase margin 64.0 degrees at ss_cold and 54.39 degrees at
-the low-passives crossing, and the second-stage current over temperature and
-process at 0.5 V stays within 0.85 to 1.43 of typical. The rows
-``thd_hot_low_tt``, ``thd_hot_low_ss`` and ``thd_hot_low_ff`` now run this
-crossing in CI.
+current at tt (13.1 uA). In single-bench runs on commit 1a71c90, THD at 70 C
+and 0.45 V reads -51.86 dB at tt, -51.79 dB at ss and -51.62 dB at ff, the
+phase margin is 64.0 degrees at ss_cold and 54.39 degrees at the low-passives
+crossing, and the second-stage current over temperature and process at 0.5 V
+stays within 0.85 to 1.43 of typical. The rows ``thd_hot_low_tt``,
+``thd_hot_low_ss`` and ``thd_hot_low_ff`` now run this crossing in CI.

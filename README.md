@@ -27,7 +27,7 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-d871a90 (74.9 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
+9a09a90 (53.9 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
 amplifier, every failed row being on the pending list, and SIGNOFF PASS on
 the drawn core. Every whole-circuit row simulates `vga_core` extracted from
 its layout (wiring capacitance) and the other analog blocks from their
@@ -40,35 +40,41 @@ gate.
 
 | row | limit | result | worst corner | source | target | status |
 |---|---|---|---|---|---|---|
-| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.132 dB | tt, 18 dB code | extracted core | | met |
-| gain error, every corner | at most 0.5 dB | 0.155 dB | ff_hot | extracted core | | met |
+| gain error, typical (`gain_tt`) | at most 0.2 dB | 0.128 dB | tt, 18 dB code | extracted core | | met |
+| gain error, every corner | at most 0.5 dB | 0.144 dB | ff_hot | extracted core | | met |
 | start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
-| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.73 mV (ls_op) | ss_cold | extracted core | | met |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -55.87 dB at tt, -54.66 at ss_cold, -52.21 at ff_hot | ff_hot | extracted core | -54 dB | met |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -55.16, -54.17, -54.70, -55.62 dB | ss_cold | extracted core | -54 dB | met |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -50.02 dB (plus), -58.43 dB (minus) | ss_cold | extracted core | | met |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 259 kHz | ss_cold | extracted core | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 63.0 deg (65.6 at tt, 65.9 at ff_hot) | ss_cold | extracted core | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 63.0 deg | ss_cold | extracted core | 60 deg | met |
-| power, typical | at most 30 uW | 13.4 uW | tt | extracted core | | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | -7.5 to +4.5 mV | tt | extracted core | | met |
+| refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.72 mV (ls_op) | ss_cold | extracted core | | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -59.62 dB at tt, -57.71 at ss_cold, -54.79 at ff_hot | ff_hot | extracted core | -54 dB | met |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -59.81, -51.06, -52.81, -55.52 dB | ss_cold | extracted core | -54 dB | met |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -53.17 dB (plus), -60.34 dB (minus) | ss_cold | extracted core | | met |
+| THD at 70 C and 0.45 V, tt, ss and ff (project rows) | at most -50 dB | -51.86 dB at tt, -51.79 at ss, -51.62 at ff | ff | extracted core | | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 256.5 kHz | ss_cold | extracted core | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 64.0 deg (68.5 at tt, 70.1 at ff_hot) | ss_cold | extracted core | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 64.0 deg | ss_cold | extracted core | 60 deg | met |
+| power, typical | at most 30 uW | 14.0 uW | tt | extracted core | | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | -6.7 to +3.0 mV | tt | extracted core | | met |
 | input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 45 uVrms | met |
-| second-stage current ratio to typical (11.57 uA) | 0.5 to 2 | 0.90 to 1.33 | ss 0 C, ff 70 C | extracted core | | met |
-| second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.5 to 21.6 uA | | extracted core | | printed |
+| second-stage current ratio to typical (13.10 uA) | 0.5 to 2 | 0.85 to 1.43 | ss 0 C, ff 70 C | extracted core | | met |
+| second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.7 to 26.9 uA | | extracted core | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 0.86 mV (0.47 at tt and ss_cold) | ff_hot | extracted core | | met |
-| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge; -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
-| largest junction forward bias | at most 25 mV | 842 mV (a clamp node of ls_inn's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
-| THD stretch, typical | at most -60 dB | -55.87 dB | tt | extracted core | | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -25.9 dBc at tt, -29.4 at ff_hot, -22.6 at ss_cold | ss_cold | extracted core | | stretch, missed |
+| stored-voltage change across a clip (project row) | at most 2 mV | 0.80 mV (0.48 at tt, 0.50 at ss_cold) | ff_hot | extracted core | | met |
+| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge, -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
+| largest junction forward bias | at most 25 mV | 841 mV (a clamp node of ls_inn's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
+| THD stretch, typical | at most -60 dB | -59.62 dB | tt | extracted core | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -25.7 dBc at tt, -29.0 at ff_hot, -22.4 at ss_cold | ss_cold | extracted core | | stretch, missed |
 | model THD against transistors | within 3 dB | not built | | | | pending |
 | logic bench, reset test, flow slack and routing | | not built | | | | pending |
 
 Every refresh switch is driven from its own source, so each storage capacitor
 follows its replica pair, and every run from the held start also starts each
 flying capacitor across its storage. With that start the THD rows at ss_cold
-read the swing within 0.6% of 0.6 x vdd and are met, the THD with the input
-offset budget by only 0.02 dB. The stored-voltage change across a clip is
+read the swing within 0.6% of 0.6 x vdd and are met. The four mismatch
+samples are not the draws that earlier circuits had. Between `signoff sim
+signoff/vga.toml thd --corner ss_cold` on commit 9a6ec9f and this CI run the
+nominal run's output mean moved by 0.4 mV and the samples' by -41 to +7 mV,
+and sample 2, the worst, sits 36 mV under mid-supply. THD at 70 C and
+0.45 V is read at each process since no corner pairs the two (crossings
+note). The stored-voltage change across a clip is
 read from a clip at 600 us, once the replica pairs have settled from the
 held start (failure notes). Rows that are not met,
 and the parts not built yet, stand in `signoff/pending` with their figures.
@@ -104,14 +110,17 @@ rewriting after a circuit change.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit d871a90 with an empty HOME took 74.9
-minutes on 8 cores and 508.4 CPU-minutes (504.9 user and 3.5 system) and
-exited 0, with the spec group alone taking 64 minutes and the two planted
-faults 11 more. The run of commit 6a59e75 took 75.6 minutes and 520.2
-CPU-minutes, and the run of commit 1241d8f, with the logic as transistors in
-every transient, 89 minutes and 589.3 CPU-minutes. All three are far over the
-30 minutes that CI aims at and the 120 CPU-minutes of our budget, which
-stands in `signoff/pending` (`ci_time`).
+`.ci/run` on a clean clone of commit 9a09a90 with an empty HOME took 53.9
+minutes on 8 cores and 370.3 CPU-minutes (367.5 user and 2.9 system) and
+exited 0, with the spec group alone taking 47 minutes and the two planted
+faults 7 more. The run of commit d871a90, with three THD runs fewer, took
+74.9 minutes and 508.4 CPU-minutes, the run of commit 6a59e75 75.6 minutes
+and 520.2 CPU-minutes, and the run of commit 1241d8f, with the logic as
+transistors in every transient, 89 minutes and 589.3 CPU-minutes. We did not
+run the older commits again on this machine, so how much of the difference
+is the machine is not known. All four are far over the 30 minutes that CI
+aims at and the 120 CPU-minutes of our budget, which stands in
+`signoff/pending` (`ci_time`).
 
 The logic's kit cells were the largest cost of every whole-circuit period, so
 `vga_ctrl` now runs as its kit cells only where the logic itself or its
@@ -126,25 +135,24 @@ read within 0.04 dB or 1% of the run of commit 1241d8f, and the start-up
 times were the same to 0.1 us. The run of commit d871a90 read the same
 figures again, apart from the change across a clip, which it reads later.
 
-The table gives each bench's runs in the CI run of commit d871a90, the
+The table gives each bench's runs in the CI run of commit 9a09a90, the
 refresh periods of each run, the logic's view, and the wall minutes of its
-run folders, summed. The machine's 8 cores carried 10 to 15 ngspice runs at
-once for most of the hour, so a run took two to three times as long as it
-does alone.
+run folders, summed. The machine's 8 cores carried 11 and 14 ngspice runs
+at the two times we counted, so a run took longer than it does alone.
 
 | bench | runs | periods a run | logic | minutes, run folders summed |
 |---|---|---|---|---|
-| power_up | 3 corners, each with four runs side by side | 130.5 (start-up), 7.5 (ramp), 27 (steps), 102 (overload) | digital, kit cells, kit cells, digital | 168 |
-| thd | 7 (3 corners and 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 116 |
-| offset | 30 mismatch samples | 7 | digital | 61 |
-| gain | 3 corners and the crossed-taps fault | 56 | digital | 90 |
-| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 23 |
-| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 56 |
-| thd_offset | 2 at ss_cold | 45 | digital | 10 |
-| recovery | 2 at ss_cold, and 2 for its fault | 25 | digital | 10 |
-| noise | 1 | 15 of settling and holding, then `.noise` | digital | 2 |
+| power_up | 3 corners, each with four runs side by side | 130.5 (start-up), 7.5 (ramp), 27 (steps), 102 (overload) | digital, kit cells, kit cells, digital | 117 |
+| thd | 10 (3 corners, 70 C at 0.45 V with each process, 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 100 |
+| offset | 30 mismatch samples | 7 | digital | 40 |
+| gain | 3 corners and the crossed-taps fault | 56 | digital | 60 |
+| iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 14 |
+| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 39 |
+| thd_offset | 2 at ss_cold | 45 | digital | 6 |
+| recovery | 2 at ss_cold, and 2 for its fault | 25 | digital | 7 |
+| noise | 1 | 15 of settling and holding, then `.noise` | digital | 1 |
 
-Even with no logic at all, 120 CPU-minutes would not cover the about 1,100
+Even with no logic at all, 120 CPU-minutes would not cover the about 1,240
 periods that the rows themselves read. The start-up run is the longest single
 run, and its length is set by how fast the input replica fills the input
 storage (design review, D3).
