@@ -113,12 +113,14 @@ rewriting after a circuit change.
 `.ci/run` on a clean clone of commit 9a09a90 with an empty HOME took 53.9
 minutes on 8 cores and 370.3 CPU-minutes (367.5 user and 2.9 system) and
 exited 0, with the spec group alone taking 47 minutes and the two planted
-faults 7 more. The run of commit d871a90, with three THD runs fewer, took
+faults 7 more. The run of commit dbfff09, which changes documents only,
+took 59.9 minutes and 421.6 CPU-minutes and read the same figures. The run
+of commit d871a90, with three THD runs fewer, took
 74.9 minutes and 508.4 CPU-minutes, the run of commit 6a59e75 75.6 minutes
 and 520.2 CPU-minutes, and the run of commit 1241d8f, with the logic as
 transistors in every transient, 89 minutes and 589.3 CPU-minutes. We did not
 run the older commits again on this machine, so how much of the difference
-is the machine is not known. All four are far over the 30 minutes that CI
+is the machine is not known. All five are far over the 30 minutes that CI
 aims at and the 120 CPU-minutes of our budget, which stands in
 `signoff/pending` (`ci_time`).
 
