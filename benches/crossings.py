@@ -36,6 +36,9 @@ def simulate(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if bench == "thd":
         command += ["--at", f"vdd={CORNERS[corner]['vdd']}", "--at", f"temp={CORNERS[corner]['temp']}"]
+    # Each crossing sets its passives itself, so the low-passives row is not repeated there.
+    if bench == "ac":
+        command += ["--at", "low_rc=0"]
     done = subprocess.run(command, cwd=deck.ROOT, capture_output=True, text=True)
     return " ".join(command), done.returncode, done.stdout + done.stderr
 

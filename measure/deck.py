@@ -27,6 +27,41 @@ def corners():
         return {c["name"]: c for c in tomllib.load(handle).get("corner", [])}
 
 
+# A row's `at` reaches parameters only, and the locked corners pair ss with high passives.
+# The parameter low_rc = 1 moves the header's resistors and capacitors to their low corner.
+PASSIVES = [
+    (re.compile(r"parameters_res_\w+?\.spice"), "parameters_res_low.spice"),
+    (re.compile(r"parameters_cap_\w+?\.spice"), "parameters_cap_low.spice"),
+    (re.compile(r"rescap/res_\w+?__cap_\w+?__lin\.spice"), "rescap/res_low__cap_low__lin.spice"),
+    (re.compile(r"rescap/res_\w+?__cap_\w+?(?<!__lin)\.spice"), "rescap/res_low__cap_low.spice"),
+]
+
+
+def passives(header, folder, setting):
+    """The kit header with its passives at their low corner where `setting` (low_rc) is 1,
+    written into the run folder, or the header itself where it is unset or 0."""
+    if setting is None:
+        return header
+    try:
+        low = float(setting)
+    except ValueError as error:
+        raise MeasureError(f"low_rc is {setting!r}, not 0 or 1") from error
+    if low not in (0, 1):
+        raise MeasureError(f"low_rc is {setting}, not 0 or 1")
+    if not low:
+        return header
+    text = open(header).read()
+    for pattern, replacement in PASSIVES:
+        found = [line for line in text.splitlines() if line.lstrip().lower().startswith(".include") and pattern.search(line)]
+        if len(found) != 1:
+            raise MeasureError(f"{header} has {len(found)} includes like {replacement}, not one")
+        text = text.replace(found[0], pattern.sub(replacement, found[0]))
+    moved = os.path.join(folder, "header_low_rc.spice")
+    with open(moved, "w") as handle:
+        handle.write("* passives at their low corner (low_rc = 1)\n" + text)
+    return moved
+
+
 def kit_cells():
     """The kit's SPICE netlist of its standard cells."""
     return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -49,6 +84,7 @@ def environment(logic="transistors"):
     for path in [header, netlist] + [project(level) for level in levels]:
         if not os.path.isfile(path):
             raise MeasureError(f"{path} is missing")
+    header = passives(header, folder, os.environ.get("SIGNOFF_LOW_RC"))
     cells = os.path.join(folder, "circuit_cells.spice" if logic == "transistors" else f"circuit_cells_{logic}.spice")
     levels = [open(project(level)).read() for level in levels]
     leaves = open(netlist).read()

@@ -558,6 +558,64 @@ def test_around_adds_what_signoff_did_not_give():
         deck.around(leaves, [".subckt vga_ctrl a b\nx1 a b sky130_fd_sc_hd__nokit_9\n.ends vga_ctrl"])
 
 
+# PASSIVES AT THEIR LOW CORNER
+
+HEADER = """* ss_cold
+.include /kit/combined/continuous/parameters_fet_ss.spice
+.include /kit/combined/continuous/parameters_res_high.spice
+.include /kit/combined/continuous/parameters_cap_high.spice
+.include /kit/combined/continuous/models_resistors.spice
+.include /kit/combined/rescap/res_high__cap_high.spice
+.include /kit/combined/rescap/res_high__cap_high__lin.spice
+.temp 0
+"""
+
+
+def test_low_rc_moves_only_the_passives(tmp_path):
+    from measure import deck
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    moved = open(deck.passives(str(header), str(tmp_path), "1.0")).read()
+    lines = [line for line in moved.splitlines() if line.startswith(".include")]
+    assert lines == [
+        ".include /kit/combined/continuous/parameters_fet_ss.spice",
+        ".include /kit/combined/continuous/parameters_res_low.spice",
+        ".include /kit/combined/continuous/parameters_cap_low.spice",
+        ".include /kit/combined/continuous/models_resistors.spice",
+        ".include /kit/combined/rescap/res_low__cap_low.spice",
+        ".include /kit/combined/rescap/res_low__cap_low__lin.spice",
+    ]
+    assert ".temp 0" in moved
+    # unset or 0 leaves the header as signoff wrote it
+    assert deck.passives(str(header), str(tmp_path), None) == str(header)
+    assert deck.passives(str(header), str(tmp_path), "0") == str(header)
+
+
+def test_low_rc_from_the_typical_corner(tmp_path):
+    from measure import deck
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace("res_high", "res_nom").replace("cap_high", "cap_nom")
+                      .replace("res_nom__cap_nom", "res_typical__cap_typical"))
+    moved = open(deck.passives(str(header), str(tmp_path), "1")).read()
+    assert "res_low__cap_low.spice" in moved and "res_low__cap_low__lin.spice" in moved
+    assert "typical" not in moved and "_nom" not in moved
+
+
+def test_low_rc_fails_on_a_garbled_value_or_header(tmp_path):
+    from measure import deck
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for setting in ["low", "2", "-1"]:
+        with pytest.raises(MeasureError):
+            deck.passives(str(header), str(tmp_path), setting)
+    header.write_text(HEADER.replace(".include /kit/combined/rescap/res_high__cap_high.spice\n", ""))
+    with pytest.raises(MeasureError):
+        deck.passives(str(header), str(tmp_path), "1")
+    header.write_text(HEADER + ".include /kit/combined/continuous/parameters_cap_low.spice\n")
+    with pytest.raises(MeasureError):
+        deck.passives(str(header), str(tmp_path), "1")
+
+
 # START-UP
 
 PERIOD = 8e-6
