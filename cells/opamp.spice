@@ -1,4 +1,4 @@
-.subckt opamp g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss
+.subckt opamp g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss vaux
 
 * BIAS
 * The tail is mirrored from a resistor-loaded diode, so the shift residue sets
@@ -31,6 +31,8 @@ xm7 out g_op vddo vddo sky130_fd_pr__pfet_01v8 w=42 l=1 nf=8 ad=12.18 as=12.18 p
 
 * COMPENSATION
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF for 2.7 MHz
-xrz zero d_out vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kOhm, zero in the left half-plane
+* The zero resistor is a triode NMOS on vaux, not poly. Its resistance then follows the
+* transistors, as the output pole does, and stays put when low passives lift the crossover.
+xmz zero vaux d_out vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 23 kOhm at tt, left half-plane zero
 
 .ends opamp

@@ -5,7 +5,7 @@
 .subckt vga_core inp inn out vdd vddo vaux vss phi1 phi2 ref preset rn_load_hi rn_load_lo rn_on_hi rn_on_lo rp_in_hi rp_in_lo rp_tail_hi rp_tail_lo rp_op_hi rp_op_lo
 
 * OP-AMP
-xop g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss opamp
+xop g_inp g_inn g_tail g_load g_on g_op d_tail d_load d_out out vdd vddo vss vaux opamp
 
 * INPUT PAIR SHIFTS
 * Both input shifts share one replica pair and are drawn as matched 20 pF arrays, whose

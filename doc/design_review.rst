@@ -317,13 +317,10 @@ entry held when we last ran it. A run named here is a single-bench run
      - Phase margin thin at ss, 0 C, 0.45 V with low resistors and
        capacitors.
      - serious
-     - None yet. The drawn core adds its own capacitance, and the core's
-       configuration holds the ``pm`` row on the extracted core, and so does
-       every row of the amplifier's.
-     - ``make crossings``: 57.7 degrees at the worst code. The ``pm`` row of
-       ``signoff/vga_core.toml`` on the extracted core: 57.4 degrees at
-       ss_cold in the CI run of commit 3a62de9.
-     - above the limit, under our 60 degree target
+     - The zero resistor is a triode NMOS on vaux, whose resistance follows
+       the transistors rather than the passives.
+     - The row ``pm_slow_cold_low_rc``.
+     - yes
 
 Review of the drawn core
 ------------------------

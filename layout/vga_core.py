@@ -369,11 +369,10 @@ def plan_opamp(kit):
     plan["pair_pattern"] = "ABBA" * (count // 2)
     plan["mirror"] = mirror
     plan["mirror_pattern"] = "ABBA" * (mirror_count // 2)
-    for name in ("m5", "m6", "m7", "m8"):
+    for name in ("m5", "m6", "m7", "m8", "mz"):
         plan[name] = units(kit, devices[name], split=False)[0]
     bias = [d for n, d in devices.items() if n.startswith("rb")]
     plan["bias"] = [kit.resistor(float(d[2]["w"]), float(d[2]["l"])) for d in bias]
-    plan["rz"] = kit.resistor(float(devices["rz"][2]["w"]), float(devices["rz"][2]["l"]))
     plan["cc"] = kit.mim(float(devices["cc"][2]["w"]), float(devices["cc"][2]["l"]))
     return plan
 
@@ -459,7 +458,7 @@ def row_nets(groups):
     return list(dict.fromkeys(up)), list(dict.fromkeys(down))
 
 
-OPAMP_NETS = ["vss", "vdd", "vddo", "tail", "out", "zero", "d_out", "d_load", "d_tail",
+OPAMP_NETS = ["vss", "vdd", "vddo", "vaux", "tail", "out", "zero", "d_out", "d_load", "d_tail",
               "g_inp", "g_inn", "g_tail", "g_load", "g_on", "g_op"]
 
 
@@ -471,14 +470,13 @@ def draw_opamp(canvas, plan, x0=0.0, y0=0.0):
 
     # COMPENSATION
     y = draw_caps(canvas, spine, layout, [(plan["cc"], "zero", "out")], x, y)[0] + 2.0
-    y = draw_resistor_chain(canvas, spine, layout, [plan["rz"]], x, y, "zero", "d_out") + 2.5
 
     # BIAS CHAIN
     y = draw_resistor_chain(canvas, spine, layout, plan["bias"], x, y, "d_tail", "vss") + 2.5
 
     # NMOS ROW
     mirror = [(plan["mirror"], "d_out" if s == "A" else "d_load", "g_load", "vss") for s in plan["mirror_pattern"]]
-    groups = [("vss", mirror + [(plan["m6"], "out", "g_on", "vss")])]
+    groups = [("vss", mirror + [(plan["m6"], "out", "g_on", "vss"), (plan["mz"], "zero", "vaux", "d_out")])]
     y += CHANNEL_GAP + TRACK_PITCH * 3
     row = Row(canvas, x, y, groups)
     row.wire(spine)
