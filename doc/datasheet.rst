@@ -45,7 +45,8 @@ Ports
      - output-stage supply, tied to vdd on chip and kept apart for measurement
    * - ``vaux``
      - supply
-     - 1.7 to 1.9 V auxiliary rail for the replicas, switches and logic
+     - 1.7 to 1.9 V auxiliary rail for the replicas, switches and logic, and
+       the gate of the op-amp's zero resistor
    * - ``vss``
      - supply
      - ground
@@ -93,8 +94,8 @@ Longest hold
 
 While ``hold`` is high the stored voltages drift with the leakage of the
 open switches. The ``ac`` bench prints this droop at every corner. In the CI
-run of commit 9a09a90, on the extracted core, the worst shift drifts by
-0.79 mV per ms at tt, 0.32 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
+run of commit e9d98cf, on the extracted core, the worst shift drifts by
+0.80 mV per ms at tt, 0.32 mV per ms at ss_cold and 15.58 mV per ms at ff_hot.
 At 70 C a bias gate therefore moves by 5 mV within about 320 us, so we state
 200 us as the longest hold at the hot end of the range and 2 ms at 27 C and
 below. The input shifts drift together, so the input offset moves far less.
@@ -105,7 +106,7 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-9a09a90, which calls ``signoff run`` on ``signoff/vga.toml`` and
+e9d98cf, which calls ``signoff run`` on ``signoff/vga.toml`` and
 ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted from its layout and the other analog blocks from their schematics.
 Where a row runs at the three corners the worst corner is named.
@@ -136,33 +137,38 @@ Where a row runs at the three corners the worst corner is named.
      - met
    * - THD, 10 kHz, 18 dB, 0.6 x vdd p-p
      - -50 dB
-     - -59.62 dB
-     - -54.79 dB (ff_hot)
+     - -59.53 dB
+     - -54.75 dB (ff_hot)
      - met
    * - THD at 70 C and 0.45 V
      - -50 dB
-     - -51.86 dB
-     - -51.62 dB (ff, vaux 1.9 V)
+     - -51.79 dB
+     - -51.57 dB (ff, vaux 1.9 V)
      - met
    * - THD on four mismatch samples
      - -50 dB
      - not run
-     - -51.06 dB (ss_cold)
-     - met
+     - -47.85 dB (ss_cold, sample 3)
+     - missed
    * - THD with 1.5 mV input offset
      - -50 dB
      - not run
-     - -53.17 dB (ss_cold)
+     - -53.07 dB (ss_cold)
      - met
    * - Closed-loop bandwidth, 18 dB
      - 200 kHz
-     - 367 kHz
-     - 256.5 kHz (ss_cold)
+     - 349.6 kHz
+     - 247.0 kHz (ss_cold)
      - met
    * - Phase margin, every code, held
      - 55 deg
-     - 68.5 deg
-     - 64.0 deg (ss_cold)
+     - 76.4 deg
+     - 69.9 deg (ss_cold)
+     - met
+   * - Phase margin, ss, 0 C, 0.45 V, low resistors and capacitors
+     - 55 deg
+     - not run
+     - 62.0 deg
      - met
    * - Power, vdd and vaux
      - 30 uW
@@ -171,7 +177,7 @@ Where a row runs at the three corners the worst corner is named.
      - met
    * - Input offset, 3 sigma, 30 samples
      - 15 mV
-     - -6.7 to +3.0 mV
+     - -6.7 to +4.4 mV
      - not run
      - met
    * - Input noise, 20 Hz to 20 kHz, estimate
@@ -192,11 +198,11 @@ Where a row runs at the three corners the worst corner is named.
    * - Stored-voltage change across a clip
      - 2 mV
      - 0.48 mV
-     - 0.80 mV (ff_hot)
+     - 0.81 mV (ff_hot)
      - met
    * - Least headroom to a device rating
      - 0 V
-     - -0.052 V
+     - -0.054 V
      - -0.163 V (ff_hot)
      - missed
    * - Largest junction forward bias
@@ -206,8 +212,8 @@ Where a row runs at the three corners the worst corner is named.
      - missed
    * - Refresh spur
      - -60 dBc (stretch)
-     - -25.7 dBc
-     - -22.4 dBc (ss_cold)
+     - -25.8 dBc
+     - -22.5 dBc (ss_cold)
      - missed
 
 Supporting figures
@@ -218,7 +224,7 @@ the held circuit at 18 dB plus 22.8 uVrms of sampled kT/C from the two
 20 pF input storage capacitors, summed in power. The virtual-ground
 capacitance read by ``ac`` at the 0 dB code, with that code's lead capacitor,
 is 1.24 pF at ss_cold on the extracted core. The drawn core measures
-383,607 um2 and carries 11,239 fF of extracted wiring. After a start 20 mV
+384,209 um2 and carries 11,274 fF of extracted wiring. After a start 20 mV
 off in either direction, every storage is within 1.72 mV of its
 replica pair after 25 refresh periods at ss_cold.
 
@@ -232,5 +238,7 @@ forward-biases a junction by 205 to 256 mV at its clock edge, so the junction
 row cannot be met with the kit's cells. The worst rating headroom is the inner
 node of a slow drive-side inverter, which rises past vaux at an edge at
 ff_hot, and the kit flip-flops lift a feedback node past vaux at their falling
-clock edge. The refresh spur is -29.0 to -22.4 dBc and is left for the
-step that cuts it at its cause.
+clock edge. The refresh spur is -29.1 to -22.5 dBc and is left for the
+step that cuts it at its cause. One of the four THD mismatch samples misses
+at ss_cold, since its input offset takes the headroom that the THD budget
+leaves, and the offset is not yet cut at its cause.

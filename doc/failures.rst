@@ -1252,3 +1252,12 @@ is 247.0 kHz (``signoff sim signoff/vga.toml ac --corner CORNER``). THD at tt
 reads -59.53 dB with a -25.8 dBc spur and 13.99 uW (``signoff sim
 signoff/vga.toml thd --corner tt --samples 0``), against -59.62 dB, -25.7 dBc
 and 14.0 uW in the CI run of commit 9a09a90.
+
+In the CI run of commit e9d98cf the rows held at every corner, apart from
+one THD mismatch sample. The redrawn core is extracted with its devices
+numbered anew, so the four fixed-seed samples took new draws, and sample 3
+read -47.85 dB at ss_cold with its output 24 mV under the nominal run's. Its
+own deck, rerun with an ideal 10 kOhm in place of the NMOS zero resistor and
+every draw the same, read -47.89 dB, and the 30 offset samples rerun the same
+way moved by 1.4 to 3.9 uV. The miss is therefore that draw's input offset,
+which the open offset item covers, and the row stands on the pending list.

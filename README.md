@@ -27,9 +27,9 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-9a09a90 (53.9 minutes on 8 cores), which exited 0 with SIGNOFF OPEN on the
-amplifier, every failed row being on the pending list, and SIGNOFF PASS on
-the drawn core. Every whole-circuit row simulates `vga_core` extracted from
+e9d98cf (56.8 minutes on 8 cores), which gave SIGNOFF PASS on the drawn core
+and SIGNOFF FAIL on the amplifier, since one THD mismatch sample missed and
+that row was not yet on the pending list. It is now (below). Every whole-circuit row simulates `vga_core` extracted from
 its layout (wiring capacitance) and the other analog blocks from their
 schematics with junction areas and estimated wire loads on the top's nets.
 The logic runs as its kit cells, extracted from their own layout, in the
@@ -44,35 +44,39 @@ gate.
 | gain error, every corner | at most 0.5 dB | 0.144 dB | ff_hot | extracted core | | met |
 | start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
 | refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.72 mV (ls_op) | ss_cold | extracted core | | met |
-| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -59.62 dB at tt, -57.71 at ss_cold, -54.79 at ff_hot | ff_hot | extracted core | -54 dB | met |
-| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -59.81, -51.06, -52.81, -55.52 dB | ss_cold | extracted core | -54 dB | met |
-| THD with 1.5 mV of input offset (project row) | at most -50 dB | -53.17 dB (plus), -60.34 dB (minus) | ss_cold | extracted core | | met |
-| THD at 70 C and 0.45 V, tt, ss and ff (project rows) | at most -50 dB | -51.86 dB at tt, -51.79 at ss, -51.62 at ff | ff | extracted core | | met |
-| closed-loop bandwidth at 18 dB | at least 200 kHz | 256.5 kHz | ss_cold | extracted core | 230 kHz | met |
-| phase margin, every code, refresh held | at least 55 deg | 64.0 deg (68.5 at tt, 70.1 at ff_hot) | ss_cold | extracted core | 60 deg | met |
-| phase margin, core's configuration | at least 55 deg | 64.0 deg | ss_cold | extracted core | 60 deg | met |
+| THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -59.53 dB at tt, -57.60 at ss_cold, -54.75 at ff_hot | ff_hot | extracted core | -54 dB | met |
+| THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -56.44, -57.83, -47.85, -56.26 dB | ss_cold, sample 3 | extracted core | -54 dB | missed |
+| THD with 1.5 mV of input offset (project row) | at most -50 dB | -53.07 dB (plus), -60.26 dB (minus) | ss_cold | extracted core | | met |
+| THD at 70 C and 0.45 V, tt, ss and ff (project rows) | at most -50 dB | -51.79 dB at tt, -51.71 at ss, -51.57 at ff | ff | extracted core | | met |
+| closed-loop bandwidth at 18 dB | at least 200 kHz | 247.0 kHz (349.6 at tt, 478.3 at ff_hot) | ss_cold | extracted core | 230 kHz | met |
+| phase margin, every code, refresh held | at least 55 deg | 69.9 deg (76.4 at tt, 79.0 at ff_hot) | ss_cold | extracted core | 60 deg | met |
+| phase margin at ss, 0 C, 0.45 V with low resistors and capacitors (project row) | at least 55 deg | 62.0 deg | ss_cold, low passives | extracted core | 60 deg | met |
+| phase margin, core's configuration | at least 55 deg | 69.9 deg | ss_cold | extracted core | 60 deg | met |
 | power, typical | at most 30 uW | 14.0 uW | tt | extracted core | | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | -6.7 to +3.0 mV | tt | extracted core | | met |
+| input offset, 3 sigma of 30 samples | within 15 mV | -6.7 to +4.4 mV | tt | extracted core | | met |
 | input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 45 uVrms | met |
 | second-stage current ratio to typical (13.10 uA) | 0.5 to 2 | 0.85 to 1.43 | ss 0 C, ff 70 C | extracted core | | met |
 | second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.7 to 26.9 uA | | extracted core | | printed |
 | gain-code skew, time on a third tap (project row) | 0 us | 0 us | all | extracted core | | met |
-| stored-voltage change across a clip (project row) | at most 2 mV | 0.80 mV (0.48 at tt, 0.50 at ss_cold) | ff_hot | extracted core | | met |
-| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge, -0.159 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
+| stored-voltage change across a clip (project row) | at most 2 mV | 0.81 mV (0.48 at tt, 0.50 at ss_cold) | ff_hot | extracted core | | met |
+| least headroom to a device rating | at least 0 V | -0.163 V (the inner node of ls_inn's slow drive-side inverter at a refresh edge, -0.155 V in a kit flip-flop) | ff_hot | extracted core | 50 mV | missed |
 | largest junction forward bias | at most 25 mV | 841 mV (a clamp node of ls_inn's gate-side switch at power-up) | tt | extracted core | 25 mV | missed |
-| THD stretch, typical | at most -60 dB | -59.62 dB | tt | extracted core | | stretch, missed |
-| refresh spur stretch | at most -60 dBc | -25.7 dBc at tt, -29.0 at ff_hot, -22.4 at ss_cold | ss_cold | extracted core | | stretch, missed |
+| THD stretch, typical | at most -60 dB | -59.53 dB | tt | extracted core | | stretch, missed |
+| refresh spur stretch | at most -60 dBc | -25.8 dBc at tt, -29.1 at ff_hot, -22.5 at ss_cold | ss_cold | extracted core | | stretch, missed |
 | model THD against transistors | within 3 dB | not built | | | | pending |
 | logic bench, reset test, flow slack and routing | | not built | | | | pending |
 
 Every refresh switch is driven from its own source, so each storage capacitor
 follows its replica pair, and every run from the held start also starts each
 flying capacitor across its storage. With that start the THD rows at ss_cold
-read the swing within 0.6% of 0.6 x vdd and are met. The four mismatch
-samples are not the draws that earlier circuits had. Between `signoff sim
-signoff/vga.toml thd --corner ss_cold` on commit 9a6ec9f and this CI run the
-nominal run's output mean moved by 0.4 mV and the samples' by -41 to +7 mV,
-and sample 2, the worst, sits 36 mV under mid-supply. THD at 70 C and
+read the swing within 0.6% of 0.6 x vdd. Each redrawn core is extracted with
+its devices numbered anew, so the four fixed-seed mismatch samples get new
+draws whenever the layout changes. In this run sample 3 misses at -47.85 dB
+with its output 24 mV under the nominal run's. The same draws with an ideal
+10 kOhm in place of the NMOS zero resistor read -47.89 dB (the sample's own
+deck rerun with ngspice), so the draw's input offset sets it and not the
+compensation. The offset against the THD budget at ss_cold is an open item,
+and the row stands on the pending list. THD at 70 C and
 0.45 V is read at each process since no corner pairs the two (crossings
 note). The stored-voltage change across a clip is
 read from a clip at 600 us, once the replica pairs have settled from the
@@ -171,10 +175,10 @@ with the gate-side plate's short bus over metal 3 on the bottom plate. The
 two NMOS-gate shifts have no isolated well. `signoff/vga_core.toml` checks
 the core with the kit's KLayout deck and Magic (DRC), matches it against the
 schematic (LVS), extracts its capacitance and holds the phase margin on the
-extracted core. In the CI run of commit c1bf0e5 it passed DRC in both tools,
-matched 358 devices and 21 ports, extracted 11,228 fF of wiring over
-383,607 um2 and held the phase margin at 66.5 deg (tt), 65.5 deg (ss_cold)
-and 66.8 deg (ff_hot) at the worst code, against the 55 deg limit and our
+extracted core. In the CI run of commit e9d98cf it passed DRC in both tools,
+matched 358 devices and 21 ports, extracted 11,274 fF of wiring over
+384,209 um2 and held the phase margin at 76.4 deg (tt), 69.9 deg (ss_cold)
+and 79.0 deg (ff_hot) at the worst code, against the 55 deg limit and our
 60 deg target (SIGNOFF PASS). The same extracted core stands in every row of
 `signoff/vga.toml`. The core is larger than the 260 um a side of the plan,
 since its blocks are placed sparsely.
