@@ -106,8 +106,8 @@ Results
 -------
 
 The figures come from the run of ``.ci/run`` on a clean clone of commit
-e9d98cf, which calls ``signoff run`` on ``signoff/vga.toml`` and
-``signoff/vga_core.toml``. Every whole-circuit row runs with the core
+e9d98cf, and the run of commit 8200bdb read the same. ``.ci/run`` calls
+``signoff run`` on ``signoff/vga.toml`` and ``signoff/vga_core.toml``. Every whole-circuit row runs with the core
 extracted from its layout and the other analog blocks from their schematics.
 Where a row runs at the three corners the worst corner is named.
 

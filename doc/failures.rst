@@ -1228,17 +1228,17 @@ core). The loop gain's phase was within 2.5 degrees between the two from
 10 kHz up with low passives, so the crossover rose from 863 to 1235 kHz. The
 first-stage current is set by poly resistors and the Miller capacitor is MIM,
 so the crossover follows 1/RC, and the kit's R times C moves by about 1.67
-between the passives' corners. The output pole follows the transistors, and the poly zero resistor
-was at its lowest just where its lead was needed most.
+between the passives' corners. The output pole follows the transistors, and
+the poly zero resistor was at its lowest just where its lead was needed most.
 
 We compared remedies by rerunning the held AC decks of those runs at the 0 dB
 and 18 dB codes with one device changed in the extracted core, by a script
-outside the repository. A poly zero resistor 0.8, 1.2 and 1.5
-times as long read 53.6, 55.2 and 56.3 degrees. A Miller capacitor 9% larger
-read 56.7 degrees but cut the 18 dB bandwidth at ss_cold from 256.5 to
-232.8 kHz, and it would take 9% off the loop gain that holds THD. A triode NMOS on vaux in place of
-the poly resistor, 1 um wide and 4, 5 or 6 um long, read 59.8, 61.9 and 63.9
-degrees, since its resistance follows the transistors and not the passives.
+outside the repository. A poly zero resistor 0.8, 1.2 and 1.5 times as long
+read 53.6, 55.2 and 56.3 degrees. A Miller capacitor 9% larger read 56.7
+degrees but cut the 18 dB bandwidth at ss_cold from 256.5 to 232.8 kHz, and
+it would take 9% off the loop gain that holds THD. A triode NMOS on vaux in
+place of the poly resistor, 1 um wide and 4, 5 or 6 um long, read 59.8, 61.9
+and 63.9 degrees, since its resistance follows the transistors and not the passives.
 In a kit-only operating point a 1 um by 5 um device gives 21 to 25 kOhm with
 tt, ss at 0 C and ff at 70 C and its source at 0.1 to 0.2 V, against about 8
 to 11 kOhm for the poly resistor over its corners.
@@ -1248,13 +1248,14 @@ vaux on the op-amp. This was the first attempt, and it is kept. The core was
 drawn again with the device in the NMOS row. On the redrawn core the phase
 margin is 61.97 degrees with slow transistors and low passives, 69.89 at
 ss_cold, 76.42 at tt and 78.97 at ff_hot, and the 18 dB bandwidth at ss_cold
-is 247.0 kHz (``signoff sim signoff/vga.toml ac --corner CORNER``). THD at tt
+is 247.0 kHz (``signoff sim signoff/vga.toml ac --corner CORNER`` on commit
+bcb2ef4). THD at tt
 reads -59.53 dB with a -25.8 dBc spur and 13.99 uW (``signoff sim
 signoff/vga.toml thd --corner tt --samples 0``), against -59.62 dB, -25.7 dBc
 and 14.0 uW in the CI run of commit 9a09a90.
 
-In the CI run of commit e9d98cf the rows held at every corner, apart from
-one THD mismatch sample. The redrawn core is extracted with its devices
+In the CI run of commit e9d98cf every row that held before held again, apart
+from one THD mismatch sample. The redrawn core is extracted with its devices
 numbered anew, so the four fixed-seed samples took new draws, and sample 3
 read -47.85 dB at ss_cold with its output 24 mV under the nominal run's. Its
 own deck, rerun with an ideal 10 kOhm in place of the NMOS zero resistor and

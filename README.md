@@ -27,9 +27,9 @@ two-phase non-overlapping refresh clock.
 ## Results
 
 The figures come from the run of `.ci/run` on a clean clone of commit
-e9d98cf (56.8 minutes on 8 cores), which gave SIGNOFF PASS on the drawn core
-and SIGNOFF FAIL on the amplifier, since one THD mismatch sample missed and
-that row was not yet on the pending list. It is now (below). Every whole-circuit row simulates `vga_core` extracted from
+8200bdb, which exited 0 with SIGNOFF OPEN on the amplifier, every failed row
+being on the pending list, and SIGNOFF PASS on the drawn core. The run of
+commit e9d98cf, with the same circuit and benches, read the same figures. Every whole-circuit row simulates `vga_core` extracted from
 its layout (wiring capacitance) and the other analog blocks from their
 schematics with junction areas and estimated wire loads on the top's nets.
 The logic runs as its kit cells, extracted from their own layout, in the
@@ -114,19 +114,21 @@ rewriting after a circuit change.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 9a09a90 with an empty HOME took 53.9
-minutes on 8 cores and 370.3 CPU-minutes (367.5 user and 2.9 system) and
-exited 0, with the spec group alone taking 47 minutes and the two planted
-faults 7 more. The run of commit dbfff09, which changes documents only,
-took 59.9 minutes and 421.6 CPU-minutes and read the same figures. The run
-of commit d871a90, with three THD runs fewer, took
-74.9 minutes and 508.4 CPU-minutes, the run of commit 6a59e75 75.6 minutes
+`.ci/run` on a clean clone of commit 8200bdb with an empty HOME took 102.0
+minutes on 8 cores and 667.4 CPU-minutes (662.8 user and 4.6 system) and
+exited 0, with the spec group alone taking 86 minutes and the two planted
+faults 16 more. The run of commit e9d98cf, started 83 minutes earlier on the
+same machine with the same circuit and benches, read the same figures in 56.8
+minutes and 380.4 CPU-minutes (spec group 47 minutes), and the run of commit
+9a09a90 took 53.9 minutes and 370.3 CPU-minutes. Since the same decks took
+1.75 times the CPU time, each core did less work a minute in the later run,
+from another load on the host or a lower clock, which we did not find out.
+Such a machine brings a run near the 120 minutes within which CI must finish.
+The run of commit d871a90, with three THD runs fewer, took 74.9 minutes and 508.4 CPU-minutes, the run of commit 6a59e75 75.6 minutes
 and 520.2 CPU-minutes, and the run of commit 1241d8f, with the logic as
-transistors in every transient, 89 minutes and 589.3 CPU-minutes. We did not
-run the older commits again on this machine, so how much of the difference
-is the machine is not known. All five are far over the 30 minutes that CI
-aims at and the 120 CPU-minutes of our budget, which stands in
-`signoff/pending` (`ci_time`).
+transistors in every transient, 89 minutes and 589.3 CPU-minutes. All of
+them are far over the 30 minutes that CI aims at and the 120 CPU-minutes of
+our budget, which stands in `signoff/pending` (`ci_time`).
 
 The logic's kit cells were the largest cost of every whole-circuit period, so
 `vga_ctrl` now runs as its kit cells only where the logic itself or its
@@ -141,22 +143,22 @@ read within 0.04 dB or 1% of the run of commit 1241d8f, and the start-up
 times were the same to 0.1 us. The run of commit d871a90 read the same
 figures again, apart from the change across a clip, which it reads later.
 
-The table gives each bench's runs in the CI run of commit 9a09a90, the
+The table gives each bench's runs in the CI run of commit e9d98cf, the
 refresh periods of each run, the logic's view, and the wall minutes of its
-run folders, summed. The machine's 8 cores carried 11 and 14 ngspice runs
-at the two times we counted, so a run took longer than it does alone.
+run folders, summed. The machine's 8 cores carried more ngspice runs than
+cores for most of the run, so a run took longer than it does alone.
 
 | bench | runs | periods a run | logic | minutes, run folders summed |
 |---|---|---|---|---|
-| power_up | 3 corners, each with four runs side by side | 130.5 (start-up), 7.5 (ramp), 27 (steps), 102 (overload) | digital, kit cells, kit cells, digital | 117 |
-| thd | 10 (3 corners, 70 C at 0.45 V with each process, 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 100 |
-| offset | 30 mismatch samples | 7 | digital | 40 |
-| gain | 3 corners and the crossed-taps fault | 56 | digital | 60 |
+| power_up | 3 corners, each with four runs side by side | 130.5 (start-up), 7.5 (ramp), 27 (steps), 102 (overload) | digital, kit cells, kit cells, digital | 121 |
+| thd | 10 (3 corners, 70 C at 0.45 V with each process, 4 mismatch samples) | 45 | kit cells at tt, digital otherwise | 101 |
+| offset | 30 mismatch samples | 7 | digital | 41 |
+| gain | 3 corners and the crossed-taps fault | 56 | digital | 67 |
 | iq2 | 13 (tt, 6 temperatures, 6 supplies) | 8 | digital | 14 |
-| ac | 3, and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 39 |
-| thd_offset | 2 at ss_cold | 45 | digital | 6 |
+| ac | 4 (3 corners and ss_cold with low passives), and 3 in the core's configuration | 27 of settling and holding, then 4 AC sweeps | digital | 40 |
+| thd_offset | 2 at ss_cold | 45 | digital | 7 |
 | recovery | 2 at ss_cold, and 2 for its fault | 25 | digital | 7 |
-| noise | 1 | 15 of settling and holding, then `.noise` | digital | 1 |
+| noise | 1 | 15 of settling and holding, then `.noise` | digital | 2 |
 
 Even with no logic at all, 120 CPU-minutes would not cover the about 1,240
 periods that the rows themselves read. The start-up run is the longest single
