@@ -41,7 +41,6 @@ GENERATOR = {
     "nfet5": "sky130_fd_pr__nfet_g5v0d10v5",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "rpoly35": "sky130_fd_pr__res_high_po_0p35",
-    "rpoly69": "sky130_fd_pr__res_high_po_0p69",
 }
 MODEL_KIND = {
     "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
@@ -338,7 +337,9 @@ class Kit:
         return name
 
     def resistor(self, width, length):
-        kind = {0.35: "rpoly35", 0.69: "rpoly69"}[width]
+        if width != 0.35:
+            raise LayoutError(f"no poly resistor generator for a width of {width:g} um")
+        kind = "rpoly35"
         name = f"{kind}_l{length:g}".replace(".", "p")
         self.wanted[name] = (kind, {"l": f"{length:.3f}"})
         return name
