@@ -29,7 +29,7 @@ two-phase non-overlapping refresh clock.
 The figures come from the run of `.ci/run` on a clean clone of commit
 8200bdb, which exited 0 with SIGNOFF OPEN on the amplifier, every failed row
 being on the pending list, and SIGNOFF PASS on the drawn core. The run of
-commit e9d98cf, with the same circuit and benches, read the same figures. Every whole-circuit row simulates `vga_core` extracted from
+commit e9d98cf, with the same circuit and benches, read the same figures. The output's start-up times come from `signoff sim signoff/vga.toml power_up` at each corner on commit 4714137, with the same circuit, whose row figures read as in CI. Every whole-circuit row simulates `vga_core` extracted from
 its layout (wiring capacitance) and the other analog blocks from their
 schematics with junction areas and estimated wire loads on the top's nets.
 The logic runs as its kit cells, extracted from their own layout, in the
@@ -42,7 +42,7 @@ gate.
 |---|---|---|---|---|---|---|
 | gain error, typical (`gain_tt`) | at most 0.2 dB | 0.128 dB | tt, 18 dB code | extracted core | | met |
 | gain error, every corner | at most 0.5 dB | 0.144 dB | ff_hot | extracted core | | met |
-| start-up from empty storage capacitors, judged against the replicas | at most 1000 us | 964 us at tt, 996 at ss_cold, 890 at ff_hot | ss_cold | extracted core | 700 us | met |
+| power-up to a settled output, storage capacitors discharged (`startup`) | at most 1000 us | output within 5 mV by 617.7 us at tt, 793.8 at ss_cold, 481.6 at ff_hot. The row also waits for every stored voltage to come within 2 mV of its mean over the run's last four periods, which gives 964.0, 996.0 and 889.8 us. The input-pair storages do not settle within 2 mV in 1000 us at tt and ss_cold, since they are still moving at the end of the 1036 us run. | ss_cold | extracted core | 700 us | met |
 | refresh recovery, 20 mV started both ways, after 25 periods (project row) | at most 2 mV | 1.72 mV (ls_op) | ss_cold | extracted core | | met |
 | THD, 10 kHz, 18 dB, 0.6 x vdd peak to peak | at most -50 dB | -59.53 dB at tt, -57.60 at ss_cold, -54.75 at ff_hot | ff_hot | extracted core | -54 dB | met |
 | THD on four mismatch samples at ss_cold (project row) | at most -50 dB | -56.44, -57.83, -47.85, -56.26 dB | ss_cold, sample 3 | extracted core | -54 dB | missed |
@@ -53,7 +53,7 @@ gate.
 | phase margin at ss, 0 C, 0.45 V with low resistors and capacitors (project row) | at least 55 deg | 62.0 deg | ss_cold, low passives | extracted core | 60 deg | met |
 | phase margin, core's configuration | at least 55 deg | 69.9 deg | ss_cold | extracted core | 60 deg | met |
 | power, typical | at most 30 uW | 14.0 uW | tt | extracted core | | met |
-| input offset, 3 sigma of 30 samples | within 15 mV | -6.7 to +4.4 mV | tt | extracted core | | met |
+| input offset, 3 sigma of 30 samples. It is the op-amp's input offset, between the virtual ground vg and vcm. Referred to in, it is (1 + 1/G) times as large, with G the gain as a ratio, so twice at 0 dB. | within 15 mV | -6.7 to +4.4 mV | tt | extracted core | | met |
 | input noise 20 Hz to 20 kHz, estimate | at most 50 uVrms | 40.9 uVrms | tt | extracted core | 45 uVrms | met |
 | second-stage current ratio to typical (13.10 uA) | 0.5 to 2 | 0.85 to 1.43 | ss 0 C, ff 70 C | extracted core | | met |
 | second-stage current at 0.45 and 0.55 V (project row, printed) | | 6.7 to 26.9 uA | | extracted core | | printed |
