@@ -124,6 +124,9 @@ minutes and 380.4 CPU-minutes (spec group 47 minutes), and the run of commit
 1.75 times the CPU time, each core did less work a minute in the later run,
 from another load on the host or a lower clock, which we did not find out.
 Such a machine brings a run near the 120 minutes within which CI must finish.
+The run of commit e15eeb2, which changes documents only, took 103.8 minutes and
+737.2 CPU-minutes (732.0 user and 5.2 system) and exited 0, with the same
+startup, offset, thd_offset and thd_mismatch figures, the only ones we compared.
 The run of commit d871a90, with three THD runs fewer, took 74.9 minutes and 508.4 CPU-minutes, the run of commit 6a59e75 75.6 minutes
 and 520.2 CPU-minutes, and the run of commit 1241d8f, with the logic as
 transistors in every transient, 89 minutes and 589.3 CPU-minutes. All of
